@@ -1,0 +1,21 @@
+// ============================================================================
+// generator.h    one cell from schematic to GDS, LEF and report
+// ============================================================================
+#pragma once
+
+#include <ostream>
+#include <string>
+
+namespace vialatch {
+
+struct Options {
+    std::string template_path;
+    std::string schematic;
+    std::string cell;
+    std::string out_dir;
+};
+
+// Returns the exit status; a failed run leaves no output for the cell
+int run(const Options& options, std::ostream& log, std::ostream& err);
+
+}  // namespace vialatch

@@ -1,0 +1,83 @@
+// ============================================================================
+// template.h    cell template, kit rules and kit layers
+// ============================================================================
+#pragma once
+
+#include "vialatch/common.h"
+#include "vialatch/netlist.h"
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace vialatch {
+
+struct Rules {
+    std::string path;
+    std::map<std::string, double> values;
+
+    nm operator()(const std::string& name) const;
+    double raw(const std::string& name) const;
+};
+
+struct Layers {
+    std::string path;
+    std::map<std::string, std::pair<int, int>> by_name;
+
+    std::pair<int, int> operator()(const std::string& name) const;
+};
+
+enum class Band { nmos, gate, pmos };
+
+struct Row {
+    nm y = 0;
+    Band band = Band::nmos;
+};
+
+struct SolverLimits {
+    unsigned seed = 1;
+    int max_sites = 24;
+    int max_fingers = 4;
+    unsigned rlimit_placement = 0;
+    unsigned rlimit_routing = 0;
+    int placements_per_width = 8;
+    nm offset_step = 10;
+    int area_rounds = 8;
+};
+
+struct Template {
+    Rules rules;
+    Layers layers;
+    DeviceKinds kinds;
+
+    std::string site_name;
+    nm site_width = 0, height = 0;
+    nm rail_width = 0;
+    nm nmos_bottom = 0, nmos_top = 0, pmos_bottom = 0, pmos_top = 0;
+    nm well_edge = 0;
+    nm gate_row = 0;
+    std::vector<Row> rows;
+    nm track_offset = 0, track_pitch = 0;
+
+    std::string tap_cell;
+    int tap_sites = 0;
+    Rect ntie, ptie;
+    std::map<std::string, int> fills;
+
+    SolverLimits solver;
+
+    // Derived from the rules
+    nm gate_length() const { return kinds.nmos_length; }
+    nm contact_offset() const;   // gate centre to a contact column
+    nm end_extension() const;    // unshared terminal past its gate edge
+    nm activ_keepout() const { return rules("Act_b") / 2; }
+    nm metal_keepout() const { return rules("M1_b") / 2; }
+    nm poly_keepout() const { return rules("Gat_b") / 2; }
+    nm band_limit(bool pmos) const { return pmos ? pmos_top - pmos_bottom : nmos_top - nmos_bottom; }
+};
+
+std::string expand_path(const std::string& text);
+Template read_template(const std::string& path);
+
+}  // namespace vialatch

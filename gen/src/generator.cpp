@@ -1,0 +1,181 @@
+// ============================================================================
+// generator.cpp    solves, draws and writes one cell
+// ============================================================================
+
+#include "vialatch/generator.h"
+#include "vialatch/layout.h"
+#include "vialatch/placement.h"
+#include "vialatch/router.h"
+#include "vialatch/template.h"
+
+#include <nlohmann/json.hpp>
+
+#include <chrono>
+#include <filesystem>
+#include <fstream>
+
+namespace vialatch {
+
+namespace fs = std::filesystem;
+using json = nlohmann::json;
+
+namespace {
+
+struct Outputs {
+    fs::path gds, lef, report;
+    void remove() const {
+        std::error_code ec;
+        for (const auto& p : {gds, lef, report}) fs::remove(p, ec);
+    }
+};
+
+json counts_json(const std::vector<StageCount>& counts) {
+    std::map<std::string, json> by_stage;
+    for (const auto& c : counts) {
+        std::string kind = c.stage.substr(0, c.stage.find(" at "));
+        auto& j = by_stage[kind];
+        if (j.is_null()) j = {{"calls", 0}, {"sat", 0}, {"unsat", 0}, {"largest_rlimit_count", 0}};
+        j["calls"] = j["calls"].get<int>() + 1;
+        j[c.result] = j[c.result].get<int>() + 1;
+        j["largest_rlimit_count"] = std::max(j["largest_rlimit_count"].get<unsigned long long>(), c.rlimit);
+    }
+    json out = json::object();
+    for (auto& [k, v] : by_stage) out[k] = v;
+    return out;
+}
+
+json rect_json(const Rect& r) { return {to_um(r.x1), to_um(r.y1), to_um(r.x2), to_um(r.y2)}; }
+
+// ----------------------------------------------------------------------------
+// Transistor cells
+// ----------------------------------------------------------------------------
+
+Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log) {
+    PlacementSolve placed = solve_placement(netlist, tp);
+    std::vector<StageCount> counts = placed.counts;
+    log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
+
+    int tried_placements = 0, tried_offsets = 0;
+    for (int sites = placed.optimum_sites; sites <= tp.solver.max_sites; ++sites) {
+        std::vector<Placement> candidates = placed.candidates;
+        if (sites != placed.optimum_sites) {
+            auto wider = solve_placement(netlist, tp, sites);
+            counts.insert(counts.end(), wider.counts.begin(), wider.counts.end());
+            candidates = wider.candidates;
+        }
+        for (const auto& candidate : candidates) {
+            ++tried_placements;
+            nm slack = candidate.width - tp.activ_keepout() - candidate.extent_right;
+            for (nm offset = 0; offset <= slack; offset += tp.solver.offset_step) {
+                ++tried_offsets;
+                CellGeometry geometry = derive_geometry(netlist, candidate, offset, tp);
+                RouteAttempt first = route_cell(geometry, tp, false);
+                counts.insert(counts.end(), first.counts.begin(), first.counts.end());
+                if (!first.routed) continue;
+
+                RouteAttempt best = route_cell(geometry, tp, true);
+                counts.insert(counts.end(), best.counts.begin(), best.counts.end());
+                if (!best.routed) throw Error(netlist.cell + ": a routed placement failed to route again");
+                const Route& route = best.route;
+                log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length)
+                    << " um\n";
+
+                json devices = json::array();
+                for (const auto& f : candidate.fingers)
+                    devices.push_back({{"name", f.name},
+                                       {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
+                                       {"w_um", to_um(f.width)},
+                                       {"band_limit_um", to_um(tp.band_limit(f.pmos))},
+                                       {"position", f.pos},
+                                       {"flipped", f.flip},
+                                       {"gate_x_um", to_um(f.x + offset)}});
+                json access = json::object();
+                for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
+                report["placement"] = {{"optimum_sites", placed.optimum_sites},
+                                       {"proof", placed.proof},
+                                       {"candidates_at_optimum", placed.candidates.size()}};
+                std::string because;
+                if (sites > placed.optimum_sites)
+                    because = "no enumerated placement routed at " + std::to_string(sites - 1) + " sites";
+                report["routing"] = {{"routed_sites", sites},
+                                     {"wider_than_placement_because", because},
+                                     {"placements_tried", tried_placements},
+                                     {"offsets_tried", tried_offsets},
+                                     {"offset_um", to_um(offset)},
+                                     {"wire_length_um", to_um(route.wire_length)},
+                                     {"wire_length_proof", route.wire_proof},
+                                     {"wire_length_scope", "the placement and offset above"},
+                                     {"missing_contacts", route.missing_contacts},
+                                     {"contact_proof", route.contact_proof}};
+                report["devices"] = devices;
+                report["access_points"] = access;
+                report["z3"] = counts_json(counts);
+                return transistor_layout(netlist, geometry, route, tp);
+            }
+        }
+    }
+    throw Error(netlist.cell + ": the cell does not route at any width up to the template's largest, " +
+                std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
+                " placements and " + std::to_string(tried_offsets) + " offsets tried)");
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Entry
+// ----------------------------------------------------------------------------
+
+int run(const Options& options, std::ostream& log, std::ostream& err) {
+    Outputs out{fs::path(options.out_dir) / "gds" / (options.cell + ".gds"),
+                fs::path(options.out_dir) / "lef" / (options.cell + ".lef"),
+                fs::path(options.out_dir) / "solve" / (options.cell + ".json")};
+    auto start = std::chrono::steady_clock::now();
+    try {
+        if (options.cell.empty()) throw Error("no cell is named");
+        out.remove();
+        Template tp = read_template(options.template_path);
+        Netlist netlist = read_spice(options.schematic, options.cell, tp.kinds);
+
+        json report = {{"cell", options.cell}, {"generator", "vialatch-gen"}, {"seed", tp.solver.seed}};
+        Layout layout;
+        auto fill = tp.fills.find(options.cell);
+        if (options.cell == tp.tap_cell || fill != tp.fills.end()) {
+            if (!netlist.devices.empty()) throw Error(options.cell + ": a tap or fill cell holds no device");
+            for (const auto* s : {&tp.kinds.power, &tp.kinds.ground})
+                if (std::find(netlist.ports.begin(), netlist.ports.end(), *s) == netlist.ports.end())
+                    throw Error(options.cell + ": the supply " + *s + " is not a port");
+            if (netlist.ports.size() != 2) throw Error(options.cell + ": a tap or fill cell has only the supply ports");
+            layout = options.cell == tp.tap_cell ? tap_layout(netlist, tp) : fill_layout(netlist, fill->second, tp);
+            report["placement"] = {{"optimum_sites", layout.width / tp.site_width}, {"proof", "fixed by the template"}};
+            report["routing"] = {{"routed_sites", layout.width / tp.site_width}};
+        } else {
+            if (netlist.devices.empty())
+                throw Error(options.cell + ": the schematic has no device and the template names it neither tap nor fill");
+            layout = solve_cell(netlist, tp, report, log);
+        }
+        report["sites"] = layout.width / tp.site_width;
+        report["width_um"] = to_um(layout.width);
+        report["height_um"] = to_um(layout.height);
+        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        report["seconds"] = seconds;
+
+        for (const auto& p : {out.gds, out.lef, out.report}) fs::create_directories(p.parent_path());
+        write_gds(layout, tp, out.gds.string());
+        write_lef(layout, tp, out.lef.string());
+        std::ofstream r(out.report);
+        r << report.dump(2) << "\n";
+        if (!r) throw Error("writing " + out.report.string() + " failed");
+        log << options.cell << ": " << report["sites"] << " sites written in " << seconds << " s\n";
+        return 0;
+    } catch (const Error& e) {
+        out.remove();
+        err << "vialatch-gen: error: " << e.what() << "\n";
+        return 1;
+    } catch (const std::exception& e) {
+        out.remove();
+        err << "vialatch-gen: error: " << options.cell << ": " << e.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace vialatch

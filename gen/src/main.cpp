@@ -1,0 +1,35 @@
+// ============================================================================
+// main.cpp    command line of vialatch-gen
+// ============================================================================
+
+#include "vialatch/generator.h"
+
+#include <iostream>
+#include <cstdlib>
+#include <string>
+
+int main(int argc, char** argv) {
+    vialatch::Options options;
+    options.template_path = "tech/template.json";
+    options.out_dir = "build";
+    for (int i = 1; i < argc; ++i) {
+        std::string arg = argv[i];
+        auto value = [&]() -> std::string {
+            if (i + 1 >= argc) {
+                std::cerr << "vialatch-gen: error: " << arg << " needs a value\n";
+                std::exit(2);
+            }
+            return argv[++i];
+        };
+        if (arg == "--template") options.template_path = value();
+        else if (arg == "--schematic") options.schematic = value();
+        else if (arg == "--cell") options.cell = value();
+        else if (arg == "--out") options.out_dir = value();
+        else {
+            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR]\n";
+            return 2;
+        }
+    }
+    if (options.schematic.empty()) options.schematic = "cells/" + options.cell + ".spice";
+    return vialatch::run(options, std::cout, std::cerr);
+}

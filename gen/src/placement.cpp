@@ -1,0 +1,268 @@
+// ============================================================================
+// placement.cpp    z3 placement model with exact row widths
+// ============================================================================
+
+#include "vialatch/placement.h"
+#include "vialatch/z3util.h"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+namespace vialatch {
+
+// ----------------------------------------------------------------------------
+// Folding and pitches
+// ----------------------------------------------------------------------------
+
+std::vector<Finger> fold(const Netlist& netlist, const Template& tp) {
+    std::vector<Finger> fingers;
+    nm grid = to_nm(tp.rules.raw("grid"));
+    for (std::size_t i = 0; i < netlist.devices.size(); ++i) {
+        const Device& d = netlist.devices[i];
+        nm limit = tp.band_limit(d.pmos);
+        int count = static_cast<int>((d.width + limit - 1) / limit);
+        if (count > tp.solver.max_fingers)
+            throw Error(netlist.cell + ": the device " + d.name + " (W = " + std::to_string(to_um(d.width)) +
+                        " um) needs " + std::to_string(count) + " fingers in its band of " +
+                        std::to_string(to_um(limit)) + " um; the template allows " +
+                        std::to_string(tp.solver.max_fingers));
+        nm each = d.width / count;
+        if (each % grid != 0 || each * count != d.width)
+            throw Error(netlist.cell + ": the device " + d.name + " cannot be folded into " + std::to_string(count) +
+                        " equal fingers on the " + std::to_string(grid) + " nm grid");
+        for (int f = 0; f < count; ++f) {
+            Finger fg;
+            fg.name = count == 1 ? d.name : d.name + "_f" + std::to_string(f);
+            fg.device = static_cast<int>(i);
+            fg.pmos = d.pmos;
+            fg.drain = d.drain;
+            fg.gate = d.gate;
+            fg.source = d.source;
+            fg.width = each;
+            fingers.push_back(fg);
+        }
+    }
+    return fingers;
+}
+
+Pitches pitches(const Template& tp) {
+    Pitches p;
+    nm length = tp.gate_length();
+    p.contacted = length + 2 * tp.rules("Cnt_f") + tp.rules("Cnt_a");
+    p.plain = length + tp.rules("Gat_b");
+    p.broken = length + 2 * tp.end_extension() + tp.rules("Act_b");
+    p.edge = tp.activ_keepout() + tp.end_extension() + length / 2;
+    return p;
+}
+
+std::vector<std::string> plain_nets(const Netlist& netlist, const std::vector<Finger>& fingers) {
+    std::map<std::string, int> diffusion;
+    std::map<std::string, std::set<bool>> rows;
+    std::set<std::string> gates, ports(netlist.ports.begin(), netlist.ports.end());
+    for (const auto& f : fingers) {
+        for (const auto* n : {&f.drain, &f.source}) {
+            ++diffusion[*n];
+            rows[*n].insert(f.pmos);
+        }
+        gates.insert(f.gate);
+    }
+    std::vector<std::string> plain;
+    for (const auto& [net, count] : diffusion)
+        if (count == 2 && rows[net].size() == 1 && !gates.count(net) && !ports.count(net)) plain.push_back(net);
+    return plain;
+}
+
+static nm pair_pitch(const Finger& a, const Finger& b, bool flip_a, bool flip_b, const Pitches& p,
+                     const std::set<std::string>& plain) {
+    const std::string& right = flip_a ? a.source : a.drain;
+    const std::string& left = flip_b ? b.drain : b.source;
+    if (right != left) return p.broken;
+    return plain.count(right) ? p.plain : p.contacted;
+}
+
+// ----------------------------------------------------------------------------
+// Model
+// ----------------------------------------------------------------------------
+
+namespace {
+
+struct Model {
+    z3::context& ctx;
+    std::vector<z3::expr> pos, x;
+    std::vector<z3::expr> flip;
+    explicit Model(z3::context& c) : ctx(c) {}
+};
+
+void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Template& tp, nm width,
+           const std::set<std::string>& plain) {
+    Pitches p = pitches(tp);
+    std::size_t n = fingers.size();
+    for (std::size_t i = 0; i < n; ++i) {
+        m.pos.push_back(m.ctx.int_const(("pos_" + std::to_string(i)).c_str()));
+        m.flip.push_back(m.ctx.bool_const(("flip_" + std::to_string(i)).c_str()));
+        m.x.push_back(m.ctx.int_const(("x_" + std::to_string(i)).c_str()));
+    }
+    for (bool row : {false, true}) {
+        std::vector<std::size_t> members;
+        for (std::size_t i = 0; i < n; ++i)
+            if (fingers[i].pmos == row) members.push_back(i);
+        int count = static_cast<int>(members.size());
+        if (count == 0) continue;
+
+        // Orders, row ends
+        z3::expr_vector order(m.ctx);
+        for (auto i : members) {
+            s.add(m.pos[i] >= 0 && m.pos[i] < count);
+            s.add(m.x[i] >= static_cast<int>(p.edge) && m.x[i] <= static_cast<int>(width - p.edge));
+            order.push_back(m.pos[i]);
+        }
+        s.add(z3::distinct(order));
+
+        // Neighbour pitches
+        for (auto i : members)
+            for (auto j : members) {
+                if (i == j) continue;
+                z3::expr adjacent = m.pos[j] == m.pos[i] + 1;
+                s.add(z3::implies(m.pos[j] > m.pos[i], m.x[j] - m.x[i] >= static_cast<int>(p.plain)));
+                for (bool fi : {false, true})
+                    for (bool fj : {false, true}) {
+                        nm pitch = pair_pitch(fingers[i], fingers[j], fi, fj, p, plain);
+                        z3::expr when = adjacent && m.flip[i] == m.ctx.bool_val(fi) && m.flip[j] == m.ctx.bool_val(fj);
+                        s.add(z3::implies(when, m.x[j] - m.x[i] >= static_cast<int>(pitch)));
+                    }
+            }
+    }
+
+    // Gate alignment across rows
+    for (std::size_t i = 0; i < n; ++i)
+        for (std::size_t j = 0; j < n; ++j) {
+            if (fingers[i].pmos || !fingers[j].pmos) continue;
+            z3::expr apart = m.x[i] - m.x[j] >= static_cast<int>(p.plain) || m.x[j] - m.x[i] >= static_cast<int>(p.plain);
+            if (fingers[i].gate == fingers[j].gate) s.add(m.x[i] == m.x[j] || apart);
+            else s.add(apart);
+        }
+}
+
+// Greedy packing to the left that keeps the model's order and alignments
+Placement compact(const std::vector<Finger>& solved, const Template& tp, const std::set<std::string>& plain) {
+    Pitches p = pitches(tp);
+    std::vector<std::size_t> order(solved.size());
+    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return solved[a].x < solved[b].x; });
+
+    Placement out;
+    out.fingers = solved;
+    std::map<std::size_t, nm> placed;
+    for (std::size_t k = 0; k < order.size();) {
+        std::vector<std::size_t> group{order[k]};
+        std::size_t next = k + 1;
+        while (next < order.size() && solved[order[next]].x == solved[order[k]].x) group.push_back(order[next++]);
+        nm x = p.edge;
+        for (auto g : group) {
+            for (const auto& [q, xq] : placed) {
+                if (solved[q].pmos == solved[g].pmos) {
+                    if (solved[q].pos + 1 == solved[g].pos)
+                        x = std::max(x, xq + pair_pitch(solved[q], solved[g], solved[q].flip, solved[g].flip, p, plain));
+                    else if (solved[q].pos < solved[g].pos)
+                        x = std::max(x, xq + p.plain);
+                } else {
+                    x = std::max(x, xq + p.plain);
+                }
+            }
+        }
+        for (auto g : group) placed[g] = x;
+        k = next;
+    }
+    nm right = 0;
+    for (auto& f : out.fingers) {
+        f.x = placed[static_cast<std::size_t>(&f - &out.fingers[0])];
+        right = std::max(right, f.x + p.edge);
+    }
+    out.extent_left = p.edge - tp.gate_length() / 2 - tp.end_extension();
+    out.extent_right = right - tp.activ_keepout();
+    return out;
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Solving
+// ----------------------------------------------------------------------------
+
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites) {
+    PlacementSolve out;
+    auto fingers = fold(netlist, tp);
+    auto plain_list = plain_nets(netlist, fingers);
+    std::set<std::string> plain(plain_list.begin(), plain_list.end());
+
+    z3::context ctx;
+    z3::solver s(ctx);
+    configure(s, tp.solver.rlimit_placement, tp.solver.seed);
+    Model m(ctx);
+    nm width = sites * tp.site_width;
+    build(m, s, fingers, tp, width, plain);
+
+    for (int k = 0; k < tp.solver.placements_per_width; ++k) {
+        std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
+        if (counted_check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) != z3::sat) break;
+        z3::model model = s.get_model();
+        std::vector<Finger> solved = fingers;
+        z3::expr_vector differ(ctx);
+        for (std::size_t i = 0; i < fingers.size(); ++i) {
+            solved[i].pos = model.eval(m.pos[i], true).get_numeral_int();
+            solved[i].flip = model.eval(m.flip[i], true).is_true();
+            solved[i].x = model.eval(m.x[i], true).get_numeral_int64();
+            differ.push_back(m.pos[i] != solved[i].pos);
+            differ.push_back(m.flip[i] != ctx.bool_val(solved[i].flip));
+        }
+        Placement placed = compact(solved, tp, plain);
+        placed.sites = sites;
+        placed.width = width;
+        out.candidates.push_back(placed);
+        s.add(z3::mk_or(differ));
+    }
+    return out;
+}
+
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp) {
+    auto fingers = fold(netlist, tp);
+    auto plain_list = plain_nets(netlist, fingers);
+    std::set<std::string> plain(plain_list.begin(), plain_list.end());
+    Pitches p = pitches(tp);
+
+    nm longest = 0;
+    for (bool row : {false, true}) {
+        nm count = 0;
+        for (const auto& f : fingers) count += f.pmos == row;
+        if (count) longest = std::max(longest, 2 * p.edge + (count - 1) * p.plain);
+    }
+    int lower = static_cast<int>((longest + tp.site_width - 1) / tp.site_width);
+
+    PlacementSolve out;
+    auto feasible = [&](int sites) {
+        z3::context ctx;
+        z3::solver s(ctx);
+        configure(s, tp.solver.rlimit_placement, tp.solver.seed);
+        Model m(ctx);
+        build(m, s, fingers, tp, sites * tp.site_width, plain);
+        return counted_check(s, netlist.cell, "placement width " + std::to_string(sites) + " sites",
+                             tp.solver.rlimit_placement, out.counts) == z3::sat;
+    };
+
+    if (lower > 1 && feasible(lower - 1))
+        throw Error(netlist.cell + ": the placement model found a width below its own lower bound");
+    for (int sites = lower; sites <= tp.solver.max_sites; ++sites) {
+        if (!feasible(sites)) continue;
+        out.optimum_sites = sites;
+        out.proof = sites > 1 ? "unsat at " + std::to_string(sites - 1) + " sites" : "one site is the least width";
+        auto enumerated = solve_placement(netlist, tp, sites);
+        out.candidates = enumerated.candidates;
+        out.counts.insert(out.counts.end(), enumerated.counts.begin(), enumerated.counts.end());
+        return out;
+    }
+    throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
+                std::to_string(tp.solver.max_sites) + " sites");
+}
+
+}  // namespace vialatch

@@ -1,0 +1,197 @@
+// ============================================================================
+// template.cpp    reads the template, the kit's rule values and layers
+// ============================================================================
+
+#include "vialatch/template.h"
+
+#include <nlohmann/json.hpp>
+
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+namespace vialatch {
+
+using json = nlohmann::json;
+
+// ----------------------------------------------------------------------------
+// Kit files
+// ----------------------------------------------------------------------------
+
+nm Rules::operator()(const std::string& name) const { return to_nm(raw(name)); }
+
+double Rules::raw(const std::string& name) const {
+    auto it = values.find(name);
+    if (it == values.end()) throw Error("the kit rule file " + path + " has no rule " + name);
+    return it->second;
+}
+
+std::pair<int, int> Layers::operator()(const std::string& name) const {
+    auto it = by_name.find(name);
+    if (it == by_name.end()) throw Error("the kit layer file " + path + " has no layer " + name);
+    return it->second;
+}
+
+std::string expand_path(const std::string& text) {
+    std::string out = text;
+    for (std::size_t pos; (pos = out.find('$')) != std::string::npos;) {
+        std::size_t end = pos + 1;
+        while (end < out.size() && (std::isalnum(static_cast<unsigned char>(out[end])) || out[end] == '_')) ++end;
+        std::string var = out.substr(pos + 1, end - pos - 1);
+        const char* value = std::getenv(var.c_str());
+        if (!value) throw Error("the environment variable " + var + " is not set");
+        out.replace(pos, end - pos, value);
+    }
+    return out;
+}
+
+static Rules read_rules(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read the kit rule file " + path);
+    json data;
+    try {
+        data = json::parse(in);
+    } catch (const std::exception& e) {
+        throw Error("cannot parse the kit rule file " + path + ": " + e.what());
+    }
+    Rules rules;
+    rules.path = path;
+    if (!data.contains("drc_rules")) throw Error("the kit rule file " + path + " has no drc_rules");
+    for (const auto& [key, value] : data["drc_rules"].items())
+        if (value.is_number()) rules.values[key] = value.get<double>();
+    return rules;
+}
+
+static Layers read_layers(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read the kit layer file " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    static const std::regex entry(R"(<name>([^<]+)</name>\s*<source>(\d+)/(\d+)[^<]*</source>)");
+    Layers layers;
+    layers.path = path;
+    for (auto it = std::sregex_iterator(body.begin(), body.end(), entry); it != std::sregex_iterator(); ++it)
+        layers.by_name[(*it)[1]] = {std::stoi((*it)[2]), std::stoi((*it)[3])};
+    if (layers.by_name.empty()) throw Error("the kit layer file " + path + " names no layer");
+    return layers;
+}
+
+// ----------------------------------------------------------------------------
+// Template
+// ----------------------------------------------------------------------------
+
+nm Template::contact_offset() const {
+    return gate_length() / 2 + rules("Cnt_f") + rules("Cnt_a") / 2;
+}
+
+nm Template::end_extension() const {
+    return rules("Cnt_f") + rules("Cnt_a") + rules("Cnt_c");
+}
+
+static const json& need(const json& node, const std::string& key, const std::string& where) {
+    if (!node.contains(key)) throw Error("the template has no " + where + key);
+    return node.at(key);
+}
+
+static nm um(const json& node, const std::string& key, const std::string& where) {
+    const auto& v = need(node, key, where);
+    if (!v.is_number()) throw Error("the template's " + where + key + " is not a number");
+    return to_nm(v.get<double>());
+}
+
+static Rect rect_of(const json& node, const std::string& where) {
+    if (!node.is_array() || node.size() != 4) throw Error("the template's " + where + " is not a rectangle");
+    return Rect{to_nm(node[0].get<double>()), to_nm(node[1].get<double>()),
+                to_nm(node[2].get<double>()), to_nm(node[3].get<double>())};
+}
+
+Template read_template(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read the template " + path);
+    json t;
+    try {
+        t = json::parse(in);
+    } catch (const std::exception& e) {
+        throw Error("cannot parse the template " + path + ": " + e.what());
+    }
+
+    Template tp;
+    try {
+        const auto& kit = need(t, "kit", "");
+        tp.rules = read_rules(expand_path(need(kit, "rules", "kit.")));
+        tp.layers = read_layers(expand_path(need(kit, "layers", "kit.")));
+        tp.kinds.nmos = need(kit, "nmos", "kit.");
+        tp.kinds.pmos = need(kit, "pmos", "kit.");
+        tp.kinds.nmos_length = tp.rules(need(kit, "nmos_length_rule", "kit."));
+        tp.kinds.pmos_length = tp.rules(need(kit, "pmos_length_rule", "kit."));
+
+        const auto& site = need(t, "site", "");
+        tp.site_name = need(site, "name", "site.");
+        tp.site_width = um(site, "width", "site.");
+        tp.height = um(site, "height", "site.");
+
+        const auto& sup = need(t, "supplies", "");
+        tp.kinds.power = need(sup, "power", "supplies.");
+        tp.kinds.ground = need(sup, "ground", "supplies.");
+        tp.rail_width = um(sup, "rail_width", "supplies.");
+
+        const auto& bands = need(t, "bands", "");
+        Rect n{0, to_nm(need(bands, "nmos", "bands.")[0].get<double>()), 0,
+               to_nm(need(bands, "nmos", "bands.")[1].get<double>())};
+        Rect p{0, to_nm(need(bands, "pmos", "bands.")[0].get<double>()), 0,
+               to_nm(need(bands, "pmos", "bands.")[1].get<double>())};
+        tp.nmos_bottom = n.y1;
+        tp.nmos_top = n.y2;
+        tp.pmos_bottom = p.y1;
+        tp.pmos_top = p.y2;
+        tp.well_edge = um(t, "well_edge", "");
+        tp.gate_row = um(t, "gate_row", "");
+
+        for (const auto& r : need(t, "rows", "")) {
+            Row row;
+            row.y = um(r, "y", "rows[].");
+            std::string band = need(r, "band", "rows[].");
+            if (band == "nmos") row.band = Band::nmos;
+            else if (band == "pmos") row.band = Band::pmos;
+            else if (band == "gate") row.band = Band::gate;
+            else throw Error("the template row band '" + band + "' is unknown");
+            tp.rows.push_back(row);
+        }
+        const auto& tracks = need(t, "tracks", "");
+        tp.track_offset = um(tracks, "offset", "tracks.");
+        tp.track_pitch = um(tracks, "pitch", "tracks.");
+
+        const auto& tap = need(t, "tap", "");
+        tp.tap_cell = need(tap, "cell", "tap.");
+        tp.tap_sites = need(tap, "sites", "tap.");
+        tp.ntie = rect_of(need(tap, "ntie", "tap."), "tap.ntie");
+        tp.ptie = rect_of(need(tap, "ptie", "tap."), "tap.ptie");
+        for (const auto& [name, sites] : need(t, "fill", "").items()) tp.fills[name] = sites.get<int>();
+
+        const auto& s = need(t, "solver", "");
+        tp.solver.seed = need(s, "seed", "solver.");
+        tp.solver.max_sites = need(s, "max_sites", "solver.");
+        tp.solver.max_fingers = need(s, "max_fingers", "solver.");
+        tp.solver.rlimit_placement = need(s, "rlimit_placement", "solver.");
+        tp.solver.rlimit_routing = need(s, "rlimit_routing", "solver.");
+        tp.solver.placements_per_width = need(s, "placements_per_width", "solver.");
+        tp.solver.offset_step = um(s, "offset_step", "solver.");
+        tp.solver.area_rounds = need(s, "area_rounds", "solver.");
+    } catch (const json::exception& e) {
+        throw Error("the template " + path + " has a value of the wrong type: " + e.what());
+    }
+
+    // Rules the generator needs, so that a missing one fails before any solve
+    for (const char* name : {"Act_b", "Act_d", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e", "Cnt_a", "Cnt_b",
+                             "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a",
+                             "V1_c", "V1_c1", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
+        tp.rules.raw(name);
+    for (const char* name : {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
+                             "Metal1.text", "pSD.drawing", "NWell.drawing"})
+        tp.layers(name);
+    return tp;
+}
+
+}  // namespace vialatch
