@@ -126,6 +126,7 @@ void write_gds(const Layout& layout, const Template& tp, const std::string& path
     s.int16(BGNSTR, stamp);
     s.text(STRNAME, layout.cell);
 
+    boundary(s, tp.layers("prBoundary.boundary"), Rect{0, 0, layout.width, layout.height});
     std::set<std::string> pins;
     for (const auto& [port, dir] : layout.direction) pins.insert(port);
     for (const auto& r : layout.rects) {

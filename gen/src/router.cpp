@@ -257,12 +257,18 @@ void Router::build() {
     for (std::size_t r = 0; r < rows.size(); ++r)
         if (rows[r].band == Band::gate) gate_row = static_cast<int>(r);
 
-    // Metal1 nodes
+    // Metal1 nodes; a gate column takes Metal1 only at its pad
+    std::vector<bool> gate_only(columns_.size(), false);
+    std::set<nm> contact_columns;
+    for (const auto& t : g_.terminals) contact_columns.insert(t.x);
+    for (std::size_t c = 0; c < columns_.size(); ++c)
+        gate_only[c] = g_.gate_columns.count(columns_[c]) && !contact_columns.count(columns_[c]) && !is_track_[c];
     node_.assign(columns_.size(), std::vector<int>(rows.size(), -1));
     for (std::size_t c = 0; c < columns_.size(); ++c)
         for (std::size_t r = 0; r < rows.size(); ++r) {
             Rect sq = box(columns_[c], rows[r].y, m1, m1);
             if (!inside(Layer::metal1, sq)) continue;
+            if (gate_only[c] && static_cast<int>(r) != gate_row) continue;
             z3::expr n = ctx_.int_const(("m_" + std::to_string(c) + "_" + std::to_string(r)).c_str());
             s_.add(n >= 0 && n <= nets);
             node_[c][r] = add_vertex(n, false, 0);
@@ -274,9 +280,11 @@ void Router::build() {
         for (std::size_t r = 0; r < rows.size(); ++r) {
             int a = node_[c][r];
             if (a < 0) continue;
-            if (c + 1 < columns_.size() && node_[c + 1][r] >= 0) {
-                Rect seg{columns_[c] - m1, rows[r].y - m1, columns_[c + 1] + m1, rows[r].y + m1};
-                int e = add_edge(a, node_[c + 1][r], columns_[c + 1] - columns_[c],
+            std::size_t next = c + 1;
+            while (next < columns_.size() && node_[next][r] < 0) ++next;
+            if (next < columns_.size()) {
+                Rect seg{columns_[c] - m1, rows[r].y - m1, columns_[next] + m1, rows[r].y + m1};
+                int e = add_edge(a, node_[next][r], columns_[next] - columns_[c],
                                  "h_" + std::to_string(c) + "_" + std::to_string(r));
                 shapes_.push_back({Layer::metal1, seg, edges_[e].used, vertices_[a].net, false, "hseg"});
                 emitted_.push_back({edges_[e].used, shapes_.back().net, {Layer::metal1, seg, ""}});

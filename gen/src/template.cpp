@@ -189,7 +189,7 @@ Template read_template(const std::string& path) {
                              "V1_c", "V1_c1", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
         tp.rules.raw(name);
     for (const char* name : {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
-                             "Metal1.text", "pSD.drawing", "NWell.drawing"})
+                             "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"})
         tp.layers(name);
     return tp;
 }
