@@ -44,8 +44,6 @@ json counts_json(const std::vector<StageCount>& counts) {
     return out;
 }
 
-json rect_json(const Rect& r) { return {to_um(r.x1), to_um(r.y1), to_um(r.x2), to_um(r.y2)}; }
-
 // ----------------------------------------------------------------------------
 // Transistor cells
 // ----------------------------------------------------------------------------
@@ -169,7 +167,9 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         return 0;
     } catch (const Error& e) {
         out.remove();
-        err << "vialatch-gen: error: " << e.what() << "\n";
+        std::string message = e.what();
+        if (message.rfind(options.cell + ":", 0) != 0) message = options.cell + ": " + message;
+        err << "vialatch-gen: error: " << message << "\n";
         return 1;
     } catch (const std::exception& e) {
         out.remove();

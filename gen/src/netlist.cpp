@@ -71,6 +71,7 @@ static std::vector<std::string> logical_lines(std::istream& in) {
         if (text[0] == '*') continue;
         auto dollar = text.find('$');
         if (dollar != std::string::npos) text = text.substr(0, dollar);
+        if (text.find_first_not_of(" \t") == std::string::npos) continue;
         if (text[0] == '+') {
             if (lines.empty()) throw Error("a continuation line has no line before it");
             lines.back() += " " + text.substr(1);

@@ -1,1 +1,387 @@
+// ============================================================================
+// test_errors.cpp    failed runs: message and no output
+// ============================================================================
+
+#include "vialatch/common.h"
+#include "vialatch/generator.h"
+#include "vialatch/netlist.h"
+#include "vialatch/placement.h"
+#include "vialatch/template.h"
+
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <unistd.h>
+
+namespace fs = std::filesystem;
+using json = nlohmann::json;
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Helpers
+// ----------------------------------------------------------------------------
+
+const std::string root = VIALATCH_ROOT;
+const std::string real_template = root + "/tech/template.json";
+
+// Cell of the written schematics
+const std::string cell = "vi_bad";
+
+// Fresh temporary folder
+struct Scratch {
+    fs::path folder;
+    Scratch() {
+        static int serial = 0;
+        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
+        folder = fs::temp_directory_path() / ("vialatch_errors_" + std::string(info->name()) + "_" +
+                                              std::to_string(::getpid()) + "_" + std::to_string(serial++));
+        fs::remove_all(folder);
+        fs::create_directories(folder);
+    }
+    ~Scratch() {
+        std::error_code ec;
+        fs::remove_all(folder, ec);
+    }
+    std::string write(const std::string& name, const std::string& text) const {
+        fs::path file = folder / name;
+        std::ofstream(file) << text;
+        return file.string();
+    }
+    fs::path out() const { return folder / "out"; }
+};
+
+json load_json(const std::string& path) {
+    std::ifstream in(path);
+    return json::parse(in);
+}
+
+// Template copy with one change
+std::string template_copy(const Scratch& scratch, const json& settings) {
+    return scratch.write("template.json", settings.dump(2));
+}
+
+std::string kit_rule_path() {
+    const char* kit_root = std::getenv("PDK_ROOT");
+    return std::string(kit_root ? kit_root : "") +
+           "/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+}
+
+// Test cell text
+std::string subcircuit(const std::string& ports, const std::string& body) {
+    return "* test cell\n.subckt " + cell + " " + ports + "\n" + body + ".ends " + cell + "\n";
+}
+
+std::string inverter(const std::string& nmos = "w=0.67u l=0.13u", const std::string& pmos = "w=0.92u l=0.13u") {
+    return subcircuit("A Y VDD VSS", "MN0 Y A VSS VSS sg13_lv_nmos " + nmos + "\nMP0 Y A VDD VDD sg13_lv_pmos " +
+                                     pmos + "\n");
+}
+
+std::vector<fs::path> outputs(const fs::path& out, const std::string& name) {
+    return {out / "gds" / (name + ".gds"), out / "lef" / (name + ".lef"), out / "solve" / (name + ".json")};
+}
+
+// Stale earlier output
+void plant_old_output(const fs::path& out, const std::string& name) {
+    for (const auto& file : outputs(out, name)) {
+        fs::create_directories(file.parent_path());
+        std::ofstream(file) << "old\n";
+        ASSERT_TRUE(fs::exists(file));
+    }
+}
+
+struct Outcome {
+    int status = 0;
+    std::string log, message;
+};
+
+Outcome generate(const Scratch& scratch, const std::string& schematic,
+                 const std::string& template_file = real_template, const std::string& name = cell) {
+    vialatch::Options options;
+    options.template_path = template_file;
+    options.schematic = schematic;
+    options.cell = name;
+    options.out_dir = scratch.out().string();
+    std::ostringstream log, message;
+    Outcome result;
+    result.status = vialatch::run(options, log, message);
+    result.log = log.str();
+    result.message = message.str();
+    return result;
+}
+
+// Failed run checks
+void expect_failure(const Scratch& scratch, const Outcome& result, const std::string& cause) {
+    EXPECT_NE(result.status, 0);
+    EXPECT_NE(result.message.find(cause), std::string::npos) << "message: " << result.message;
+    for (const auto& file : outputs(scratch.out(), cell)) EXPECT_FALSE(fs::exists(file)) << file;
+}
+
+// Cell named first
+void expect_cell_failure(const Scratch& scratch, const Outcome& result, const std::string& cause) {
+    expect_failure(scratch, result, "vialatch-gen: error: " + cell + ": " + cause);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Schematic files
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, MissingSchematic) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    auto result = generate(scratch, (scratch.folder / "absent.spice").string());
+    expect_cell_failure(scratch, result, "cannot read the schematic");
+}
+
+TEST(RunErrors, TooFewFields) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    auto result = generate(scratch, scratch.write("bad.spice", subcircuit("A Y VDD VSS", "MN0 Y A\n")));
+    expect_cell_failure(scratch, result, "the device MN0 has too few fields");
+
+    // Model field missing
+    Scratch other;
+    std::string second_text = subcircuit("A Y VDD VSS", "MN0 Y A VSS VSS\n");
+    auto second_result = generate(other, other.write("bad.spice", second_text));
+    expect_cell_failure(other, second_result, "the device MN0 has too few fields");
+}
+
+TEST(RunErrors, UnknownModel) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string text = subcircuit("A Y VDD VSS",
+                                  "MN0 Y A VSS VSS nokit_nmos w=0.67u l=0.13u\n"
+                                  "MP0 Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto result = generate(scratch, scratch.write("bad.spice", text));
+    expect_cell_failure(scratch, result, "the device MN0 uses the unknown model 'nokit_nmos'");
+}
+
+// ----------------------------------------------------------------------------
+// Device sizes
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, WrongLength) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    auto result = generate(scratch, scratch.write("bad.spice", inverter("w=0.67u l=0.15u")));
+    expect_cell_failure(scratch, result, "the device MN0 has L = 0.15");
+    EXPECT_NE(result.message.find("the template allows only 0.13"), std::string::npos) << result.message;
+
+    // One grid step over
+    Scratch other;
+    std::string second_text = inverter("w=0.67u l=0.13u", "w=0.92u l=0.135u");
+    auto second_result = generate(other, other.write("bad.spice", second_text));
+    expect_cell_failure(other, second_result, "the device MP0 has L = 0.135");
+}
+
+TEST(RunErrors, TooWideToFold) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    auto result = generate(scratch, scratch.write("bad.spice", inverter("w=5u l=0.13u")));
+    expect_cell_failure(scratch, result, "the device MN0 (W = 5.0");
+    EXPECT_NE(result.message.find("needs 8 fingers in its band of 0.67"), std::string::npos) << result.message;
+    EXPECT_NE(result.message.find("the template allows 4"), std::string::npos) << result.message;
+
+    // Just past four fingers
+    Scratch other;
+    auto second_result = generate(other, other.write("bad.spice", inverter("w=2.685u l=0.13u")));
+    expect_cell_failure(other, second_result, "the device MN0 (W = 2.685");
+    EXPECT_NE(second_result.message.find("needs 5 fingers"), std::string::npos) << second_result.message;
+}
+
+TEST(RunErrors, FingersOffGrid) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    auto result = generate(scratch, scratch.write("bad.spice", inverter("w=0.683u l=0.13u")));
+    expect_cell_failure(scratch, result, "the device MN0 cannot be folded into 2 equal fingers on the 5 nm grid");
+
+    // One grid step over the band
+    Scratch other;
+    auto second_result = generate(other, other.write("bad.spice", inverter("w=0.675u l=0.13u")));
+    expect_cell_failure(other, second_result, "the device MN0 cannot be folded into 2 equal fingers");
+}
+
+// ----------------------------------------------------------------------------
+// Connectivity
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, FloatingGate) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string text = subcircuit("A Y VDD VSS",
+                                  "MN0 Y G VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP0 Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto result = generate(scratch, scratch.write("bad.spice", text));
+    expect_cell_failure(scratch, result, "the gate net G floats");
+}
+
+TEST(RunErrors, PortTouchesNoDevice) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string text = subcircuit("A B Y VDD VSS",
+                                  "MN0 Y A VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP0 Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto result = generate(scratch, scratch.write("bad.spice", text));
+    expect_cell_failure(scratch, result, "the port B touches no device");
+}
+
+TEST(RunErrors, UnreadableNetName) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string text = subcircuit("A<0> Y VDD VSS",
+                                  "MN0 Y A<0> VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP0 Y A<0> VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto result = generate(scratch, scratch.write("bad.spice", text));
+    expect_cell_failure(scratch, result, "cannot parse the port name 'A<0>'");
+
+    // Inside a device line
+    Scratch other;
+    std::string second_text = subcircuit("A Y VDD VSS",
+                                       "MN0 Y A net.1 VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                       "MN1 net.1 A VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                       "MP0 Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto second_result = generate(other, other.write("bad.spice", second_text));
+    expect_cell_failure(other, second_result, "cannot parse the net name 'net.1' of MN0");
+}
+
+TEST(RunErrors, BodyOnWrongSupply) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string text = subcircuit("A Y VDD VSS",
+                                  "MN0 Y A VSS VDD sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP0 Y A VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto result = generate(scratch, scratch.write("bad.spice", text));
+    expect_cell_failure(scratch, result, "the device MN0 has its body on VDD; it must be VSS");
+
+    // PMOS body on ground
+    Scratch other;
+    std::string second_text = subcircuit("A Y VDD VSS",
+                                       "MN0 Y A VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                       "MP0 Y A VDD VSS sg13_lv_pmos w=0.92u l=0.13u\n");
+    auto second_result = generate(other, other.write("bad.spice", second_text));
+    expect_cell_failure(other, second_result, "the device MP0 has its body on VSS; it must be VDD");
+}
+
+// ----------------------------------------------------------------------------
+// Template limits
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, WiderThanLargestWidth) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    json settings = load_json(real_template);
+    settings["solver"]["max_sites"] = 2;
+    std::string template_file = template_copy(scratch, settings);
+    auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_file);
+    expect_cell_failure(scratch, result, "no placement fits within the template's largest width of 2 sites");
+}
+
+TEST(RunErrors, LargestWidthJustEnough) {
+    // Placement only, no routing
+    Scratch scratch;
+    json settings = load_json(real_template);
+    settings["solver"]["max_sites"] = 3;
+    auto cell_template = vialatch::read_template(template_copy(scratch, settings));
+    auto netlist = vialatch::read_spice(scratch.write("inv.spice", inverter()), cell, cell_template.kinds);
+    EXPECT_EQ(vialatch::solve_placement(netlist, cell_template).optimum_sites, 3);
+}
+
+// ----------------------------------------------------------------------------
+// Kit and template files
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, MissingKitRule) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    json rules = load_json(kit_rule_path());
+    ASSERT_TRUE(rules["drc_rules"].contains("Cnt_f"));
+    rules["drc_rules"].erase("Cnt_f");
+    std::string rule_path = scratch.write("rules.json", rules.dump(1));
+    json settings = load_json(real_template);
+    settings["kit"]["rules"] = rule_path;
+    std::string template_file = template_copy(scratch, settings);
+    auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_file);
+    expect_failure(scratch, result, "the kit rule file " + rule_path + " has no rule Cnt_f");
+}
+
+TEST(RunErrors, UnchangedKitRuleCopyReads) {
+    Scratch scratch;
+    json rules = load_json(kit_rule_path());
+    std::string rule_path = scratch.write("rules.json", rules.dump(1));
+    json settings = load_json(real_template);
+    settings["kit"]["rules"] = rule_path;
+    auto cell_template = vialatch::read_template(template_copy(scratch, settings));
+    EXPECT_EQ(cell_template.rules("Cnt_f"), 110);
+    EXPECT_EQ(cell_template.rules.path, rule_path);
+}
+
+TEST(RunErrors, UnknownLayerFile) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    json settings = load_json(real_template);
+    std::string layers = (scratch.folder / "nokit.lyp").string();
+    settings["kit"]["layers"] = layers;
+    auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+    expect_failure(scratch, result, "cannot read the kit layer file " + layers);
+}
+
+TEST(RunErrors, MissingTemplate) {
+    Scratch scratch;
+    plant_old_output(scratch.out(), cell);
+    std::string template_file = (scratch.folder / "absent.json").string();
+    auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_file);
+    expect_failure(scratch, result, "cannot read the template " + template_file);
+}
+
+TEST(RunErrors, TemplateErrorsNameTheCell) {
+    // Missing rule
+    {
+        Scratch scratch;
+        json rules = load_json(kit_rule_path());
+        rules["drc_rules"].erase("Cnt_f");
+        json settings = load_json(real_template);
+        settings["kit"]["rules"] = scratch.write("rules.json", rules.dump(1));
+        auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+        expect_cell_failure(scratch, result, "the kit rule file");
+    }
+    // Missing layer file
+    {
+        Scratch scratch;
+        json settings = load_json(real_template);
+        settings["kit"]["layers"] = (scratch.folder / "nokit.lyp").string();
+        auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+        expect_cell_failure(scratch, result, "cannot read the kit layer file");
+    }
+    // Missing template
+    {
+        Scratch scratch;
+        std::string template_file = (scratch.folder / "absent.json").string();
+        auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_file);
+        expect_cell_failure(scratch, result, "cannot read the template");
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Fill cell
+// ----------------------------------------------------------------------------
+
+TEST(RunErrors, FillCellWritesAllOutputs) {
+    Scratch scratch;
+    auto result = generate(scratch, root + "/cells/vi_fill_1.spice", real_template, "vi_fill_1");
+    EXPECT_EQ(result.status, 0) << result.message;
+    EXPECT_TRUE(result.message.empty()) << result.message;
+    for (const auto& file : outputs(scratch.out(), "vi_fill_1")) {
+        EXPECT_TRUE(fs::exists(file)) << file;
+        EXPECT_GT(fs::file_size(file), 0u) << file;
+    }
+    json report = load_json((scratch.out() / "solve" / "vi_fill_1.json").string());
+    EXPECT_EQ(report["cell"], "vi_fill_1");
+    EXPECT_EQ(report["sites"], 1);
+}

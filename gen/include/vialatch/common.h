@@ -48,7 +48,7 @@ inline Rect box(nm cx, nm cy, nm half_w, nm half_h) {
     return Rect{cx - half_w, cy - half_h, cx + half_w, cy + half_h};
 }
 
-// Squared Euclidean distance between two rectangles, zero when they meet
+// Euclidean distance between two rectangles, zero when they meet
 inline double distance(const Rect& a, const Rect& b) {
     nm dx = std::max<nm>({0, b.x1 - a.x2, a.x1 - b.x2});
     nm dy = std::max<nm>({0, b.y1 - a.y2, a.y1 - b.y2});
