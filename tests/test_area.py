@@ -8,10 +8,12 @@ import tomllib
 import klayout.db as db
 import pytest
 
+from char.readback import load_template, template_layers
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "vialatch.limits.toml"
 BUILT = ["vi_tie", "vi_inv_1"]
-BOUNDARY = (189, 4)
+BOUNDARY = template_layers(load_template(ROOT / "tech" / "template.json"))["prBoundary.boundary"]
 
 # ----------------------------------------------------------------------------
 # Outline and limits
