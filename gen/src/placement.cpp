@@ -203,24 +203,42 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int s
     nm width = sites * tp.site_width;
     build(m, s, fingers, tp, width, plain);
 
-    for (int k = 0; k < tp.solver.placements_per_width; ++k) {
-        std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
-        if (counted_check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) != z3::sat) break;
-        z3::model model = s.get_model();
-        std::vector<Finger> solved = fingers;
-        z3::expr_vector differ(ctx);
-        for (std::size_t i = 0; i < fingers.size(); ++i) {
-            solved[i].pos = model.eval(m.pos[i], true).get_numeral_int();
-            solved[i].flip = model.eval(m.flip[i], true).is_true();
-            solved[i].x = model.eval(m.x[i], true).get_numeral_int64();
-            differ.push_back(m.pos[i] != solved[i].pos);
-            differ.push_back(m.flip[i] != ctx.bool_val(solved[i].flip));
+    // Aligned gates first: NMOS and PMOS of one gate net in one column
+    z3::expr aligned = ctx.int_val(0);
+    int most = 0;
+    for (std::size_t i = 0; i < fingers.size(); ++i)
+        for (std::size_t j = 0; j < fingers.size(); ++j)
+            if (!fingers[i].pmos && fingers[j].pmos && fingers[i].gate == fingers[j].gate) {
+                aligned = aligned + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
+                ++most;
+            }
+
+    std::vector<z3::expr> blocked;
+    std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
+    for (int target = most; target >= 0; --target) {
+        s.push();
+        s.add(aligned >= target);
+        for (const auto& b : blocked) s.add(b);
+        while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
+            if (counted_check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) != z3::sat) break;
+            z3::model model = s.get_model();
+            std::vector<Finger> solved = fingers;
+            z3::expr_vector differ(ctx);
+            for (std::size_t i = 0; i < fingers.size(); ++i) {
+                solved[i].pos = model.eval(m.pos[i], true).get_numeral_int();
+                solved[i].flip = model.eval(m.flip[i], true).is_true();
+                solved[i].x = model.eval(m.x[i], true).get_numeral_int64();
+                differ.push_back(m.pos[i] != solved[i].pos);
+                differ.push_back(m.flip[i] != ctx.bool_val(solved[i].flip));
+            }
+            Placement placed = compact(solved, tp, plain);
+            placed.sites = sites;
+            placed.width = width;
+            out.candidates.push_back(placed);
+            blocked.push_back(z3::mk_or(differ));
+            s.add(blocked.back());
         }
-        Placement placed = compact(solved, tp, plain);
-        placed.sites = sites;
-        placed.width = width;
-        out.candidates.push_back(placed);
-        s.add(z3::mk_or(differ));
+        s.pop();
     }
     return out;
 }

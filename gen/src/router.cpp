@@ -595,16 +595,21 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool o
             s.pop();
             return better;
         };
-        // Bisection: the bound one below the value kept is left unsat
+        // z3's optimiser finds each optimum; a plain check one step below proves it
         auto minimise = [&](const std::string& stage, const z3::expr& objective, const z3::expr& keep, long long& value) {
-            long long low = 0;
-            while (low < value) {
-                long long mid = low + (value - low) / 2;
-                if (improve(stage, objective <= static_cast<int>(mid) && keep))
-                    value = best.eval(objective, true).get_numeral_int64();
-                else
-                    low = mid + 1;
+            z3::optimize opt(ctx);
+            z3::params p(ctx);
+            p.set("rlimit", rlimit);
+            opt.set(p);
+            for (const auto& a : s.assertions()) opt.add(a);
+            opt.add(keep);
+            opt.minimize(objective);
+            if (counted_check(opt, geometry.cell, stage + where, rlimit, out.counts) == z3::sat) {
+                best = opt.get_model();
+                value = best.eval(objective, true).get_numeral_int64();
             }
+            while (value > 0 && improve(stage + " proof", objective <= static_cast<int>(value - 1) && keep))
+                value = best.eval(objective, true).get_numeral_int64();
         };
         if (optimise) {
             long long missing_value = missing, wire_value = wire;

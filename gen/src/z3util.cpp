@@ -7,14 +7,16 @@
 namespace vialatch {
 
 void configure(z3::solver& solver, unsigned rlimit, unsigned seed) {
+    // Global seeds reach the optimiser's inner solvers too
+    z3::set_param("smt.random_seed", static_cast<int>(seed));
+    z3::set_param("sat.random_seed", static_cast<int>(seed));
     z3::params p(solver.ctx());
     p.set("rlimit", rlimit);
     p.set("random_seed", seed);
     solver.set(p);
 }
 
-static unsigned long long rlimit_count(z3::solver& solver) {
-    z3::stats st = solver.statistics();
+static unsigned long long rlimit_count(const z3::stats& st) {
     for (unsigned i = 0; i < st.size(); ++i)
         if (st.key(i) == "rlimit count")
             return st.is_uint(i) ? st.uint_value(i) : static_cast<unsigned long long>(st.double_value(i));
@@ -29,12 +31,29 @@ z3::check_result counted_check(z3::solver& solver, const std::string& cell, cons
     } catch (const z3::exception& e) {
         throw Error(cell + ": z3 failed in stage " + stage + " (rlimit " + std::to_string(rlimit) + "): " + e.msg());
     }
-    unsigned long long used = rlimit_count(solver);
+    unsigned long long used = rlimit_count(solver.statistics());
     std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
     counts.push_back({stage, word, used});
     if (result == z3::unknown)
         throw Error(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
                     " (count " + std::to_string(used) + ", reason: " + solver.reason_unknown() + ")");
+    return result;
+}
+
+z3::check_result counted_check(z3::optimize& optimizer, const std::string& cell, const std::string& stage,
+                               unsigned rlimit, std::vector<StageCount>& counts) {
+    z3::check_result result;
+    try {
+        result = optimizer.check();
+    } catch (const z3::exception& e) {
+        throw Error(cell + ": z3 failed in stage " + stage + " (rlimit " + std::to_string(rlimit) + "): " + e.msg());
+    }
+    unsigned long long used = rlimit_count(optimizer.statistics());
+    std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
+    counts.push_back({stage, word, used});
+    if (result == z3::unknown)
+        throw Error(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
+                    " (count " + std::to_string(used) + ")");
     return result;
 }
 

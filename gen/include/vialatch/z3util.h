@@ -20,4 +20,7 @@ void configure(z3::solver& solver, unsigned rlimit, unsigned seed);
 z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts);
 
+z3::check_result counted_check(z3::optimize& optimizer, const std::string& cell, const std::string& stage,
+                               unsigned rlimit, std::vector<StageCount>& counts);
+
 }  // namespace vialatch
