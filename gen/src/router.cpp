@@ -358,7 +358,8 @@ void Router::build() {
         Rect pad = box(columns_[c], tp_.gate_row, pad_half, pad_half);
         Rect metal = box(columns_[c], tp_.gate_row, cnt + endcap, m1);
         if (node < 0 || !inside(Layer::poly, pad) || !inside(Layer::metal1, metal)) continue;
-        int e = add_edge(poly[c], node, 0, "pad_" + std::to_string(c));
+        int e = add_edge(poly[c], node, 2 * pad_half, "pad_" + std::to_string(c));
+        wire_ = wire_ + z3::ite(edges_[e].used, ctx_.int_val(static_cast<int>(2 * pad_half)), ctx_.int_val(0));
         z3::expr net = vertices_[node].net;
         shapes_.push_back({Layer::poly, pad, edges_[e].used, net, false, "pad"});
         shapes_.push_back({Layer::cont, box(columns_[c], tp_.gate_row, cnt, cnt), edges_[e].used, net, false, "gcont"});
