@@ -56,8 +56,8 @@ reported by more than one pass share one row and keep every ID.
        and is set again from the times measured on the first cells
        ("ViaLatch Architecture", sections 9 and 11).
      - CI prints the time of each stage and of each fault. The measured
-       table is kept in the budget document of the project.
-     - CI prints the time of each stage, and the budget document holds the
+       table is kept in "ViaLatch CI Budget".
+     - CI prints the time of each stage, and "ViaLatch CI Budget" holds the
        measured table. The two faults come with steps 2 and 6 and stay on
        the pending list until then.
    * - L1
@@ -73,7 +73,11 @@ reported by more than one pass share one row and keep every ID.
        vi_dlhq_1 ("ViaLatch Architecture", section 3.2).
      - The fault entry ``poly_spacing_dropped`` with ``fails = "drc"`` in
        every sign-off run from the latch step on.
-     - Comes with vi_dlhq_1 in step 6 and stays on the pending list.
+     - The generator keeps the two rules apart now. In its routing model,
+       shapes that join must share a net, and shapes closer than the
+       layer's spacing must be bridged by one shape of their net, and the
+       placement pitch of two gates carries Gat.b apart from both. The fault
+       comes with vi_dlhq_1 in step 6 and stays on the pending list.
    * - O1
      - high
      - The library has no buffer until vi_buf_2 and vi_inv_4 exist. The
@@ -103,7 +107,7 @@ reported by more than one pass share one row and keep every ID.
      - The run count and time printed by the characterisation stage in CI,
        and a test in which a bisection finds a known threshold of a test
        circuit to 1 ps.
-     - CI prints the time of each stage, and the budget document holds the
+     - CI prints the time of each stage, and "ViaLatch CI Budget" holds the
        measured table. The characteriser and its bisection test come with
        step 4 and stay on the pending list.
    * - B3
@@ -210,7 +214,9 @@ the plan allows each of them. This was found by reading. Nothing was
 simulated for these cases yet, because the cells and the block that they
 concern do not exist. The rule of each case is now written for its part, and
 each case stays on the pending list under the row of that part until the part
-is built and the case has been simulated.
+is built and the case has been simulated. The rules of cases 1 and 2 are
+written in "ViaLatch Cells", section 3, and those of cases 3 and 4 in
+"ViaLatch Register-File Block", section 2.
 
 Table 2 lists the four cases.
 

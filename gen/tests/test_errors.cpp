@@ -8,6 +8,8 @@
 #include "vialatch/placement.h"
 #include "vialatch/template.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -23,38 +25,17 @@ using json = nlohmann::json;
 
 namespace {
 
+using testsupport::Scratch;
+
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
 
-const std::string root = VIALATCH_ROOT;
+using testsupport::root;
 const std::string real_template = root + "/tech/template.json";
 
 // Cell of the written schematics
 const std::string cell = "vi_bad";
-
-// Fresh temporary folder
-struct Scratch {
-    fs::path folder;
-    Scratch() {
-        static int serial = 0;
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder = fs::temp_directory_path() / ("vialatch_errors_" + std::string(info->name()) + "_" +
-                                              std::to_string(::getpid()) + "_" + std::to_string(serial++));
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-    }
-    ~Scratch() {
-        std::error_code ec;
-        fs::remove_all(folder, ec);
-    }
-    std::string write(const std::string& name, const std::string& text) const {
-        fs::path file = folder / name;
-        std::ofstream(file) << text;
-        return file.string();
-    }
-    fs::path out() const { return folder / "out"; }
-};
 
 json load_json(const std::string& path) {
     std::ifstream in(path);

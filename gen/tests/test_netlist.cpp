@@ -5,6 +5,8 @@
 #include "vialatch/common.h"
 #include "vialatch/netlist.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 
 #include <filesystem>
@@ -16,11 +18,13 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using testsupport::Scratch;
+
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
 
-const std::string root = VIALATCH_ROOT;
+using testsupport::root;
 
 // Kinds of the real template
 vialatch::DeviceKinds kit_kinds() {
@@ -33,27 +37,6 @@ vialatch::DeviceKinds kit_kinds() {
     kinds.ground = "VSS";
     return kinds;
 }
-
-// Fresh temporary folder
-struct Scratch {
-    fs::path folder;
-    Scratch() {
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder = fs::temp_directory_path() /
-                 ("vialatch_netlist_" + std::string(info->name()) + "_" + std::to_string(::getpid()));
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-    }
-    ~Scratch() {
-        std::error_code ec;
-        fs::remove_all(folder, ec);
-    }
-    std::string write(const std::string& name, const std::string& text) const {
-        fs::path file = folder / name;
-        std::ofstream(file) << text;
-        return file.string();
-    }
-};
 
 }  // namespace
 

@@ -7,6 +7,8 @@
 #include "vialatch/placement.h"
 #include "vialatch/template.h"
 
+#include "scratch.h"
+
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
 
@@ -22,37 +24,18 @@ using vialatch::nm;
 
 namespace {
 
+using testsupport::Scratch;
+
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
 
-const std::string root = VIALATCH_ROOT;
+using testsupport::root;
 
 const vialatch::Template& shared_template() {
     static const vialatch::Template cell_template = vialatch::read_template(root + "/tech/template.json");
     return cell_template;
 }
-
-// Fresh folder, removed at the end
-struct Scratch {
-    fs::path folder;
-    Scratch() {
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder = fs::temp_directory_path() /
-              ("vialatch_placement_" + std::string(info->name()) + "_" + std::to_string(::getpid()));
-        fs::remove_all(folder);
-        fs::create_directories(folder);
-    }
-    ~Scratch() {
-        std::error_code ec;
-        fs::remove_all(folder, ec);
-    }
-    std::string write(const std::string& name, const std::string& text) const {
-        fs::path pitch = folder / name;
-        std::ofstream(pitch) << text;
-        return pitch.string();
-    }
-};
 
 vialatch::Netlist parse(const Scratch& scratch, const std::string& cell, const std::string& ports,
                         const std::string& body) {
