@@ -120,4 +120,4 @@ LU.a and LU.b allow 20 um from any diffusion to a tie. With taps every P um in a
 7 Solver Limits
 ---------------
 
-The solver section of the template holds the fixed seed (7), the largest width tried (24 sites), the most fingers of one device (4), the rlimit counts of placement (2e7) and of routing (1.5e8) for each z3 check, the number of placements enumerated at each width (8), the offset step of a placement in its cell (0.01 um), and the rounds allowed for the Metal1 area repair (8). Every limit is a count, never a time.
+The solver section of the template holds the fixed seed (7), the largest width tried (24 sites), the most fingers of one device (4), the rlimit counts of placement (2e7) and of routing (4e8) for each z3 check, the number of placements enumerated at each width (8), the offset step of a placement in its cell (0.01 um), and the rounds allowed for the Metal1 area repair (8). Every limit is a count, never a time.

@@ -1,0 +1,69 @@
+ViaLatch CI Budget
+==================
+
+1 Measured Stages
+-----------------
+
+CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", section 11, Table 5). ``.ci/run`` prints the elapsed time of each of its stages. The times in Table 1 come from one run of ``.ci/run`` on a clean clone of commit 342c83f on 2026-12-19, held to 2 cores with ``taskset -c 0,1`` and run with an empty HOME. The run ended in ``SIGNOFF OPEN`` and took 186 s in all.
+
+.. list-table:: Table 1. Budget and measured time of each stage
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Stage (Table 5)
+     - Budget (min)
+     - Measured (s)
+     - Stages of ``.ci/run`` in the run
+   * - packages and virtual environment
+     - 3
+     - 16
+     - packages 5 s, virtual environment 11 s
+   * - generator build and unit tests
+     - 3
+     - 42
+     - generator build 42 s (the unit tests run in the test stage, 0.3 s)
+   * - generate and prove 12 cells
+     - 7
+     - 104
+     - generate cells, 5 of 12 cells, no enumerator yet
+   * - read back and extract
+     - 2
+     - 0
+     - read back; extraction runs inside the signoff run
+   * - characterise 12 cells at 2 corners, 3 with the block
+     - 8
+     - not run
+     - the characteriser is not built yet
+   * - both blocks, synthesis to routed GDS
+     - 8
+     - not run
+     - no block is built yet
+   * - pytest
+     - 3
+     - 3
+     - unit and pytest tests (ctest and pytest together)
+   * - signoff run of the library, without faults
+     - 8
+     - 21
+     - signoff run (make)
+   * - fault rebuilds and re-checks
+     - 6
+     - not run
+     - no fault is planted yet
+   * - signoff run of the block
+     - 8
+     - not run
+     - no block is built yet
+   * - total
+     - 56
+     - 186
+     -
+
+2 Generation
+------------
+
+The generate stage runs the cells in parallel, one process per core. Its time is set by vi_tie, which took 103 s. vi_inv_1 took 4 s, and the tap and fills take under 0.01 s each. Each cell's solve report (``build/solve/NAME.json``) gives its time and, for each z3 stage, the calls and the largest resource count that the solver reported. For vi_tie in this run the two stages of the wire length reported by far the largest counts: 7.8e7 for the optimiser's search for the least wire length, and 1.52e8 for the solver after the check one step below that proves it. Every other stage stayed under 4e6.
+
+The routing limit of each check was raised from 1.5e8 to 4e8 after this run, because the count of that proof came too close to the limit. A limit only ends a check that would run past it, so the raise changes no result.
+
+No stage is over its budget. The generate stage holds 1.7 of its 7 minutes with 5 of the 12 cells, while the latches have 12 to 18 transistors. The proof of the wire length grows fastest with the size of the routing grid, so the generate budget is the first to be set again, with the measured counts of the routing cases, when the routing model is completed at latch scale.
