@@ -7,11 +7,16 @@ JOBS    ?= $(shell nproc)
 VENV    := build/venv
 PY      := $(VENV)/bin/python
 GEN     := build/gen/vialatch-gen
+ENUM    := build/gen/vialatch-enum
+BUILT   := build/gen/.built
 CELLS   := vi_tap vi_fill_1 vi_fill_2 vi_tie vi_inv_1
 GDS     := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp) gen/CMakeLists.txt
+SMALL   := vi_tie vi_inv_1
+CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
+REPORTS := $(CASES:%=build/cases/solve/%.json)
+SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen cells readback signoff test ctest pytest clean
+.PHONY: all venv gen cells readback prove placement-reports signoff test ctest pytest clean
 
 all: signoff
 
@@ -30,11 +35,16 @@ $(VENV)/.installed: requirements.txt
 # Generator
 # ----------------------------------------------------------------------------
 
-gen: $(GEN)
+gen: $(BUILT)
 
-$(GEN): $(VENV)/.installed $(SOURCES)
+# A build folder copied from elsewhere keeps a CMake cache of its old place
+$(BUILT): $(VENV)/.installed $(SOURCES)
+	@if [ -f build/gen/CMakeCache.txt ] && \
+	    ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/gen' build/gen/CMakeCache.txt; then \
+	  rm -rf build/gen; fi
 	cmake -S gen -B build/gen -DZ3_ROOT=$$($(PY) -c 'import os, z3; print(os.path.dirname(z3.__file__))') > build/cmake.out
 	cmake --build build/gen -j $(JOBS)
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Cells
@@ -42,22 +52,46 @@ $(GEN): $(VENV)/.installed $(SOURCES)
 
 cells: $(GDS)
 
-build/gds/%.gds: cells/%.spice tech/template.json $(GEN)
+build/gds/%.gds build/lef/%.lef build/solve/%.json: cells/%.spice tech/template.json $(BUILT)
 	$(GEN) --cell $* --schematic $< --template tech/template.json --out build
 
 readback: $(GDS) $(VENV)/.installed
 	$(PY) -m char.readback --template tech/template.json $(GDS)
 
 # ----------------------------------------------------------------------------
+# Placement optimum against the enumerator
+# ----------------------------------------------------------------------------
+
+build/cases/solve/%.json: tests/cases/placement/%.spice tech/template.json $(BUILT)
+	$(GEN) --placement-only --cell $* --schematic $< --template tech/template.json --out build/cases
+
+placement-reports: $(BUILT)
+	for cell in $(SMALL); do \
+	  $(GEN) --placement-only --cell $$cell --schematic cells/$$cell.spice --template tech/template.json --out build || exit 1; \
+	done
+
+prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
+	@status=0; \
+	for cell in $(SMALL); do \
+	  $(ENUM) --template tech/template.json --cell $$cell --schematic cells/$$cell.spice \
+	    --report build/solve/$$cell.json || status=1; \
+	done; \
+	for cell in $(CASES); do \
+	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/placement/$$cell.spice \
+	    --report build/cases/solve/$$cell.json || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: readback
+signoff: readback prove
 	signoff run signoff/vialatch.toml
 
 test: ctest pytest
 
-ctest: $(GEN)
+ctest: $(BUILT)
 	ctest --test-dir build/gen --output-on-failure -j $(JOBS)
 
 pytest: $(GDS) $(VENV)/.installed

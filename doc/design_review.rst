@@ -58,8 +58,9 @@ reported by more than one pass share one row and keep every ID.
      - CI prints the time of each stage and of each fault. The measured
        table is kept in "ViaLatch CI Budget".
      - CI prints the time of each stage, and "ViaLatch CI Budget" holds the
-       measured table. The two faults come with steps 2 and 6 and stay on
-       the pending list until then.
+       measured table. ``width_objective_low`` is planted and rewrites only
+       the solve reports of vi_inv_1 and vi_tie. ``poly_spacing_dropped``
+       comes with step 6 and stays on the pending list until then.
    * - L1
      - high
      - With Gat.b dropped, the width objective pulls two series gates
@@ -190,9 +191,10 @@ reported by more than one pass share one row and keep every ID.
      - Every unshared terminal uses the contacted extension of 0.34 um in
        both programs ("ViaLatch Architecture", section 3.2).
      - A unit test in each program in which that row needs 7 sites.
-     - Built into the placement model of the generator, with a unit test in
-       the generator. The twin test of the enumerator comes with the
-       enumerator in step 2 and stays on the pending list.
+     - Built into both programs. The unit tests of the generator and of the
+       enumerator each place two NMOS pairs with a break between them at 7
+       sites, and the case case_two_pairs is confirmed by the enumerator in
+       CI.
    * - L4
      - medium
      - The fast corner was to be added to the locked limits file at the block

@@ -85,7 +85,9 @@ Gate centres follow the rules below. A gate is L = 0.13 um (Gat.a1 and Gat.a2).
 * A shared terminal without a contact, a node of a series stack that nothing else touches, puts the next gate 0.31 away: L plus Gat.b.
 * An unshared terminal, at a break or a row end, carries its own contact and reaches 0.34 past its gate edge: Cnt.f plus Cnt.a plus Cnt.c. Two such terminals are Act.b apart, so gates across a break are 1.02 apart.
 * A contact column lies 0.255 from its gate centre.
-* NMOS and PMOS gates of one net may share a column. Gates of different nets in the two bands stay 0.31 apart, because their poly meets in the gate row.
+* NMOS and PMOS gates of one net may share a column, with one stripe through the gate row. Gates of different nets in the two bands stay 0.31 apart, or share a column as a split gate.
+
+A split gate cuts the column's poly in the gap between the bands. The NMOS stripe ends on a jog of Gat.a (0.13) high whose bottom is Gat.d above the NMOS band (y 1.01 to 1.14), and the PMOS stripe starts on a second jog Gat.b higher (y 1.32 to 1.45), which keeps Gat.d to the PMOS band. The stripes keep their Gat.c end caps (1.14 is above 0.94 + 0.18, and 1.32 is below 1.56 less 0.18). Each jog runs sideways to a pad of its own in the gate row, and a pad joins the jogs and the bar of its column, so the router must keep each pad Gat.b from the other net's stripe. The placement model allows split columns wherever the pitches allow them. Whether their pads fit is decided by the router, so a split column can make the routed width greater than the placement optimum.
 
 Where two devices of different width share a terminal, the wider diffusion starts Gat.d (0.07) from the narrower gate, and contacts in that column use the rows of the narrower device.
 

@@ -44,6 +44,27 @@ json counts_json(const std::vector<StageCount>& counts) {
     return out;
 }
 
+json placement_json(const PlacementSolve& placed) {
+    return {{"optimum_sites", placed.optimum_sites},
+            {"proof", placed.proof},
+            {"candidates_at_optimum", placed.candidates.size()}};
+}
+
+// Offsets of a placement in its cell: every step, or a spread of at most the
+// template's count from the left edge to the right
+std::vector<nm> offsets(nm slack, const Template& tp) {
+    nm step = tp.solver.offset_step;
+    nm count = slack / step + 1;
+    std::vector<nm> out;
+    if (count <= tp.solver.offsets_per_placement) {
+        for (nm k = 0; k < count; ++k) out.push_back(k * step);
+        return out;
+    }
+    nm most = tp.solver.offsets_per_placement;
+    for (nm k = 0; k < most; ++k) out.push_back((slack / step) * k / (most - 1) * step);
+    return out;
+}
+
 // ----------------------------------------------------------------------------
 // Transistor cells
 // ----------------------------------------------------------------------------
@@ -64,7 +85,7 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
         for (const auto& candidate : candidates) {
             ++tried_placements;
             nm slack = candidate.width - tp.activ_keepout() - candidate.extent_right;
-            for (nm offset = 0; offset <= slack; offset += tp.solver.offset_step) {
+            for (nm offset : offsets(slack, tp)) {
                 ++tried_offsets;
                 CellGeometry geometry = derive_geometry(netlist, candidate, offset, tp);
                 RouteAttempt first = route_cell(geometry, tp, false);
@@ -89,9 +110,8 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                                        {"gate_x_um", to_um(f.x + offset)}});
                 json access = json::object();
                 for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
-                report["placement"] = {{"optimum_sites", placed.optimum_sites},
-                                       {"proof", placed.proof},
-                                       {"candidates_at_optimum", placed.candidates.size()}};
+                report["placement"] = placement_json(placed);
+                report["transistors"] = candidate.fingers.size();
                 std::string because;
                 if (sites > placed.optimum_sites)
                     because = "no enumerated placement routed at " + std::to_string(sites - 1) + " sites";
@@ -149,6 +169,19 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         } else {
             if (netlist.devices.empty())
                 throw Error(options.cell + ": the schematic has no device and the template names it neither tap nor fill");
+            if (options.placement_only) {
+                PlacementSolve placed = solve_placement(netlist, tp);
+                report["placement"] = placement_json(placed);
+                report["transistors"] = fold(netlist, tp).size();
+                report["z3"] = counts_json(placed.counts);
+                report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                fs::create_directories(out.report.parent_path());
+                std::ofstream r(out.report);
+                r << report.dump(2) << "\n";
+                if (!r) throw Error("writing " + out.report.string() + " failed");
+                log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
+                return 0;
+            }
             layout = solve_cell(netlist, tp, report, log);
         }
         report["sites"] = layout.width / tp.site_width;

@@ -25,8 +25,9 @@ int main(int argc, char** argv) {
         else if (arg == "--schematic") options.schematic = value();
         else if (arg == "--cell") options.cell = value();
         else if (arg == "--out") options.out_dir = value();
+        else if (arg == "--placement-only") options.placement_only = true;
         else {
-            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR]\n";
+            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR] [--placement-only]\n";
             return 2;
         }
     }

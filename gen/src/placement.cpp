@@ -139,7 +139,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         for (std::size_t j = 0; j < n; ++j) {
             if (fingers[i].pmos || !fingers[j].pmos) continue;
             z3::expr apart = m.x[i] - m.x[j] >= static_cast<int>(p.plain) || m.x[j] - m.x[i] >= static_cast<int>(p.plain);
-            if (fingers[i].gate == fingers[j].gate) s.add(m.x[i] == m.x[j] || apart);
+            if (fingers[i].gate == fingers[j].gate || tp.split_gates) s.add(m.x[i] == m.x[j] || apart);
             else s.add(apart);
         }
 }
@@ -213,11 +213,20 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int s
                 ++most;
             }
 
+    // Split columns only after every placement without one
+    z3::expr splits = ctx.int_val(0);
+    for (std::size_t i = 0; i < fingers.size(); ++i)
+        for (std::size_t j = 0; j < fingers.size(); ++j)
+            if (!fingers[i].pmos && fingers[j].pmos && fingers[i].gate != fingers[j].gate)
+                splits = splits + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
+
     std::vector<z3::expr> blocked;
     std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
+    for (int phase = 0; phase < 2; ++phase)
     for (int target = most; target >= 0; --target) {
         s.push();
         s.add(aligned >= target);
+        s.add(phase == 0 ? splits == 0 : splits > 0);
         for (const auto& b : blocked) s.add(b);
         while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
             if (counted_check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) != z3::sat) break;

@@ -45,6 +45,11 @@ CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement,
         g.terminals.push_back({pmos, net, x, y1, y2});
     };
 
+    for (const auto& f : placement.fingers) {
+        auto& column = g.gate_columns[f.x + offset];
+        (f.pmos ? column.pmos : column.nmos) = f.gate;
+    }
+
     for (bool row : {false, true}) {
         std::vector<Finger> fs;
         for (auto f : placement.fingers)
@@ -58,11 +63,13 @@ CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement,
             const Finger& f = fs[k];
             activ(row, f.x - half, f.x + half, f.width, f.gate);
 
-            // Gate stripe, reaching the gate row
-            Rect stripe = row ? Rect{f.x - half, tp.gate_row - pad_half, f.x + half, tp.pmos_top + tp.rules("Gat_c")}
-                              : Rect{f.x - half, tp.nmos_bottom - tp.rules("Gat_c"), f.x + half, tp.gate_row + pad_half};
+            // Gate stripe, reaching the gate row or, in a split column, its jog
+            bool split = g.gate_columns[f.x].split();
+            nm low_end = split ? tp.jog_high_bottom : tp.gate_row - pad_half;
+            nm high_end = split ? tp.jog_low_top : tp.gate_row + pad_half;
+            Rect stripe = row ? Rect{f.x - half, low_end, f.x + half, tp.pmos_top + tp.rules("Gat_c")}
+                              : Rect{f.x - half, tp.nmos_bottom - tp.rules("Gat_c"), f.x + half, high_end};
             g.fixed.push_back({Layer::poly, stripe, f.gate});
-            g.gate_columns[f.x] = f.gate;
 
             if (k == 0) {
                 activ(row, f.x - half - end, f.x - half, f.width, f.left());
@@ -222,6 +229,7 @@ class Router {
         return it == vertical_.end() ? -1 : it->second;
     }
     std::map<std::pair<std::size_t, std::size_t>, int> vertical_;
+    std::vector<std::pair<std::size_t, int>> pad_links_;  // (column, edge) joined only through a pad
     std::vector<Vertex> vertices_;
     std::vector<Edge> edges_;
     std::vector<Shape> shapes_;
@@ -244,7 +252,7 @@ void Router::build() {
     // Columns: contacts, gates and Metal2 tracks
     std::set<nm> cols;
     for (const auto& t : g_.terminals) cols.insert(t.x);
-    for (const auto& [x, net] : g_.gate_columns) cols.insert(x);
+    for (const auto& [x, column] : g_.gate_columns) cols.insert(x);
     std::set<nm> tracks;
     for (nm x = tp_.track_offset; x < g_.width; x += tp_.track_pitch) {
         cols.insert(x);
@@ -331,34 +339,58 @@ void Router::build() {
         if (f.layer == Layer::poly)
             shapes_.push_back({Layer::poly, f.rect, ctx_.bool_val(true), ctx_.int_val(net_index(f.net)), true, "stripe"});
 
-    // Gate-row poly positions, bars and pads
-    std::vector<int> poly(columns_.size(), -1);
-    nm zone_lo = tp_.gate_row - pad_half, zone_hi = tp_.gate_row + pad_half;
+    // Poly rows of the gap: the low jog, the pad row and the high jog
+    struct PolyRow { nm y1, y2; const char* name; };
+    const PolyRow prow[3] = {{tp_.jog_low_bottom, tp_.jog_low_top, "low"},
+                             {tp_.gate_row - pad_half, tp_.gate_row + pad_half, "bar"},
+                             {tp_.jog_high_bottom, tp_.jog_high_top, "high"}};
+    int rows_in_use = tp_.split_gates ? 3 : 1;
+    int first_row = tp_.split_gates ? 0 : 1;
+    std::vector<std::vector<int>> poly(3, std::vector<int>(columns_.size(), -1));
     for (std::size_t c = 0; c < columns_.size(); ++c) {
         auto gate = g_.gate_columns.find(columns_[c]);
-        if (gate != g_.gate_columns.end()) {
-            int n = net_index(gate->second);
-            poly[c] = add_vertex(ctx_.int_val(n), true, n);
-        } else {
-            z3::expr n = ctx_.int_const(("p_" + std::to_string(c)).c_str());
-            s_.add(n >= 0 && n <= nets);
-            poly[c] = add_vertex(n, false, 0);
+        for (int k = first_row; k < first_row + rows_in_use; ++k) {
+            if (gate != g_.gate_columns.end()) {
+                const GateColumn& column = gate->second;
+                if (column.split() && k == 1) continue;
+                std::string net = column.split() ? (k == 0 ? column.nmos : column.pmos) : column.net();
+                int n = net_index(net);
+                poly[k][c] = add_vertex(ctx_.int_val(n), true, n);
+            } else {
+                z3::expr n = ctx_.int_const(("p" + std::to_string(k) + "_" + std::to_string(c)).c_str());
+                s_.add(n >= 0 && n <= nets);
+                poly[k][c] = add_vertex(n, false, 0);
+            }
+        }
+        // A stripe joins its rows; elsewhere only a pad does
+        for (int k : {0, 2}) {
+            if (poly[k][c] < 0 || poly[1][c] < 0) continue;
+            int e = add_edge(poly[k][c], poly[1][c], 0, std::string("link_") + prow[k].name + "_" + std::to_string(c));
+            if (gate != g_.gate_columns.end()) s_.add(edges_[e].used);
+            else pad_links_.push_back({c, e});
         }
     }
-    for (std::size_t c = 0; c + 1 < columns_.size(); ++c) {
-        Rect bar{columns_[c], zone_lo, columns_[c + 1], zone_hi};
-        if (!inside(Layer::poly, bar)) continue;
-        int e = add_edge(poly[c], poly[c + 1], columns_[c + 1] - columns_[c], "bar_" + std::to_string(c));
-        shapes_.push_back({Layer::poly, bar, edges_[e].used, vertices_[poly[c]].net, false, "bar"});
-        emitted_.push_back({edges_[e].used, shapes_.back().net, {Layer::poly, bar, ""}});
-        wire_ = wire_ + z3::ite(edges_[e].used, ctx_.int_val(static_cast<int>(edges_[e].length)), ctx_.int_val(0));
-    }
+    for (int k = first_row; k < first_row + rows_in_use; ++k)
+        for (std::size_t c = 0; c + 1 < columns_.size(); ++c) {
+            if (poly[k][c] < 0 || poly[k][c + 1] < 0) continue;
+            Rect bar{columns_[c], prow[k].y1, columns_[c + 1], prow[k].y2};
+            if (!inside(Layer::poly, bar)) continue;
+            int e = add_edge(poly[k][c], poly[k][c + 1], columns_[c + 1] - columns_[c],
+                             std::string(prow[k].name) + "_" + std::to_string(c));
+            shapes_.push_back({Layer::poly, bar, edges_[e].used, vertices_[poly[k][c]].net, false, prow[k].name});
+            emitted_.push_back({edges_[e].used, shapes_.back().net, {Layer::poly, bar, ""}});
+            wire_ = wire_ + z3::ite(edges_[e].used, ctx_.int_val(static_cast<int>(edges_[e].length)), ctx_.int_val(0));
+        }
+    std::set<std::size_t> padded;
     for (std::size_t c = 0; c < columns_.size(); ++c) {
         int node = node_[c][gate_row];
         Rect pad = box(columns_[c], tp_.gate_row, pad_half, pad_half);
         Rect metal = box(columns_[c], tp_.gate_row, cnt + endcap, m1);
-        if (node < 0 || !inside(Layer::poly, pad) || !inside(Layer::metal1, metal)) continue;
-        int e = add_edge(poly[c], node, 2 * pad_half, "pad_" + std::to_string(c));
+        if (node < 0 || poly[1][c] < 0 || !inside(Layer::poly, pad) || !inside(Layer::metal1, metal)) continue;
+        int e = add_edge(poly[1][c], node, 2 * pad_half, "pad_" + std::to_string(c));
+        padded.insert(c);
+        for (const auto& [column, link] : pad_links_)
+            if (column == c) s_.add(z3::implies(edges_[link].used, edges_[e].used));
         wire_ = wire_ + z3::ite(edges_[e].used, ctx_.int_val(static_cast<int>(2 * pad_half)), ctx_.int_val(0));
         z3::expr net = vertices_[node].net;
         shapes_.push_back({Layer::poly, pad, edges_[e].used, net, false, "pad"});
@@ -368,6 +400,9 @@ void Router::build() {
         emitted_.push_back({edges_[e].used, shapes_.back().net, {Layer::cont, box(columns_[c], tp_.gate_row, cnt, cnt), ""}});
         emitted_.push_back({edges_[e].used, shapes_.back().net, {Layer::metal1, metal, ""}});
     }
+
+    for (const auto& [column, link] : pad_links_)
+        if (!padded.count(column)) s_.add(!edges_[link].used);
 
     // Diffusion terminals and their contacts
     for (std::size_t t = 0; t < g_.terminals.size(); ++t) {

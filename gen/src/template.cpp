@@ -178,6 +178,8 @@ Template read_template(const std::string& path) {
         tp.solver.rlimit_routing = need(s, "rlimit_routing", "solver.");
         tp.solver.placements_per_width = need(s, "placements_per_width", "solver.");
         tp.solver.offset_step = um(s, "offset_step", "solver.");
+        tp.solver.offsets_per_placement = need(s, "offsets_per_placement", "solver.");
+        if (tp.solver.offsets_per_placement < 2) throw Error("the template's solver.offsets_per_placement is under 2");
         tp.solver.area_rounds = need(s, "area_rounds", "solver.");
     } catch (const json::exception& e) {
         throw Error("the template " + path + " has a value of the wrong type: " + e.what());
@@ -188,6 +190,17 @@ Template read_template(const std::string& path) {
                              "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a",
                              "V1_c", "V1_c1", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
         tp.rules.raw(name);
+    // Split gates: an NMOS jog Gat.d above its band, a PMOS jog Gat.b above
+    // that, each Gat.a high; the pair must keep Gat.d to the PMOS band and
+    // leave both stripes their Gat.c end caps
+    tp.jog_low_bottom = tp.nmos_top + tp.rules("Gat_d");
+    tp.jog_low_top = tp.jog_low_bottom + tp.rules("Gat_a");
+    tp.jog_high_bottom = tp.jog_low_top + tp.rules("Gat_b");
+    tp.jog_high_top = tp.jog_high_bottom + tp.rules("Gat_a");
+    tp.split_gates = tp.jog_high_top + tp.rules("Gat_d") <= tp.pmos_bottom &&
+                     tp.jog_low_top >= tp.nmos_top + tp.rules("Gat_c") &&
+                     tp.jog_high_bottom <= tp.pmos_bottom - tp.rules("Gat_c");
+
     for (const char* name : {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
                              "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"})
         tp.layers(name);

@@ -13,6 +13,7 @@ struct Options {
     std::string schematic;
     std::string cell;
     std::string out_dir;
+    bool placement_only = false;  // solve report of the placement alone
 };
 
 // Returns the exit status; a failed run leaves no output for the cell

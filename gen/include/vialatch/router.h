@@ -29,6 +29,13 @@ struct Terminal {
     nm activ_bottom = 0, activ_top = 0;
 };
 
+// Gate nets of one poly column; both set and unequal in a split column
+struct GateColumn {
+    std::string nmos, pmos;
+    bool split() const { return !nmos.empty() && !pmos.empty() && nmos != pmos; }
+    const std::string& net() const { return nmos.empty() ? pmos : nmos; }
+};
+
 // Everything fixed by the placement and its offset
 struct CellGeometry {
     std::string cell;
@@ -37,7 +44,7 @@ struct CellGeometry {
     nm offset = 0;
     std::vector<NetRect> fixed;  // Activ and gate poly
     std::vector<Terminal> terminals;
-    std::map<nm, std::string> gate_columns;
+    std::map<nm, GateColumn> gate_columns;
     std::vector<std::string> nets, pins;
 };
 

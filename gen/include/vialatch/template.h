@@ -43,6 +43,7 @@ struct SolverLimits {
     unsigned rlimit_routing = 0;
     int placements_per_width = 8;
     nm offset_step = 10;
+    int offsets_per_placement = 8;
     int area_rounds = 8;
 };
 
@@ -58,6 +59,10 @@ struct Template {
     nm well_edge = 0;
     nm gate_row = 0;
     std::vector<Row> rows;
+
+    // Thin poly jogs of a split gate column, below and above the pads
+    bool split_gates = false;
+    nm jog_low_bottom = 0, jog_low_top = 0, jog_high_bottom = 0, jog_high_top = 0;
     nm track_offset = 0, track_pitch = 0;
 
     std::string tap_cell;

@@ -1,0 +1,119 @@
+ViaLatch Layout Generator
+=========================
+
+1 Design
+--------
+
+``vialatch-gen`` turns a cell's schematic (``cells/NAME.spice``) into its GDS, its LEF abstract and a solve report, using the template of "ViaLatch Cell Template" and the kit's rule values, which it reads by name. Placement and routing are solved in z3 through its C++ interface. Width in sites is minimised first and wire length second, and each optimum is proved by an unsatisfiable check one step below it. Every z3 check runs under a resource count (``rlimit``) and a fixed seed from the template, and a check that gives no answer within its count ends the run with the cell, the stage and the count in the message.
+
+``vialatch-enum`` is a second program that shares no source with the generator. For every cell of 8 transistors or fewer it enumerates every order and orientation of the devices in both rows and compares the least width with the placement optimum in the solve report.
+
+2 Placement Model
+-----------------
+
+A device wider than its band is folded into equal fingers on the 5 nm grid, at most four. Each finger gets a position in its row, an orientation (source on the left or right) and a gate centre x in nanometres. The pitch between neighbours in a row is set by the terminals they face, as given in "ViaLatch Cell Template", section 4. An NMOS and a PMOS gate either share a column (one stripe for one net, or a split column for two nets) or stay Gat.a plus Gat.b apart. The width is the exact extent of the diffusion with its keep-out, rounded up to whole sites.
+
+The least width is searched upward from a lower bound that the pitches give, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. At the optimum the generator enumerates up to 8 placements for routing, first those without a split column, and among those first the ones with the most NMOS and PMOS gates of one net in one column. Each placement is packed to the left and tried at up to 8 offsets spread over the room left in the cell.
+
+3 Routing Model
+---------------
+
+Routing uses a grid of columns (contact columns, gate columns and the Metal2 tracks of the cell) and the template's routing rows. Metal1 runs in both directions between grid points, poly runs as stripes at the gates and sideways only in the gap between the bands (pad row and, for split columns, two thin jogs), and contacts join diffusion and pads to Metal1. Each pin gets at least two access points on Metal2 tracks. Every candidate shape is a rectangle, and the model holds two separate rules for each pair of shapes on one layer. Shapes that join must carry one net, which rules out a short. Shapes closer than the layer's spacing may both be drawn only if one drawn shape of their net fills the gap between them, which rules out a spacing or notch error. Connectivity is a tree of decreasing levels from one root of each net. Metal1 pieces under the kit's least area are found after each solve and ruled out, for at most 8 rounds.
+
+The routing objectives are the number of contacts left out of their legal rows, then the wire length, which counts every Metal1 segment, rail strap, poly bar and jog at its centre-line length and each gate pad at its width. z3's optimiser finds each optimum, and a plain check one step below proves it. The proof covers the placement and offset that routed first, not every placement of the same width.
+
+4 Placement Cases
+-----------------
+
+The cases of Table 1 are netlists written for the generator's tests (``tests/cases/placement``), together with the library's cells of 8 transistors or fewer. Each is placed by ``vialatch-gen --placement-only`` and confirmed by ``vialatch-enum``. The z3 columns give the number of placement checks and the largest resource count of any of them, and the time is the whole placement run.
+
+.. list-table:: Table 1. Placement optimum of each case
+   :header-rows: 1
+   :widths: 22 12 12 18 12 12 12
+
+   * - Cell or case
+     - Transistors
+     - Optimum (sites)
+     - Proof
+     - z3 checks
+     - Largest count
+     - Time (s)
+   * - case_nand2
+     - 4
+     - 4
+     - unsat at 3
+     - 12
+     - 10262
+     - 0.08
+   * - case_nor2
+     - 4
+     - 4
+     - unsat at 3
+     - 12
+     - 8769
+     - 0.08
+   * - case_inv_folded
+     - 4
+     - 4
+     - unsat at 3
+     - 13
+     - 10760
+     - 0.08
+   * - case_two_pairs
+     - 4
+     - 7
+     - unsat at 6
+     - 12
+     - 62405
+     - 0.13
+   * - case_split_stacks
+     - 4
+     - 3
+     - unsat at 2
+     - 8
+     - 7904
+     - 0.06
+   * - case_aoi21
+     - 6
+     - 5
+     - unsat at 4
+     - 12
+     - 69190
+     - 0.12
+   * - case_mux2_tg
+     - 6
+     - 6
+     - unsat at 5
+     - 14
+     - 55580
+     - 0.10
+   * - case_aoi22
+     - 8
+     - 6
+     - unsat at 5
+     - 11
+     - 226040
+     - 0.21
+   * - vi_inv_1
+     - 2
+     - 3
+     - unsat at 2
+     - 10
+     - 1329
+     - in the full run
+   * - vi_tie
+     - 3
+     - 4
+     - unsat at 3
+     - 11
+     - 4149
+     - in the full run
+
+case_two_pairs is the row of the first design review's finding O5. Every unshared terminal reaches 0.34 um past its gate, so it needs 3.06 um, which is 7 sites, where the 0.23 um of Act.c alone would give 2.62 um and 6 sites. case_split_stacks needs split columns for its 3 sites. With every gate of one row kept 0.31 um from those of the other it needs 5 sites, and a unit test of the enumerator holds both answers.
+
+The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on the commit that adds this table. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
+
+5 Limits of the Current Model
+-----------------------------
+
+Split columns are placed and proved, but no cell of the library needs one yet, so their routing has not been through the kit's DRC and LVS. A full generation of case_split_stacks was stopped after 500 s without a result, because the router spent that time on placements and offsets that do not route at the narrower widths. The routing model is completed at latch scale in a later step, with staged solving and measured counts.
