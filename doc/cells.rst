@@ -110,4 +110,4 @@ The latches, the clock gate and the clock multiplexer follow in later steps. Two
 4 Run
 -----
 
-The figures of section 1 were made by ``.ci/run`` (generation by ``make cells``, measurement by ``signoff run signoff/vialatch.toml``) on 2026-12-19, on the commit that adds this table.
+The figures of section 1 were made by ``.ci/run`` on a clean clone of commit 4e240a0 on 2026-12-19 (generation by ``make cells``, measurement by ``signoff run signoff/vialatch.toml``).

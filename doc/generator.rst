@@ -111,7 +111,7 @@ The cases of Table 1 are netlists written for the generator's tests (``tests/cas
 
 case_two_pairs is the row of the first design review's finding O5. Every unshared terminal reaches 0.34 um past its gate, so it needs 3.06 um, which is 7 sites, where the 0.23 um of Act.c alone would give 2.62 um and 6 sites. case_split_stacks needs split columns for its 3 sites. With every gate of one row kept 0.31 um from those of the other it needs 5 sites, and a unit test of the enumerator holds both answers.
 
-The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on the commit that adds this table. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
+The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit 0a099b0, and the CI run of commit 4e240a0 confirmed every case again. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
 5 Limits of the Current Model
 -----------------------------
