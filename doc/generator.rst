@@ -13,14 +13,16 @@ ViaLatch Layout Generator
 
 A device wider than its band is folded into equal fingers on the 5 nm grid, at most four. Each finger gets a position in its row, an orientation (source on the left or right) and a gate centre x in nanometres. The pitch between neighbours in a row is set by the terminals they face, as given in "ViaLatch Cell Template", section 4. An NMOS and a PMOS gate either share a column (one stripe for one net, or a split column for two nets) or stay Gat.a plus Gat.b apart. The width is the exact extent of the diffusion with its keep-out, rounded up to whole sites.
 
-The least width is searched upward from a lower bound that the pitches give, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. At the optimum the generator enumerates up to 8 placements for routing, first those without a split column, and among those first the ones with the most NMOS and PMOS gates of one net in one column. Each placement is packed to the left and tried at up to 8 offsets spread over the room left in the cell.
+The model carries two kinds of constraint that no placement can violate but that shorten z3's search. Interchangeable fingers (one gate, one pair of diffusion nets, one width) keep their list order, and two fingers without such a twin keep one order, because the mirror image of a placement is the same placement. Each row's span also has a floor from its diffusion graph, whose nets are vertices and whose fingers are edges. The fingers of a row form at least as many diffusion chains as the graph's odd vertices demand (two ends per chain, one chain for a component with none), every gap between chains is a break, and only a net that needs no contact can close a gap at the plain pitch.
+
+The least width is searched upward from that floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. For routing, z3's optimiser first finds the most NMOS and PMOS gates of one net that can share columns at the optimum, and the generator then enumerates up to 8 placements from that level down, first those without a split column. Each placement is packed to the left and tried at up to 8 offsets spread over the room left in the cell. ``--placement-only`` stops after the proof and writes the report alone.
 
 3 Routing Model
 ---------------
 
 Routing uses a grid of columns (contact columns, gate columns and the Metal2 tracks of the cell) and the template's routing rows. Metal1 runs in both directions between grid points, poly runs as stripes at the gates and sideways only in the gap between the bands (pad row and, for split columns, two thin jogs), and contacts join diffusion and pads to Metal1. Each pin gets at least two access points on Metal2 tracks. Every candidate shape is a rectangle, and the model holds two separate rules for each pair of shapes on one layer. Shapes that join must carry one net, which rules out a short. Shapes closer than the layer's spacing may both be drawn only if one drawn shape of their net fills the gap between them, which rules out a spacing or notch error. Connectivity is a tree of decreasing levels from one root of each net. Metal1 pieces under the kit's least area are found after each solve and ruled out, for at most 8 rounds.
 
-The routing objectives are the number of contacts left out of their legal rows, then the wire length, which counts every Metal1 segment, rail strap, poly bar and jog at its centre-line length and each gate pad at its width. z3's optimiser finds each optimum, and a plain check one step below proves it. The proof covers the placement and offset that routed first, not every placement of the same width.
+The routing objectives are the number of contacts left out of their legal rows, then the wire length. The router first asks for every legal contact, which settles the first objective at zero wherever that routes, and only otherwise searches it. The wire length counts every Metal1 segment, rail strap, poly bar and jog at its centre-line length and each gate pad at its width. z3's optimiser finds each optimum, and a plain check one step below proves it. The proof covers the placement and offset that routed first, not every placement of the same width.
 
 4 Placement Cases
 -----------------

@@ -170,7 +170,7 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
             if (netlist.devices.empty())
                 throw Error(options.cell + ": the schematic has no device and the template names it neither tap nor fill");
             if (options.placement_only) {
-                PlacementSolve placed = solve_placement(netlist, tp);
+                PlacementSolve placed = solve_placement(netlist, tp, false);
                 report["placement"] = placement_json(placed);
                 report["transistors"] = fold(netlist, tp).size();
                 report["z3"] = counts_json(placed.counts);

@@ -6,6 +6,7 @@
 #include "vialatch/z3util.h"
 
 #include <algorithm>
+#include <functional>
 #include <map>
 #include <set>
 
@@ -81,6 +82,42 @@ static nm pair_pitch(const Finger& a, const Finger& b, bool flip_a, bool flip_b,
     return plain.count(right) ? p.plain : p.contacted;
 }
 
+// Least gate-to-gate span of a row: the fingers form at least as many
+// diffusion chains as the odd ends of its diffusion graph demand (two per
+// chain, one chain for a component with none), every gap between chains is a
+// break, and only a plain net can close a gap at the plain pitch
+nm row_span_bound(const std::vector<Finger>& fingers, bool row, const Pitches& p, const std::set<std::string>& plain) {
+    std::map<std::string, int> degree;
+    std::map<std::string, std::string> parent;
+    std::function<std::string(const std::string&)> find = [&](const std::string& v) {
+        if (!parent.count(v)) parent[v] = v;
+        return parent[v] == v ? v : parent[v] = find(parent[v]);
+    };
+    nm count = 0;
+    for (const auto& f : fingers) {
+        if (f.pmos != row) continue;
+        ++count;
+        ++degree[f.drain];
+        ++degree[f.source];
+        parent[find(f.drain)] = find(f.source);
+    }
+    if (count == 0) return 0;
+    std::map<std::string, int> odd;
+    for (const auto& [net, d] : degree) odd[find(net)] += d % 2;
+    nm chains = 0;
+    for (const auto& [component, ends] : odd) chains += std::max(1, ends / 2);
+    nm shared = count - chains;
+    nm plain_row = 0;
+    for (const auto& net : plain)
+        for (const auto& f : fingers)
+            if (f.pmos == row && (f.drain == net || f.source == net)) {
+                ++plain_row;
+                break;
+            }
+    nm cheap = std::min(shared, plain_row);
+    return (chains - 1) * p.broken + (shared - cheap) * p.contacted + cheap * p.plain;
+}
+
 // ----------------------------------------------------------------------------
 // Model
 // ----------------------------------------------------------------------------
@@ -119,6 +156,22 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         }
         s.add(z3::distinct(order));
 
+        // Symmetry: interchangeable fingers keep their list order, and a
+        // mirrored row is the same placement
+        std::set<std::size_t> paired;
+        for (std::size_t a = 0; a < members.size(); ++a)
+            for (std::size_t b = a + 1; b < members.size(); ++b) {
+                const Finger& p = fingers[members[a]];
+                const Finger& q = fingers[members[b]];
+                bool twins = p.gate == q.gate && p.width == q.width &&
+                             ((p.drain == q.drain && p.source == q.source) || (p.drain == q.source && p.source == q.drain));
+                if (twins) {
+                    s.add(m.pos[members[a]] < m.pos[members[b]]);
+                    paired.insert(members[a]);
+                    paired.insert(members[b]);
+                }
+            }
+
         // Neighbour pitches
         for (auto i : members)
             for (auto j : members) {
@@ -133,6 +186,35 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
                     }
             }
     }
+
+    // Chain bound on each row's span, implied by the pitches above
+    for (bool row : {false, true}) {
+        nm span = row_span_bound(fingers, row, p, plain);
+        int count = 0;
+        for (const auto& f : fingers) count += f.pmos == row;
+        for (std::size_t i = 0; i < n; ++i)
+            if (fingers[i].pmos == row)
+                s.add(z3::implies(m.pos[i] == count - 1, m.x[i] >= static_cast<int>(p.edge + span)));
+    }
+
+    // Mirror image: one order of two fingers that have no twin
+    std::size_t first = n, second = n;
+    std::size_t nmos_count = 0;
+    for (const auto& f : fingers) nmos_count += !f.pmos;
+    bool row = nmos_count * 2 < n;
+    for (std::size_t i = 0; i < n; ++i) {
+        if (fingers[i].pmos != row) continue;
+        bool twin = false;
+        for (std::size_t j = 0; j < n; ++j)
+            if (j != i && fingers[j].pmos == row && fingers[j].gate == fingers[i].gate && fingers[j].width == fingers[i].width &&
+                ((fingers[j].drain == fingers[i].drain && fingers[j].source == fingers[i].source) ||
+                 (fingers[j].drain == fingers[i].source && fingers[j].source == fingers[i].drain)))
+                twin = true;
+        if (twin) continue;
+        if (first == n) first = i;
+        else if (second == n) second = i;
+    }
+    if (second < n) s.add(m.pos[first] < m.pos[second]);
 
     // Gate alignment across rows
     for (std::size_t i = 0; i < n; ++i)
@@ -220,8 +302,22 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int s
             if (!fingers[i].pmos && fingers[j].pmos && fingers[i].gate != fingers[j].gate)
                 splits = splits + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
 
-    std::vector<z3::expr> blocked;
+    // The most alignment that any placement reaches, so that enumeration
+    // starts at a level that holds placements
     std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
+    {
+        z3::optimize best(ctx);
+        z3::params p(ctx);
+        p.set("rlimit", tp.solver.rlimit_placement);
+        best.set(p);
+        for (const auto& a : s.assertions()) best.add(a);
+        best.maximize(aligned);
+        if (counted_check(best, netlist.cell, "placement alignment at " + std::to_string(sites) + " sites",
+                          tp.solver.rlimit_placement, out.counts) == z3::sat)
+            most = best.get_model().eval(aligned, true).get_numeral_int();
+    }
+
+    std::vector<z3::expr> blocked;
     for (int phase = 0; phase < 2; ++phase)
     for (int target = most; target >= 0; --target) {
         s.push();
@@ -252,7 +348,7 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int s
     return out;
 }
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp) {
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate) {
     auto fingers = fold(netlist, tp);
     auto plain_list = plain_nets(netlist, fingers);
     std::set<std::string> plain(plain_list.begin(), plain_list.end());
@@ -262,7 +358,7 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp) {
     for (bool row : {false, true}) {
         nm count = 0;
         for (const auto& f : fingers) count += f.pmos == row;
-        if (count) longest = std::max(longest, 2 * p.edge + (count - 1) * p.plain);
+        if (count) longest = std::max(longest, 2 * p.edge + row_span_bound(fingers, row, p, plain));
     }
     int lower = static_cast<int>((longest + tp.site_width - 1) / tp.site_width);
 
@@ -283,6 +379,7 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp) {
         if (!feasible(sites)) continue;
         out.optimum_sites = sites;
         out.proof = sites > 1 ? "unsat at " + std::to_string(sites - 1) + " sites" : "one site is the least width";
+        if (!enumerate) return out;
         auto enumerated = solve_placement(netlist, tp, sites);
         out.candidates = enumerated.candidates;
         out.counts.insert(out.counts.end(), enumerated.counts.begin(), enumerated.counts.end());

@@ -616,6 +616,14 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool o
     std::string where = " at " + std::to_string(geometry.sites) + " sites, offset " +
                         std::to_string(to_um(geometry.offset)) + " um";
 
+    // Staged: every legal contact first, which settles the first objective at
+    // zero wherever it routes at all
+    s.push();
+    s.add(router.missing() == 0);
+    bool every_contact = counted_check(s, geometry.cell, "routing with every contact" + where, rlimit, out.counts) == z3::sat;
+    s.pop();
+    if (every_contact) s.add(router.missing() == 0);
+
     for (int round = 0; round <= tp.solver.area_rounds; ++round) {
         if (counted_check(s, geometry.cell, "routing" + where, rlimit, out.counts) != z3::sat) return out;
         z3::model best = s.get_model();
@@ -649,7 +657,7 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool o
         };
         if (optimise) {
             long long missing_value = missing, wire_value = wire;
-            minimise("contacts", router.missing(), ctx.bool_val(true), missing_value);
+            if (!every_contact) minimise("contacts", router.missing(), ctx.bool_val(true), missing_value);
             minimise("wire length", router.wire(), router.missing() <= static_cast<int>(missing_value), wire_value);
             missing = static_cast<int>(missing_value);
             wire = wire_value;

@@ -60,6 +60,6 @@ Pitches pitches(const Template& tp);
 std::vector<std::string> plain_nets(const Netlist& netlist, const std::vector<Finger>& fingers);
 
 PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites);
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp);
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true);
 
 }  // namespace vialatch
