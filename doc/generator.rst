@@ -27,7 +27,7 @@ The routing objectives are the number of contacts left out of their legal rows, 
 4 Placement Cases
 -----------------
 
-The cases of Table 1 are netlists written for the generator's tests (``tests/cases/placement``), together with the library's cells of 8 transistors or fewer. Each is placed by ``vialatch-gen --placement-only`` and confirmed by ``vialatch-enum``. The z3 columns give the number of placement checks and the largest resource count of any of them, and the time is the whole placement run.
+The cases of Table 1 are netlists written for the generator's tests (``tests/cases/placement``), together with the library's cells of 8 transistors or fewer. Each is placed by ``vialatch-gen --placement-only`` and confirmed by ``vialatch-enum``. The z3 columns give the number of width checks (the optimum and the one below it) and the largest resource count of either, and the time is the whole placement run.
 
 .. list-table:: Table 1. Placement optimum of each case
    :header-rows: 1
@@ -37,83 +37,83 @@ The cases of Table 1 are netlists written for the generator's tests (``tests/cas
      - Transistors
      - Optimum (sites)
      - Proof
-     - z3 checks
+     - Width checks
      - Largest count
      - Time (s)
    * - case_nand2
      - 4
      - 4
      - unsat at 3
-     - 12
-     - 10262
-     - 0.08
+     - 2
+     - 6624
+     - 0.05
    * - case_nor2
      - 4
      - 4
      - unsat at 3
-     - 12
-     - 8769
-     - 0.08
+     - 2
+     - 6490
+     - 0.06
    * - case_inv_folded
      - 4
      - 4
      - unsat at 3
-     - 13
-     - 10760
-     - 0.08
+     - 2
+     - 6681
+     - 0.06
    * - case_two_pairs
      - 4
      - 7
      - unsat at 6
-     - 12
-     - 62405
-     - 0.13
+     - 2
+     - 15201
+     - 0.05
    * - case_split_stacks
      - 4
      - 3
      - unsat at 2
-     - 8
-     - 7904
+     - 2
+     - 6851
      - 0.06
    * - case_aoi21
      - 6
      - 5
      - unsat at 4
-     - 12
-     - 69190
-     - 0.12
+     - 2
+     - 23238
+     - 0.07
    * - case_mux2_tg
      - 6
      - 6
      - unsat at 5
-     - 14
-     - 55580
-     - 0.10
+     - 2
+     - 17024
+     - 0.06
    * - case_aoi22
      - 8
      - 6
      - unsat at 5
-     - 11
-     - 226040
-     - 0.21
+     - 2
+     - 68537
+     - 0.09
    * - vi_inv_1
      - 2
      - 3
      - unsat at 2
-     - 10
-     - 1329
+     - 2
+     - 911
      - in the full run
    * - vi_tie
      - 3
      - 4
      - unsat at 3
-     - 11
-     - 4149
+     - 2
+     - 3432
      - in the full run
 
 case_two_pairs is the row of the first design review's finding O5. Every unshared terminal reaches 0.34 um past its gate, so it needs 3.06 um, which is 7 sites, where the 0.23 um of Act.c alone would give 2.62 um and 6 sites. case_split_stacks needs split columns for its 3 sites. With every gate of one row kept 0.31 um from those of the other it needs 5 sites, and a unit test of the enumerator holds both answers.
 
-The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit 0a099b0, and the CI run of commit 4e240a0 confirmed every case again. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
+The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit eda64e1, and the enumerator confirmed every case again in the CI run named in "ViaLatch CI Budget". A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
 5 Limits of the Current Model
 -----------------------------
