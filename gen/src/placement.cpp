@@ -124,6 +124,12 @@ nm row_span_bound(const std::vector<Finger>& fingers, bool row, const Pitches& p
 
 namespace {
 
+// Fingers that can trade places: one row, one gate, one width, one pair of nets
+bool twins(const Finger& p, const Finger& q) {
+    return p.pmos == q.pmos && p.gate == q.gate && p.width == q.width &&
+           ((p.drain == q.drain && p.source == q.source) || (p.drain == q.source && p.source == q.drain));
+}
+
 struct Model {
     z3::context& ctx;
     std::vector<z3::expr> pos, x;
@@ -156,21 +162,10 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         }
         s.add(z3::distinct(order));
 
-        // Symmetry: interchangeable fingers keep their list order, and a
-        // mirrored row is the same placement
-        std::set<std::size_t> paired;
+        // Interchangeable fingers keep their list order
         for (std::size_t a = 0; a < members.size(); ++a)
-            for (std::size_t b = a + 1; b < members.size(); ++b) {
-                const Finger& p = fingers[members[a]];
-                const Finger& q = fingers[members[b]];
-                bool twins = p.gate == q.gate && p.width == q.width &&
-                             ((p.drain == q.drain && p.source == q.source) || (p.drain == q.source && p.source == q.drain));
-                if (twins) {
-                    s.add(m.pos[members[a]] < m.pos[members[b]]);
-                    paired.insert(members[a]);
-                    paired.insert(members[b]);
-                }
-            }
+            for (std::size_t b = a + 1; b < members.size(); ++b)
+                if (twins(fingers[members[a]], fingers[members[b]])) s.add(m.pos[members[a]] < m.pos[members[b]]);
 
         // Neighbour pitches
         for (auto i : members)
@@ -205,11 +200,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
     for (std::size_t i = 0; i < n; ++i) {
         if (fingers[i].pmos != row) continue;
         bool twin = false;
-        for (std::size_t j = 0; j < n; ++j)
-            if (j != i && fingers[j].pmos == row && fingers[j].gate == fingers[i].gate && fingers[j].width == fingers[i].width &&
-                ((fingers[j].drain == fingers[i].drain && fingers[j].source == fingers[i].source) ||
-                 (fingers[j].drain == fingers[i].source && fingers[j].source == fingers[i].drain)))
-                twin = true;
+        for (std::size_t j = 0; j < n; ++j) twin = twin || (j != i && twins(fingers[i], fingers[j]));
         if (twin) continue;
         if (first == n) first = i;
         else if (second == n) second = i;
