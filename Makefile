@@ -14,9 +14,10 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 SMALL   := vi_tie vi_inv_1
 CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
 REPORTS := $(CASES:%=build/cases/solve/%.json)
+ROUTED  := case_nand2
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen cells readback prove placement-reports signoff test ctest pytest clean
+.PHONY: all venv gen cells readback prove placement-reports cases signoff test ctest pytest clean
 
 all: signoff
 
@@ -81,6 +82,15 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 	    --report build/cases/solve/$$cell.json || status=1; \
 	done; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Routing cases, judged by signoff/cases.toml
+# ----------------------------------------------------------------------------
+
+cases: $(ROUTED:%=build/routing/gds/%.gds)
+
+build/routing/gds/%.gds: tests/cases/placement/%.spice tech/template.json $(BUILT)
+	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
