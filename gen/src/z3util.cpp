@@ -23,38 +23,38 @@ static unsigned long long rlimit_count(const z3::stats& st) {
     return 0;
 }
 
-z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
-                               unsigned rlimit, std::vector<StageCount>& counts) {
+static std::string reason(z3::solver& solver) { return solver.reason_unknown(); }
+static std::string reason(z3::optimize& optimizer) {
+    return Z3_optimize_get_reason_unknown(optimizer.ctx(), optimizer);
+}
+
+// Solver and optimiser alike: check, record, and end the run on unknown
+template <typename Checker>
+static z3::check_result checked(Checker& checker, const std::string& cell, const std::string& stage,
+                                unsigned rlimit, std::vector<StageCount>& counts) {
     z3::check_result result;
     try {
-        result = solver.check();
+        result = checker.check();
     } catch (const z3::exception& e) {
         throw Error(cell + ": z3 failed in stage " + stage + " (rlimit " + std::to_string(rlimit) + "): " + e.msg());
     }
-    unsigned long long used = rlimit_count(solver.statistics());
+    unsigned long long used = rlimit_count(checker.statistics());
     std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
     counts.push_back({stage, word, used});
     if (result == z3::unknown)
         throw Error(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
-                    " (count " + std::to_string(used) + ", reason: " + solver.reason_unknown() + ")");
+                    " (count " + std::to_string(used) + ", reason: " + reason(checker) + ")");
     return result;
+}
+
+z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
+                               unsigned rlimit, std::vector<StageCount>& counts) {
+    return checked(solver, cell, stage, rlimit, counts);
 }
 
 z3::check_result counted_check(z3::optimize& optimizer, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts) {
-    z3::check_result result;
-    try {
-        result = optimizer.check();
-    } catch (const z3::exception& e) {
-        throw Error(cell + ": z3 failed in stage " + stage + " (rlimit " + std::to_string(rlimit) + "): " + e.msg());
-    }
-    unsigned long long used = rlimit_count(optimizer.statistics());
-    std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
-    counts.push_back({stage, word, used});
-    if (result == z3::unknown)
-        throw Error(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
-                    " (count " + std::to_string(used) + ")");
-    return result;
+    return checked(optimizer, cell, stage, rlimit, counts);
 }
 
 }  // namespace vialatch
