@@ -88,13 +88,9 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
             for (nm offset : offsets(slack, tp)) {
                 ++tried_offsets;
                 CellGeometry geometry = derive_geometry(netlist, candidate, offset, tp);
-                RouteAttempt first = route_cell(geometry, tp, false);
-                counts.insert(counts.end(), first.counts.begin(), first.counts.end());
-                if (!first.routed) continue;
-
-                RouteAttempt best = route_cell(geometry, tp, true);
+                RouteAttempt best = route_cell(geometry, tp);
                 counts.insert(counts.end(), best.counts.begin(), best.counts.end());
-                if (!best.routed) throw Error(netlist.cell + ": a routed placement failed to route again");
+                if (!best.routed) continue;
                 const Route& route = best.route;
                 log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length)
                     << " um\n";

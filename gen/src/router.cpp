@@ -605,7 +605,7 @@ std::vector<z3::expr> Router::area_repairs(const z3::model& m) const {
 // Solving
 // ----------------------------------------------------------------------------
 
-RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool optimise) {
+RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp) {
     RouteAttempt out;
     z3::context ctx;
     z3::solver s(ctx);
@@ -655,23 +655,19 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool o
             while (value > 0 && improve(stage + " proof", objective <= static_cast<int>(value - 1) && keep))
                 value = best.eval(objective, true).get_numeral_int64();
         };
-        if (optimise) {
-            long long missing_value = missing, wire_value = wire;
-            if (!every_contact) minimise("contacts", router.missing(), ctx.bool_val(true), missing_value);
-            minimise("wire length", router.wire(), router.missing() <= static_cast<int>(missing_value), wire_value);
-            missing = static_cast<int>(missing_value);
-            wire = wire_value;
-        }
+        long long missing_value = missing, wire_value = wire;
+        if (!every_contact) minimise("contacts", router.missing(), ctx.bool_val(true), missing_value);
+        minimise("wire length", router.wire(), router.missing() <= static_cast<int>(missing_value), wire_value);
+        missing = static_cast<int>(missing_value);
+        wire = wire_value;
 
         auto repairs = router.area_repairs(best);
         if (repairs.empty()) {
             out.routed = true;
             out.route = router.extract(best);
-            if (optimise) {
-                out.route.contact_proof = missing == 0 ? "no contact is missing"
-                                                       : "unsat at " + std::to_string(missing - 1) + " missing contacts";
-                out.route.wire_proof = "unsat at " + std::to_string(wire - 1) + " nm";
-            }
+            out.route.contact_proof = missing == 0 ? "no contact is missing"
+                                                   : "unsat at " + std::to_string(missing - 1) + " missing contacts";
+            out.route.wire_proof = "unsat at " + std::to_string(wire - 1) + " nm";
             return out;
         }
         for (const auto& r : repairs) s.add(r);

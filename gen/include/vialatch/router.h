@@ -70,8 +70,8 @@ struct RouteAttempt {
     std::vector<StageCount> counts;
 };
 
-// Feasibility only, or feasibility followed by both objectives
-RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp, bool optimise);
+// Routes at one placement and offset, with both objectives proved
+RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp);
 
 // Area of the union of rectangles
 double union_area(const std::vector<Rect>& rects);
