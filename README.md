@@ -25,7 +25,7 @@ Two commands are used on a fresh machine.
     make        # virtual environment, generator, cells, placement proof, read-back and signoff run
     make test   # ctest (generator unit tests) and pytest
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `make cases` generates the layouts of the generator's routing cases, which `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` judges. `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
 
 ## 3 Required tools
 
