@@ -115,7 +115,58 @@ case_two_pairs is the row of the first design review's finding O5. Every unshare
 
 The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit eda64e1, and the enumerator confirmed every case again in the CI run named in "ViaLatch CI Budget". A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
-5 Limits of the Current Model
------------------------------
+5 Routing Cases and Limits of the Current Model
+-----------------------------------------------
 
-Split columns are placed and proved, but no cell of the library needs one yet, so their routing has not been through the kit's DRC and LVS. A full generation of case_split_stacks was stopped after 500 s without a result, because the router spent that time on placements and offsets that do not route at the narrower widths. The routing model is completed at latch scale in a later step, with staged solving and measured counts.
+The routing cases of Table 2 (``tests/cases/routing``) have the shape of the release's clocking cells: a latch core, a transmission-gate multiplexer with buffered inputs and a driven output, a latch with a buffered input and Q outside the storage loop, a latch-plus-AND clock gate, and a latch with an active-low reset. They are cases, not library cells. Their placements were solved by ``vialatch-gen --placement-only`` on commit eda64e1 with the template's placement count raised from 2e7 to 2e9 for this measurement only, because the two largest cases exhaust 2e7. The kit's widths are those of the nearest sg13g2_stdcell cells.
+
+.. list-table:: Table 2. Placement of the routing cases
+   :header-rows: 1
+   :widths: 20 12 14 16 14 12 12
+
+   * - Case
+     - Transistors
+     - Optimum (sites)
+     - Nearest kit cell (sites)
+     - Largest count
+     - Time (s)
+     - Routed
+   * - case_latch8
+     - 8
+     - 5
+     -
+     - 57672
+     - 0.11
+     - none in 25 min
+   * - case_mux12
+     - 12
+     - 8
+     - sg13g2_mux2_1 (10)
+     - 1313324
+     - 0.73
+     - none in 25 min
+   * - case_latch14
+     - 14
+     - 10
+     - sg13g2_dlhq_1 (17)
+     - 941663
+     - 0.81
+     - not run
+   * - case_icg16
+     - 16
+     - 11
+     - sg13g2_lgcp_1 (15)
+     - 8058998
+     - 7.06
+     - not run
+   * - case_latchr18
+     - 18
+     - 13
+     - sg13g2_dlhrq_1 (15)
+     - 61179000
+     - 56.85
+     - not run
+
+The placement optimum of every case is below the kit cell's width. Routing is the open part. Full generations of case_latch8 and case_mux12 with the generator of commit eda64e1, one core each and the routing count raised to 4e9, gave no result within 25 minutes and were stopped there, so the larger cases were not started. Both stay on the pending list as misses. The present model proves the wire length over every Metal1, poly and contact choice of the grid. That proof grows fastest with the grid, and together with the optimiser's search it holds nearly all of the resource count of vi_tie. A version with one-hot Boolean nets, pseudo-Boolean objectives and connectivity added lazily as cuts was built and measured on vi_inv_1, where it took 19 s against 6 s, so it was not kept.
+
+Split columns are placed and proved, but no cell of the library needs one yet, so their routing has not been through the kit's DRC and LVS. A full generation of case_split_stacks was stopped after 500 s without a result, because the router spent that time on placements and offsets that do not route at the narrower widths.
