@@ -167,6 +167,6 @@ The routing cases of Table 2 (``tests/cases/routing``) have the shape of the rel
      - 56.85
      - not run
 
-The placement optimum of every case is below the kit cell's width. Routing is the open part. Full generations of case_latch8 and case_mux12 with the generator of commit eda64e1, one core each and the routing count raised to 4e9, gave no result within 25 minutes and were stopped there, so the larger cases were not started. Both stay on the pending list as misses. A second run of case_latch8, with a build of the same sources that printed each z3 check as it ended, showed where the time goes. Every placement and offset at 5 and 6 sites was found unroutable within one second in all. At 7 sites each check took about a minute (resource counts of 8.5e7 and 1.2e8 for the first two), so the 8 placements at 8 offsets of one width cost over an hour before any route is found. The time is spent proving that narrower widths do not route, one placement and offset at a time. The present model proves the wire length over every Metal1, poly and contact choice of the grid. That proof grows fastest with the grid, and together with the optimiser's search it holds nearly all of the resource count of vi_tie. A version with one-hot Boolean nets, pseudo-Boolean objectives and connectivity added lazily as cuts was built and measured on vi_inv_1, where it took 19 s against 6 s, so it was not kept.
+The placement optimum of every case is below the kit cell's width. Routing is the open part. Full generations of case_latch8 and case_mux12 with the generator of commit eda64e1, one core each and the routing count raised to 4e9, gave no result within 25 minutes and were stopped there, so the larger cases were not started. Both stay on the pending list as misses. A second run of case_latch8, with a build of the same sources that printed each z3 check as it ended, showed where the time goes. Every placement and offset at 5 and 6 sites was found unroutable, all of them within 6 s. At 7 sites each check took about a minute (resource counts of 8.5e7 and 1.2e8 for the first two), so the 8 placements at 8 offsets of one width cost over an hour before any route is found. The time is spent proving that narrower widths do not route, one placement and offset at a time. The present model proves the wire length over every Metal1, poly and contact choice of the grid. That proof grows fastest with the grid, and together with the optimiser's search it holds nearly all of the resource count of vi_tie. A version with one-hot Boolean nets, pseudo-Boolean objectives and connectivity added lazily as cuts was built and measured on vi_inv_1, where it took 19 s against 6 s, so it was not kept.
 
 Split columns are placed and proved, but no cell of the library needs one yet, so their routing has not been through the kit's DRC and LVS. A full generation of case_split_stacks was stopped after 500 s without a result, because the router spent that time on placements and offsets that do not route at the narrower widths.
