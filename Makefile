@@ -14,7 +14,8 @@ GDS     := $(CELLS:%=build/gds/%.gds)
 SMALL   := vi_tie vi_inv_1
 CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
 REPORTS := $(CASES:%=build/cases/solve/%.json)
-ROUTED  := case_nand2
+ROUTED  := case_nand2 case_latch8 case_inverter_pair case_one_column_pin
+CASE_SITES := 10
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
 .PHONY: all venv gen cells readback prove placement-reports cases signoff test ctest pytest clean
@@ -87,10 +88,18 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 # Routing cases, judged by signoff/cases.toml
 # ----------------------------------------------------------------------------
 
+# A case that does not route within CASE_SITES leaves no layout, so signoff
+# fails its items; its rows in signoff/pending hold the measured reason
 cases: $(ROUTED:%=build/routing/gds/%.gds)
 
 build/routing/gds/%.gds: tests/cases/placement/%.spice tech/template.json $(BUILT)
 	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing
+
+build/routing/gds/%.gds: tests/cases/routing/%.spice tech/template.json $(BUILT)
+	@mkdir -p build/routing
+	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing --max-sites $(CASE_SITES) \
+	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
+	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

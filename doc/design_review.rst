@@ -19,14 +19,16 @@ One pass looked for faults in ordinary operation (O), one in limits, errors
 and mode changes (L) and one in budgets (B). Each pass worked by reading, by
 short calculations and by short ngspice runs, and reported at most five
 faults with a failing case. The plan was then fixed. The second review found
-four cases by reading the plan and the specification only.
+four cases by reading the plan and the specification only. The routing
+revision of the plan and its Metal2 walls were reviewed once each (R and W
+findings, sections 3 and 4 of "Design Review of the ViaLatch Architecture").
 
-Build steps are numbered as in "ViaLatch Architecture", section 13. Step 1 is
-being built now. It contains the template, the generator with a first z3
-placement and routing, the cells vi_tap, vi_fill_1, vi_fill_2, vi_tie and
-vi_inv_1, and sign-off in CI. Every item that is not met yet stays on the
-pending list of sign-off (``signoff/pending``) until its part is built
-("ViaLatch Architecture", section 8).
+Build steps are numbered as in "ViaLatch Architecture", section 13. Steps 1
+and 2 are built. Step 3 is built in three parts, and its first part, the
+route-parts router with seven rows and offset pads, is built now. Every item
+that is not met yet stays on the pending list of sign-off
+(``signoff/pending``) until its part is built ("ViaLatch Architecture",
+section 8).
 
 2 Findings of the First Review
 ==============================
@@ -74,11 +76,13 @@ reported by more than one pass share one row and keep every ID.
        vi_dlhq_1 ("ViaLatch Architecture", section 3.2).
      - The fault entry ``poly_spacing_dropped`` with ``fails = "drc"`` in
        every sign-off run from the latch step on.
-     - The generator keeps the two rules apart now. In its routing model,
-       shapes that join must share a net, and shapes closer than the
-       layer's spacing must be bridged by one shape of their net, and the
-       placement pitch of two gates carries Gat.b apart from both. The fault
-       comes with vi_dlhq_1 in step 6 and stays on the pending list.
+     - The generator keeps the two rules apart. Its conflict computation
+       finds touching shapes of different nets (a short) and shapes closer
+       than the layer's spacing by two separate tests, each with its own
+       clause count in the solve report, and ctest cases hold both tests at
+       their limits. The placement pitch of two gates carries Gat.b apart
+       from both. The fault comes with vi_dlhq_1 in step 6 and stays on the
+       pending list.
    * - O1
      - high
      - The library has no buffer until vi_buf_2 and vi_inv_4 exist. The
@@ -285,3 +289,129 @@ Table 2 lists the four cases.
        loads plus the hold time of the latch. A timed simulation of the block
        checks it.
      - Not built yet. The rule belongs to the register-file block in step 9.
+
+4 Findings of the Routing Revision
+==================================
+
+The grid router of the first plan gave no result for an 8-transistor latch
+core in 25 minutes, so the plan now routes by track assignment over
+net-fixed route parts. Table 3 lists the five findings of the review of that
+revision, with the test or run that covers each and its state. R1 and R5
+belong to the placement for routing, the next part of step 3.
+
+.. list-table:: Table 3. Findings of the routing revision
+   :header-rows: 1
+   :widths: 5 7 26 26 36
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run, and state
+   * - R1
+     - high
+     - Ordering placements by least total net span needs one optimum proof
+       for each placement, about 15 minutes for the 18-transistor case.
+     - Placements are drawn by plain satisfiable checks, each one blocked,
+       under a net-span bound raised in steps. The density bound sits in
+       the placement model.
+     - Not built yet. It belongs to the placement for routing, the next
+       part of step 3, and stays on the pending list under
+       plan:generator_routing. The present generator still draws up to
+       eight placements at each width, starting from the most aligned.
+   * - R2
+     - high
+     - The input-inverter pair [GN, G, VSS, D, DN] leaves 0.34 um between
+       the GN and DN stubs for two pads that need centres 0.48 um apart, and
+       the placement model accepts the placement as optimal.
+     - Pads may sit at several heights in the gap, and the placement model
+       and the enumerator hold a pad rule.
+     - The router side is built: pads take the heights 1.10, 1.25, 1.44
+       and 1.78 um and offsets of up to 0.17 um, and the case
+       case_inverter_pair routes clean at 9 sites in CI. The placement that
+       routed separates the two inverters, so the arrangement of the finding
+       was not drawn and its pads were not tried. That is listed as the miss
+       misses:routing_case_inverter_pair_arrangement. The pad rule of the
+       placement model comes with the next part of step 3.
+   * - R3
+     - medium
+     - Whole-net candidates multiply, to about 20,000 candidates for one
+       net of the clock gate.
+     - One Boolean for each option of each part, implications for stubs and
+       one clause for each conflicting pair.
+     - Built. The solve report gives, for every placement and offset
+       tried, the parts, options, items, variables and the structure, short,
+       spacing and notch clauses ("ViaLatch Layout Generator", section 3).
+   * - R4
+     - medium
+     - A pin whose net is one gate column has Metal1 only at its pad, and
+       two access points on one row need more free row than a neighbouring
+       output stub leaves.
+     - An access stub on a Metal2 track may rise from a pad or a trunk, and
+       two rows on one track count as two access points.
+     - Built. The ctest case RoutingAccess.OneColumnPinTwoPointsOnOneTrack
+       gives pin A of vi_inv_1 two access points on one track. The case
+       case_one_column_pin, whose pin D lies between the NMOS and PMOS stubs
+       of the NOR output, routes clean at 6 sites in CI.
+   * - R5
+     - medium
+     - With a count of placements per width, a cell whose first placements
+       fail is written one site wider with exit 0, and the narrower width
+       was never decided.
+     - A width whose count ran out is undecided, the report names it, and
+       the cell stays a miss until none is left.
+     - Not built yet. It belongs to the placement for routing, the next
+       part of step 3, and stays on the pending list under
+       plan:generator_routing.
+
+5 Findings of the Metal2 Walls Review
+=====================================
+
+Table 4 lists the four findings of the review of the Metal2 walls. Metal2
+walls are the third part of step 3. The router of this step models access
+points as Metal1 landings only.
+
+.. list-table:: Table 4. Findings of the Metal2 walls review
+   :header-rows: 1
+   :widths: 5 7 26 26 36
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run, and state
+   * - W1
+     - high
+     - The solver puts X's Metal2 wall on the only track of D's access
+       points.
+     - Access points are modelled as a Via1 with a Metal2 pad of the pin's
+       net, and only access points on tracks without a wall count.
+     - Not built yet. It comes with the Metal2 walls and stays on the
+       pending list under plan:generator_routing.
+   * - W2
+     - high
+     - A Via1 on row 0.42 brings Metal1 0.175 um from the VSS rail.
+     - Wall Via1 centres lie on rows 0.76 to 2.12, joined to contacts on
+       rows 0.42 and 2.46 by Metal1 stubs.
+     - Not built yet for walls. For access points the same rule holds
+       already, because the conflict computation drops every access landing
+       on row 0.42 as too close to the VSS rail ("ViaLatch Cell Template",
+       section 5).
+   * - W3
+     - high
+     - Wall Metal2 comes within Mn.b of the Metal2 that the power grid's via
+       stacks leave on the rails.
+     - Wall Via1 centres lie between y 0.50 and 2.44 um.
+     - Not built yet. It comes with the Metal2 walls and stays on the
+       pending list under plan:generator_routing.
+   * - W4
+     - medium
+     - Pads on rows 1.10 and 1.44 are only 0.04 um apart in poly, so a
+       per-gate pad rule accepts pads 0.057 um apart.
+     - The pad rule is pairwise, and an upright landing on a gap row blocks
+       Metal1 on the rows beside it.
+     - The router side is built and covered by the ctest cases
+       RoutingPads.GapRowPadsOfDifferentNetsKeepGatB and
+       RoutingPads.UprightLandingBlocksNeighbourRows. The pairwise rule of
+       the placement model comes with the next part of step 3.
+

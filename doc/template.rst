@@ -26,9 +26,9 @@ The stack is listed in Table 1 from the bottom of the cell up. Each row names th
    * - NMOS band
      - y 0.27 to 0.94
      - The bottom is Gat.c (0.18) plus half of Gat.b (0.09), so gate end caps of mirrored rows keep Gat.b. The top is the well edge less NW.d (0.31). The band limit is 0.67.
-   * - Gate contact row
-     - y = 1.25
-     - A poly pad of Cnt.a plus twice Cnt.d (0.30) spans y 1.10 to 1.40 and keeps Gat.d (0.07) to both bands. Its contact keeps Cnt.e (0.14) to both bands.
+   * - Gap
+     - y 0.94 to 1.56
+     - Its height is NW.d below the well edge plus NW.c above it (0.62). The gap holds the routing rows 1.10 and 1.44 and the gate pads of section 3a.
    * - NWell and pSD lower edge
      - y = 1.25
      - NW.d (0.31) above the NMOS band and NW.c (0.31) below the PMOS band. pSD.i and pSD.j (0.30) are met with 0.01 to spare.
@@ -46,7 +46,9 @@ NWell and pSD span the full cell width, so any two cells abut. Activ keeps half 
 3 Routing Rows
 --------------
 
-The generator routes Metal1 on the rows of Table 2. A contact needs Cnt.c (0.07) of Activ around it, so the rows in a band are placed from the band edge nearest the rail at steps of M1.a plus M1.b (0.34). Each row lists the least device width that can take a contact there.
+The generator routes Metal1 on the seven rows of Table 2. The rows lie on a uniform grid of M1.a plus M1.b (0.34), so that Metal1 wires on neighbouring rows keep M1.b. The lowest row is set by the NMOS band. A contact on it keeps Cnt.c (0.07) of Activ below it in a device drawn from the band bottom, which puts its centre at 0.27 plus 0.07 plus half of Cnt.a, or 0.42. Its Metal1 bottom at 0.34 keeps M1.b from the VSS rail edge at 0.14, with 0.02 to spare. The grid then gives the highest row at 2.46, and its Metal1 top at 2.54 keeps M1.b from the VDD rail edge at 2.80. No further row fits at either end.
+
+A device takes a diffusion contact on a row only where its Activ reaches Cnt.c beyond the contact. NMOS devices are drawn from the bottom of their band and PMOS devices from the top of theirs, so the least device width for a contact grows with the distance of the row from the rail. Table 2 gives that width for each row. Over narrower devices a band row is free for routing. The two rows in the gap take no diffusion contact and carry trunks and gate pads.
 
 .. list-table:: Table 2. Routing rows
    :header-rows: 1
@@ -54,27 +56,66 @@ The generator routes Metal1 on the rows of Table 2. A contact needs Cnt.c (0.07)
 
    * - y (um)
      - Band
-     - Contact
+     - Least device width for a contact (um)
    * - 0.42
      - NMOS
-     - Contact 0.34 to 0.50, needs W of 0.30. Its Metal1 bottom at 0.34 keeps M1.b from the rail edge at 0.14.
+     - 0.30 (contact 0.34 to 0.50)
    * - 0.76
      - NMOS
-     - Contact 0.68 to 0.84, needs W of 0.64.
-   * - 1.25
-     - gate
-     - Poly pad contacts only.
-   * - 1.80
+     - 0.64 (contact 0.68 to 0.84)
+   * - 1.10
+     - gap
+     - Gap row, no diffusion contact.
+   * - 1.44
+     - gap
+     - Gap row, no diffusion contact.
+   * - 1.78
      - PMOS
-     - Contact 1.72 to 1.88, needs W of 0.98.
-   * - 2.14
+     - 1.00 (contact 1.70 to 1.86)
+   * - 2.12
      - PMOS
-     - Contact 2.06 to 2.22, needs W of 0.64.
-   * - 2.48
+     - 0.66 (contact 2.04 to 2.20)
+   * - 2.46
      - PMOS
-     - Contact 2.40 to 2.56, needs W of 0.30. Its Metal1 top at 2.56 is 0.24 from the VDD rail.
+     - 0.32 (contact 2.38 to 2.54)
 
-A contact's Metal1 reaches M1.c1 (0.05) past the contact in x and is flush in y, so that rows 0.34 apart keep M1.b.
+A diffusion contact's Metal1 reaches M1.c1 (0.05) past the contact in x and is flush in y, so that rows 0.34 apart keep M1.b.
+
+3a Gate Pads
+------------
+
+A gate is contacted on a poly pad of Cnt.a plus twice Cnt.d (0.30 square) with one contact at its centre. The pad's Metal1 landing is drawn upright. It is M1.a (0.16) wide and flush with the contact at its sides, where M1.c is 0. It is Cnt.a plus twice M1.c1 (0.26) tall, with M1.c1 at its two ends only.
+
+A pad is legal at a height where its contact keeps Cnt.e (0.14) from every Activ and its poly keeps Gat.d (0.07) from every Activ. Both rules put the nearest Activ 0.22 from the pad centre (half of Cnt.a plus Cnt.e, and half the pad plus Gat.d). Table 3 lists the pad heights with the device widths of the pad's own column that allow them. A band limit in the table means that every device of that band allows the height. The router checks pads against the diffusion of other columns.
+
+.. list-table:: Table 3. Gate pad heights
+   :header-rows: 1
+   :widths: 14 34 26 26
+
+   * - y (um)
+     - Position
+     - NMOS W up to (um)
+     - PMOS W up to (um)
+   * - 1.10
+     - gap row
+     - 0.61
+     - 1.07 (band limit)
+   * - 1.25
+     - between the gap rows
+     - 0.67 (band limit)
+     - 1.07 (band limit)
+   * - 1.44
+     - gap row
+     - 0.67 (band limit)
+     - 0.97
+   * - 1.78
+     - PMOS row
+     - 0.67 (band limit)
+     - 0.63
+
+A pad may sit off its gate column at the offsets of the template (-0.17, -0.085, 0, 0.085 and 0.17). A contact column lies 0.255 from its gate centre (section 4). An offset of 0.085 is the least that puts the landing M1.a plus M1.b (0.34) away from the contact column on the other side, so that a Metal1 stub in that column can pass the pad. An offset of 0.17 is two such steps and is the largest listed. The pad poly overlaps its stripe at every listed offset. The largest offset that keeps an overlap of one grid step (0.005) is half the pad plus half the gate length less the grid, which is 0.21. The generator also offers, for each pad, every offset within 0.17 either way that puts the pad centre on a Metal2 track (section 5).
+
+Pads on the two gap rows are only 0.04 apart in poly (1.25 to 1.29), and a pad at 1.25 overlaps both of them. Pads of different nets must therefore keep Gat.b (0.18) from each other in all directions, whichever heights they take. This rule is pairwise and is checked by the router between every two pad options, as is Gat.b from a pad to the stripes of other nets. An upright landing on a gap row blocks Metal1 of other nets on the rows beside it, because its end lies 0.34 less 0.08 less 0.13, which is 0.13, from a wire on the next row, under M1.b.
 
 4 Columns and Pitches
 ---------------------
@@ -85,23 +126,25 @@ Gate centres follow the rules below. A gate is L = 0.13 um (Gat.a1 and Gat.a2).
 * A shared terminal without a contact, a node of a series stack that nothing else touches, puts the next gate 0.31 away: L plus Gat.b.
 * An unshared terminal, at a break or a row end, carries its own contact and reaches 0.34 past its gate edge: Cnt.f plus Cnt.a plus Cnt.c. Two such terminals are Act.b apart, so gates across a break are 1.02 apart.
 * A contact column lies 0.255 from its gate centre.
-* NMOS and PMOS gates of one net may share a column, with one stripe through the gate row. Gates of different nets in the two bands stay 0.31 apart, or share a column as a split gate.
+* NMOS and PMOS gates of one net may share a column, with one stripe across the gap. Gates of different nets in the two bands stay 0.31 apart, or share a column as a split gate.
 
-A split gate cuts the column's poly in the gap between the bands. The NMOS stripe ends on a jog of Gat.a (0.13) high whose bottom is Gat.d above the NMOS band (y 1.01 to 1.14), and the PMOS stripe starts on a second jog Gat.b higher (y 1.32 to 1.45), which keeps Gat.d to the PMOS band. The stripes keep their Gat.c end caps (1.14 is above 0.94 + 0.18, and 1.32 is below 1.56 less 0.18). Each jog runs sideways to a pad of its own in the gate row, and a pad joins the jogs and the bar of its column, so the router must keep each pad Gat.b from the other net's stripe. The placement model allows split columns wherever the pitches allow them. Whether their pads fit is decided by the router, so a split column can make the routed width greater than the placement optimum.
+A split gate cuts the column's poly in the gap between the bands. Each of the two stripes ends Gat.c (0.18) past its device, so for devices that fill their bands the NMOS stripe ends at 1.12 and the PMOS stripe starts at 1.38, 0.26 apart, over Gat.b. Each half takes a pad of its own (section 3a), joined to its stripe by a poly neck of gate width in the column. The router keeps each pad and neck Gat.b from the other half's poly. The placement model allows split columns wherever the pitches allow them. Whether both pads fit is decided by the router, so a split column can make the routed width greater than the placement optimum.
 
 Where two devices of different width share a terminal, the wider diffusion starts Gat.d (0.07) from the narrower gate, and contacts in that column use the rows of the narrower device.
 
 5 Pins and Access
 -----------------
 
-Metal2 tracks run vertically at x = 0.24 + 0.48 k in the cell, at the centre of each site. An access point is a Via1 (V1.a, 0.19 square) centred on a track and a routing row, with a Metal1 enclosure of V1.c (0.01) on two sides and V1.c1 (0.05) on the other two, so it needs a Metal1 pad of 0.29 by 0.21 in either orientation. Every signal pin has at least two access points, and the access pads are part of the routing model, so their spacing to all other Metal1 is checked by the solver. Rails are the only Metal1 that touches a cell edge.
+Metal2 tracks run vertically at x = 0.24 + 0.48 k in the cell, at the centre of each site. An access point is a Via1 (V1.a, 0.19 square) centred on a track and on one of the seven routing rows. The Via1 has an upright Metal1 landing with V1.c (0.01) at its sides and V1.c1 (0.05) at its ends, which makes it 0.21 wide and 0.29 tall. Note that an access point on row 0.42 cannot be used, because its landing ends 0.135 above the VSS rail, under M1.b, and the solver drops it.
+
+Every signal pin has at least two access points, and two rows on one track count as two. Upright landings of one pin on neighbouring rows of one track are joined into one bar, so that no notch is left between them (landings 0.34 apart leave 0.05, under M1.b). An access point joins its net's trunk by a stub on its track that passes at most two rows (access_reach, section 7). The access landings are part of the routing model, so their spacing to all other Metal1 is checked by the solver. Rails are the only Metal1 that touches a cell edge.
 
 6 Taps
 ------
 
-``vi_tap`` is 3 sites wide (1.44 um). Its ties are given in Table 3.
+``vi_tap`` is 3 sites wide (1.44 um). Its ties are given in Table 4.
 
-.. list-table:: Table 3. Ties of vi_tap
+.. list-table:: Table 4. Ties of vi_tap
    :header-rows: 1
    :widths: 22 30 48
 
@@ -122,4 +165,42 @@ LU.a and LU.b allow 20 um from any diffusion to a tie. With taps every P um in a
 7 Solver Limits
 ---------------
 
-The solver section of the template holds the fixed seed (7), the largest width tried (24 sites), the most fingers of one device (4), the rlimit counts of placement (2e7) and of routing (4e8) for each z3 check, the number of placements enumerated at each width (8), the offset step of a placement in its cell (0.01 um), and the rounds allowed for the Metal1 area repair (8). Every limit is a count, never a time.
+The solver section of the template holds the values of Table 5. Every limit is a count, never a time.
+
+.. list-table:: Table 5. Solver limits
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Key
+     - Value
+     - Use
+   * - seed
+     - 7
+     - Fixed random seed of the z3 checks.
+   * - max_sites
+     - 24
+     - Largest cell width tried, in sites.
+   * - max_fingers
+     - 4
+     - Most fingers of one device.
+   * - rlimit_placement
+     - 2e7
+     - rlimit count of each placement check.
+   * - rlimit_routing
+     - 4e8
+     - rlimit count of each routing check.
+   * - placements_per_width
+     - 8
+     - Placements drawn at each width.
+   * - offset_step
+     - 0.01 um
+     - Step of a placement's offset in its cell.
+   * - offsets_per_placement
+     - 8
+     - Most offsets tried for one placement, spread over the cell's slack.
+   * - doglegs
+     - 0
+     - Trunks a net may take on other rows in addition to its first.
+   * - access_reach
+     - 2
+     - Most rows that an access point's stub passes to reach its trunk.

@@ -13,6 +13,7 @@
 #include <chrono>
 #include <filesystem>
 #include <fstream>
+#include <map>
 
 namespace vialatch {
 
@@ -44,6 +45,27 @@ json counts_json(const std::vector<StageCount>& counts) {
     return out;
 }
 
+json attempt_json(const RouteAttempt& a, int sites, int placement, nm offset) {
+    unsigned long long largest = 0;
+    for (const auto& c : a.counts) largest = std::max(largest, c.rlimit);
+    return {{"sites", sites},
+            {"placement", placement},
+            {"offset_um", to_um(offset)},
+            {"routed", a.routed},
+            {"reason", a.reason},
+            {"parts", a.model.parts},
+            {"options", a.model.options},
+            {"items", a.model.items},
+            {"dropped", a.model.dropped},
+            {"variables", a.model.variables},
+            {"clauses", {{"structure", a.model.structure_clauses},
+                         {"short", a.model.short_clauses},
+                         {"spacing", a.model.spacing_clauses},
+                         {"notch", a.model.notch_clauses}}},
+            {"z3_checks", a.counts.size()},
+            {"largest_rlimit_count", largest}};
+}
+
 json placement_json(const PlacementSolve& placed) {
     return {{"optimum_sites", placed.optimum_sites},
             {"proof", placed.proof},
@@ -69,13 +91,16 @@ std::vector<nm> offsets(nm slack, const Template& tp) {
 // Transistor cells
 // ----------------------------------------------------------------------------
 
-Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log) {
+Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log, bool verbose) {
     PlacementSolve placed = solve_placement(netlist, tp);
     std::vector<StageCount> counts = placed.counts;
     log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
 
     int tried_placements = 0, tried_offsets = 0;
+    json attempts = json::array();
+    std::map<std::string, int> reasons;
     for (int sites = placed.optimum_sites; sites <= tp.solver.max_sites; ++sites) {
+        int index = 0;
         std::vector<Placement> candidates = placed.candidates;
         if (sites != placed.optimum_sites) {
             auto wider = solve_placement(netlist, tp, sites);
@@ -84,13 +109,21 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
         }
         for (const auto& candidate : candidates) {
             ++tried_placements;
+            ++index;
             nm slack = candidate.width - tp.activ_keepout() - candidate.extent_right;
             for (nm offset : offsets(slack, tp)) {
                 ++tried_offsets;
                 CellGeometry geometry = derive_geometry(netlist, candidate, offset, tp);
+                auto begin = std::chrono::steady_clock::now();
                 RouteAttempt best = route_cell(geometry, tp);
                 counts.insert(counts.end(), best.counts.begin(), best.counts.end());
-                if (!best.routed) continue;
+                attempts.push_back(attempt_json(best, sites, index, offset));
+                attempts.back()["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+                if (verbose) log << netlist.cell << ": " << attempts.back().dump() << "\n" << std::flush;
+                if (!best.routed) {
+                    ++reasons[best.reason];
+                    continue;
+                }
                 const Route& route = best.route;
                 log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length)
                     << " um\n";
@@ -118,9 +151,10 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                                      {"offset_um", to_um(offset)},
                                      {"wire_length_um", to_um(route.wire_length)},
                                      {"wire_length_proof", route.wire_proof},
-                                     {"wire_length_scope", "the placement and offset above"},
+                                     {"wire_length_scope", "the options of the route model at the placement and offset above"},
                                      {"missing_contacts", route.missing_contacts},
-                                     {"contact_proof", route.contact_proof}};
+                                     {"contact_proof", route.contact_proof},
+                                     {"attempts", attempts}};
                 report["devices"] = devices;
                 report["access_points"] = access;
                 report["z3"] = counts_json(counts);
@@ -128,9 +162,11 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
             }
         }
     }
-    throw Error(netlist.cell + ": the cell does not route at any width up to the template's largest, " +
-                std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
-                " placements and " + std::to_string(tried_offsets) + " offsets tried)");
+    std::string why;
+    for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
+    throw Error(netlist.cell + ": the cell does not route at any width from " + std::to_string(placed.optimum_sites) +
+                " up to " + std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
+                " placements and " + std::to_string(tried_offsets) + " offsets tried" + why + ")");
 }
 
 }  // namespace
@@ -148,6 +184,7 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         if (options.cell.empty()) throw Error("no cell is named");
         out.remove();
         Template tp = read_template(options.template_path);
+        if (options.max_sites > 0) tp.solver.max_sites = std::min(tp.solver.max_sites, options.max_sites);
         Netlist netlist = read_spice(options.schematic, options.cell, tp.kinds);
 
         json report = {{"cell", options.cell}, {"generator", "vialatch-gen"}, {"seed", tp.solver.seed}};
@@ -178,7 +215,7 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
                 log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
                 return 0;
             }
-            layout = solve_cell(netlist, tp, report, log);
+            layout = solve_cell(netlist, tp, report, log, options.verbose);
         }
         report["sites"] = layout.width / tp.site_width;
         report["width_um"] = to_um(layout.width);

@@ -147,7 +147,6 @@ Template read_template(const std::string& path) {
         tp.pmos_bottom = p.y1;
         tp.pmos_top = p.y2;
         tp.well_edge = um(t, "well_edge", "");
-        tp.gate_row = um(t, "gate_row", "");
 
         for (const auto& r : need(t, "rows", "")) {
             Row row;
@@ -155,10 +154,24 @@ Template read_template(const std::string& path) {
             std::string band = need(r, "band", "rows[].");
             if (band == "nmos") row.band = Band::nmos;
             else if (band == "pmos") row.band = Band::pmos;
-            else if (band == "gate") row.band = Band::gate;
+            else if (band == "gap") row.band = Band::gap;
             else throw Error("the template row band '" + band + "' is unknown");
+            bool inside = row.band == Band::nmos   ? row.y > tp.nmos_bottom && row.y < tp.nmos_top
+                          : row.band == Band::pmos ? row.y > tp.pmos_bottom && row.y < tp.pmos_top
+                                                   : row.y >= tp.nmos_top && row.y <= tp.pmos_bottom;
+            if (!inside) throw Error("the template row at y = " + std::to_string(to_um(row.y)) + " lies outside its band");
+            if (!tp.rows.empty() && row.y <= tp.rows.back().y) throw Error("the template rows are not in rising order");
             tp.rows.push_back(row);
         }
+
+        const auto& pads = need(t, "pads", "");
+        for (const auto& y : need(pads, "heights", "pads.")) {
+            nm h = to_nm(y.get<double>());
+            if (h <= tp.nmos_bottom || h >= tp.pmos_top) throw Error("the template pad height " + std::to_string(to_um(h)) + " lies outside the bands");
+            tp.pad_heights.push_back(h);
+        }
+        for (const auto& x : need(pads, "offsets", "pads.")) tp.pad_offsets.push_back(to_nm(x.get<double>()));
+        if (tp.pad_heights.empty() || tp.pad_offsets.empty()) throw Error("the template gives no pad position");
         const auto& tracks = need(t, "tracks", "");
         tp.track_offset = um(tracks, "offset", "tracks.");
         tp.track_pitch = um(tracks, "pitch", "tracks.");
@@ -180,7 +193,10 @@ Template read_template(const std::string& path) {
         tp.solver.offset_step = um(s, "offset_step", "solver.");
         tp.solver.offsets_per_placement = need(s, "offsets_per_placement", "solver.");
         if (tp.solver.offsets_per_placement < 2) throw Error("the template's solver.offsets_per_placement is under 2");
-        tp.solver.area_rounds = need(s, "area_rounds", "solver.");
+        tp.solver.doglegs = need(s, "doglegs", "solver.");
+        if (tp.solver.doglegs < 0) throw Error("the template's solver.doglegs is negative");
+        tp.solver.access_reach = need(s, "access_reach", "solver.");
+        if (tp.solver.access_reach < 1) throw Error("the template's solver.access_reach is under 1");
     } catch (const json::exception& e) {
         throw Error("the template " + path + " has a value of the wrong type: " + e.what());
     }
@@ -190,16 +206,14 @@ Template read_template(const std::string& path) {
                              "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a",
                              "V1_c", "V1_c1", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
         tp.rules.raw(name);
-    // Split gates: an NMOS jog Gat.d above its band, a PMOS jog Gat.b above
-    // that, each Gat.a high; the pair must keep Gat.d to the PMOS band and
-    // leave both stripes their Gat.c end caps
-    tp.jog_low_bottom = tp.nmos_top + tp.rules("Gat_d");
-    tp.jog_low_top = tp.jog_low_bottom + tp.rules("Gat_a");
-    tp.jog_high_bottom = tp.jog_low_top + tp.rules("Gat_b");
-    tp.jog_high_top = tp.jog_high_bottom + tp.rules("Gat_a");
-    tp.split_gates = tp.jog_high_top + tp.rules("Gat_d") <= tp.pmos_bottom &&
-                     tp.jog_low_top >= tp.nmos_top + tp.rules("Gat_c") &&
-                     tp.jog_high_bottom <= tp.pmos_bottom - tp.rules("Gat_c");
+    // Split gates: two cut ends of Gat.a poly, Gat.b apart, each Gat.d from
+    // its band, and each stripe still Gat.c past its diffusion
+    nm low_bottom = tp.nmos_top + tp.rules("Gat_d");
+    nm low_top = low_bottom + tp.rules("Gat_a");
+    nm high_bottom = low_top + tp.rules("Gat_b");
+    nm high_top = high_bottom + tp.rules("Gat_a");
+    tp.split_gates = high_top + tp.rules("Gat_d") <= tp.pmos_bottom && low_top >= tp.nmos_top + tp.rules("Gat_c") &&
+                     high_bottom <= tp.pmos_bottom - tp.rules("Gat_c");
 
     for (const char* name : {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
                              "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"})

@@ -14,6 +14,8 @@ struct Options {
     std::string cell;
     std::string out_dir;
     bool placement_only = false;  // solve report of the placement alone
+    bool verbose = false;         // one log line for each routing attempt
+    int max_sites = 0;            // below the template's largest width when set
 };
 
 // Returns the exit status; a failed run leaves no output for the cell

@@ -1,5 +1,5 @@
 // ============================================================================
-// router.h    cell geometry and the z3 routing model
+// router.h    cell geometry and the route-parts router
 // ============================================================================
 #pragma once
 
@@ -32,7 +32,10 @@ struct Terminal {
 // Gate nets of one poly column; both set and unequal in a split column
 struct GateColumn {
     std::string nmos, pmos;
+    nm nmos_end = 0;    // top of the NMOS stripe where it stops in the gap
+    nm pmos_end = 0;    // bottom of the PMOS stripe where it stops in the gap
     bool split() const { return !nmos.empty() && !pmos.empty() && nmos != pmos; }
+    bool through() const { return !nmos.empty() && nmos == pmos; }
     const std::string& net() const { return nmos.empty() ? pmos : nmos; }
 };
 
@@ -42,7 +45,7 @@ struct CellGeometry {
     int sites = 0;
     nm width = 0;
     nm offset = 0;
-    std::vector<NetRect> fixed;  // Activ and gate poly
+    std::vector<NetRect> fixed;  // Activ and gate stripes
     std::vector<Terminal> terminals;
     std::map<nm, GateColumn> gate_columns;
     std::vector<std::string> nets, pins;
@@ -56,7 +59,7 @@ struct AccessPoint {
 };
 
 struct Route {
-    std::vector<NetRect> shapes;  // Metal1, poly and contacts placed by the model
+    std::vector<NetRect> shapes;  // Metal1, poly and contacts chosen by the model
     std::vector<AccessPoint> access;
     nm wire_length = 0;
     int missing_contacts = 0;
@@ -64,13 +67,21 @@ struct Route {
     std::string contact_proof;
 };
 
+// Size of one routing model, for the solve report
+struct ModelCounts {
+    int parts = 0, options = 0, items = 0, dropped = 0, variables = 0;
+    int short_clauses = 0, spacing_clauses = 0, notch_clauses = 0, structure_clauses = 0;
+};
+
 struct RouteAttempt {
     bool routed = false;
+    std::string reason;  // why it did not route
     Route route;
+    ModelCounts model;
     std::vector<StageCount> counts;
 };
 
-// Routes at one placement and offset, with both objectives proved
+// Routes one placement and offset, with both objectives proved
 RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp);
 
 // Area of the union of rectangles

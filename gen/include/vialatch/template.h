@@ -28,7 +28,7 @@ struct Layers {
     std::pair<int, int> operator()(const std::string& name) const;
 };
 
-enum class Band { nmos, gate, pmos };
+enum class Band { nmos, gap, pmos };
 
 struct Row {
     nm y = 0;
@@ -44,7 +44,8 @@ struct SolverLimits {
     int placements_per_width = 8;
     nm offset_step = 10;
     int offsets_per_placement = 8;
-    int area_rounds = 8;
+    int doglegs = 0;
+    int access_reach = 1;
 };
 
 struct Template {
@@ -57,12 +58,14 @@ struct Template {
     nm rail_width = 0;
     nm nmos_bottom = 0, nmos_top = 0, pmos_bottom = 0, pmos_top = 0;
     nm well_edge = 0;
-    nm gate_row = 0;
     std::vector<Row> rows;
 
-    // Thin poly jogs of a split gate column, below and above the pads
+    // Gate pads: centre heights in the gap and offsets from the gate column
+    std::vector<nm> pad_heights;
+    std::vector<nm> pad_offsets;
+
+    // Both halves of a split gate column end in the gap with room between them
     bool split_gates = false;
-    nm jog_low_bottom = 0, jog_low_top = 0, jog_high_bottom = 0, jog_high_top = 0;
     nm track_offset = 0, track_pitch = 0;
 
     std::string tap_cell;

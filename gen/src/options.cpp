@@ -1,0 +1,548 @@
+// ============================================================================
+// options.cpp    route parts of each net and their options
+// ============================================================================
+
+#include "vialatch/route_parts.h"
+
+#include <algorithm>
+#include <map>
+#include <set>
+
+namespace vialatch {
+
+// ----------------------------------------------------------------------------
+// Boolean structure
+// ----------------------------------------------------------------------------
+
+int Logic::add(const std::string& name) {
+    names.push_back(name);
+    group.push_back(-1);
+    return size() - 1;
+}
+
+void Logic::define_and(int v, const std::vector<int>& literals) {
+    std::vector<int> back{pos(v)};
+    for (int l : literals) {
+        clauses.push_back({neg(v), l});
+        back.push_back(-l);
+    }
+    clauses.push_back(back);
+}
+
+void Logic::define_or(int v, const std::vector<int>& vars) {
+    std::vector<int> forth{neg(v)};
+    for (int u : vars) {
+        clauses.push_back({neg(u), pos(v)});
+        forth.push_back(pos(u));
+    }
+    clauses.push_back(forth);
+}
+
+void Logic::exactly(const std::vector<int>& vars) {
+    int id = static_cast<int>(exactly_one.size() + at_most_one.size());
+    for (int v : vars) group[v] = id;
+    exactly_one.push_back(vars);
+}
+
+void Logic::at_most(const std::vector<int>& vars) {
+    int id = static_cast<int>(exactly_one.size() + at_most_one.size());
+    for (int v : vars) group[v] = id;
+    at_most_one.push_back(vars);
+}
+
+namespace {
+
+// ----------------------------------------------------------------------------
+// Builder
+// ----------------------------------------------------------------------------
+
+// Column, Metal1 span and centre-line span through which an option meets its stub
+struct Attach {
+    nm x = 0, low = 0, high = 0;
+    nm line_low = 0, line_high = 0;
+};
+
+struct Element {
+    std::string net, name;
+    std::vector<int> options;  // item indices
+    std::vector<Attach> at;    // one for each option
+    bool optional = false;     // access point
+    int present = -1;          // an option is chosen
+    std::vector<int> attach;   // one for each trunk
+};
+
+struct Trunk {
+    std::vector<int> row;      // one for each template row
+    std::vector<int> at_least; // the row is this one or higher
+    int used = -1;
+    std::vector<int> left, right, cover;  // order encoding over the net's columns
+};
+
+class Builder {
+  public:
+    Builder(const CellGeometry& g, const Template& tp) : g_(g), tp_(tp) {
+        m1_ = tp.rules("M1_a") / 2;
+        cnt_ = tp.rules("Cnt_a") / 2;
+        endcap_ = tp.rules("M1_c1");
+        pad_ = (tp.rules("Cnt_a") + 2 * tp.rules("Cnt_d")) / 2;
+        via_ = tp.rules("V1_a") / 2;
+        via_side_ = tp.rules("V1_c");
+        via_end_ = tp.rules("V1_c1");
+        half_gate_ = tp.gate_length() / 2;
+    }
+
+    RouteModel build();
+
+  private:
+    bool supply(const std::string& net) const { return net == tp_.kinds.power || net == tp_.kinds.ground; }
+    int option(Element& e, ItemKind kind, const std::string& name, std::vector<Piece> pieces, Attach at, nm length,
+               int missing);
+    Piece strap(const std::string& net, nm x, nm low, nm high) const;
+    void contact_element(const Terminal& t, std::size_t index);
+    void pad_element(nm x, const std::string& net, int side);
+    void access_elements(const std::string& pin);
+    void route_net(const std::string& net);
+    int stub(const std::string& net, const std::string& name, const Rect& shape, nm length,
+             const std::vector<int>& condition, ItemKind kind);
+    void stub_pieces(const std::string& net, const std::string& name, const Attach& a, const Trunk& t,
+                     const std::vector<int>& base, int reach);
+
+    const CellGeometry& g_;
+    const Template& tp_;
+    RouteModel m_;
+    std::vector<Element> elements_;
+    int true_ = -1;
+    nm m1_, cnt_, endcap_, pad_, via_, via_side_, via_end_, half_gate_;
+};
+
+int Builder::option(Element& e, ItemKind kind, const std::string& name, std::vector<Piece> pieces, Attach at,
+                    nm length, int missing) {
+    Item item;
+    item.kind = kind;
+    item.net = e.net;
+    item.name = name;
+    item.pieces = std::move(pieces);
+    item.length = length;
+    item.missing = missing;
+    item.var = m_.logic.add(name);
+    m_.items.push_back(item);
+    int index = static_cast<int>(m_.items.size()) - 1;
+    e.options.push_back(index);
+    e.at.push_back(at);
+    return index;
+}
+
+// Vertical Metal1 from a contact or pad span to its supply rail
+Piece Builder::strap(const std::string& net, nm x, nm low, nm high) const {
+    if (net == tp_.kinds.ground) return {Layer::metal1, Rect{x - m1_, 0, x + m1_, high}};
+    return {Layer::metal1, Rect{x - m1_, low, x + m1_, tp_.height}};
+}
+
+// ----------------------------------------------------------------------------
+// Diffusion contacts: a run of legal rows, joined in the terminal's column
+// ----------------------------------------------------------------------------
+
+void Builder::contact_element(const Terminal& t, std::size_t index) {
+    Element e;
+    e.net = t.net;
+    e.name = "contact " + std::to_string(index) + " of " + t.net;
+    nm enclosure = tp_.rules("Cnt_c");
+    std::vector<nm> legal;
+    for (const auto& row : tp_.rows) {
+        if (row.band != (t.pmos ? Band::pmos : Band::nmos)) continue;
+        if (row.y - cnt_ >= t.activ_bottom + enclosure && row.y + cnt_ <= t.activ_top - enclosure) legal.push_back(row.y);
+    }
+    if (legal.empty()) {
+        m_.failures.push_back("the terminal of net " + t.net + " at x = " + std::to_string(to_um(t.x)) +
+                              " um has no legal contact row");
+        return;
+    }
+    for (std::size_t first = 0; first < legal.size(); ++first)
+        for (std::size_t last = first; last < legal.size(); ++last) {
+            std::vector<Piece> pieces;
+            for (std::size_t r = first; r <= last; ++r) {
+                pieces.push_back({Layer::cont, box(t.x, legal[r], cnt_, cnt_), false});
+                pieces.push_back({Layer::metal1, box(t.x, legal[r], cnt_ + endcap_, m1_), false});
+            }
+            nm low = legal[first] - m1_, high = legal[last] + m1_;
+            if (last > first) pieces.push_back({Layer::metal1, Rect{t.x - m1_, low, t.x + m1_, high}, false});
+            nm length = legal[last] - legal[first];
+            if (supply(t.net)) {
+                Piece s = strap(t.net, t.x, low, high);
+                pieces.push_back(s);
+                length += t.net == tp_.kinds.ground ? legal[first] : tp_.height - legal[last];
+            }
+            std::string name = e.name + " rows " + std::to_string(to_um(legal[first])) + "-" + std::to_string(to_um(legal[last]));
+            int missing = static_cast<int>(legal.size() - (last - first + 1));
+            option(e, supply(t.net) ? ItemKind::strap : ItemKind::contact, name, pieces,
+                   Attach{t.x, low, high, legal[first], legal[last]}, length, missing);
+        }
+    elements_.push_back(e);
+}
+
+// ----------------------------------------------------------------------------
+// Gate pads: a height in the gap and an offset from the column, with a neck
+// from a half column's stripe; side 0 a through column, 1 NMOS, 2 PMOS
+// ----------------------------------------------------------------------------
+
+void Builder::pad_element(nm x, const std::string& net, int side) {
+    Element e;
+    e.net = net;
+    e.name = "pad of " + net + " at x = " + std::to_string(to_um(x));
+    const GateColumn& column = g_.gate_columns.at(x);
+    nm landing = cnt_ + endcap_;
+    // The template's offsets, and any offset within them that puts the pad on a Metal2 track
+    std::vector<nm> offsets = tp_.pad_offsets;
+    nm most = 0;
+    for (nm dx : offsets) most = std::max(most, dx < 0 ? -dx : dx);
+    for (nm t = tp_.track_offset; t < g_.width; t += tp_.track_pitch)
+        if (t - x >= -most && t - x <= most && std::find(offsets.begin(), offsets.end(), t - x) == offsets.end())
+            offsets.push_back(t - x);
+    for (nm y : tp_.pad_heights)
+        for (nm dx : offsets) {
+            nm px = x + dx;
+            std::vector<Piece> pieces;
+            pieces.push_back({Layer::poly, box(px, y, pad_, pad_), false});
+            if (side == 1 && y > column.nmos_end)
+                pieces.push_back({Layer::poly, Rect{x - half_gate_, column.nmos_end, x + half_gate_, y}, false});
+            if (side == 2 && y < column.pmos_end)
+                pieces.push_back({Layer::poly, Rect{x - half_gate_, y, x + half_gate_, column.pmos_end}, false});
+            pieces.push_back({Layer::cont, box(px, y, cnt_, cnt_), true});
+            pieces.push_back({Layer::metal1, box(px, y, m1_, landing), false});
+            nm length = dx < 0 ? -dx : dx;
+            if (supply(net)) {
+                pieces.push_back(strap(net, px, y - landing, y + landing));
+                length += net == tp_.kinds.ground ? y : tp_.height - y;
+            }
+            std::string name = e.name + " y " + std::to_string(to_um(y)) + " dx " + std::to_string(to_um(dx));
+            option(e, ItemKind::pad, name, pieces, Attach{px, y - landing, y + landing, y, y}, length, 0);
+        }
+    elements_.push_back(e);
+}
+
+// ----------------------------------------------------------------------------
+// Access points of a pin: a Via1 landing on a Metal2 track and a row
+// ----------------------------------------------------------------------------
+
+void Builder::access_elements(const std::string& pin) {
+    std::vector<nm> heights;
+    for (const auto& row : tp_.rows) heights.push_back(row.y);
+
+    for (nm x = tp_.track_offset; x < g_.width; x += tp_.track_pitch) {
+        int previous = -1;
+        for (nm y : heights) {
+            Element e;
+            e.net = pin;
+            e.optional = true;
+            e.name = "access of " + pin + " at " + std::to_string(to_um(x)) + ", " + std::to_string(to_um(y));
+            // Upright, so that landings on neighbouring rows of one track can merge
+            Rect upright = box(x, y, via_ + via_side_, via_ + via_end_);
+            int k = option(e, ItemKind::access, e.name, {{Layer::metal1, upright, false}}, Attach{x, upright.y1, upright.y2, y, y}, 0, 0);
+            m_.items[k].gives_access = true;
+            m_.items[k].access_x = x;
+            m_.items[k].access_y = y;
+
+            // Upright landings on neighbouring rows merge into one bar, with no notch between them
+            int upright_here = m_.items[e.options.back()].var;
+            if (previous >= 0 && m_.items[previous].pieces.front().rect.y2 < upright.y1) {
+                const Item& below = m_.items[previous];
+                Item bar;
+                bar.kind = ItemKind::access;
+                bar.net = pin;
+                bar.name = e.name + " upright bar from the row below";
+                bar.pieces.push_back({Layer::metal1, Rect{upright.x1, below.pieces.front().rect.y2, upright.x2, upright.y1}, false});
+                bar.var = m_.logic.add(bar.name);
+                bar.condition = {pos(below.var), pos(upright_here)};
+                m_.logic.define_and(bar.var, bar.condition);
+                m_.items.push_back(bar);
+            }
+            previous = e.options.back();
+            elements_.push_back(e);
+        }
+    }
+}
+
+int Builder::stub(const std::string& net, const std::string& name, const Rect& shape, nm length,
+                  const std::vector<int>& condition, ItemKind kind) {
+    Item item;
+    item.kind = kind;
+    item.net = net;
+    item.name = name;
+    item.pieces.push_back({Layer::metal1, shape, false});
+    item.length = length;
+    item.var = m_.logic.add(name);
+    item.condition = condition;
+    m_.logic.define_and(item.var, condition);
+    m_.items.push_back(item);
+    return item.var;
+}
+
+// Stub pieces of one option or access point towards trunk k, one piece for
+// each row passed, so that a longer stub reuses the pieces of a shorter one
+void Builder::stub_pieces(const std::string& net, const std::string& name, const Attach& a, const Trunk& t,
+                          const std::vector<int>& base, int reach) {
+    const auto& rows = tp_.rows;
+    int owner = base.front() > 0 ? base.front() - 1 : -1;
+    nm previous = a.line_high;
+    int inner = owner, passed = 0;
+    for (std::size_t r = 0; r < rows.size() && passed < reach; ++r) {
+        if (rows[r].y <= a.line_high) continue;
+        std::vector<int> cond = base;
+        cond.push_back(pos(t.at_least[r]));
+        int v = stub(net, name + " up to " + std::to_string(to_um(rows[r].y)),
+                     Rect{a.x - m1_, previous - m1_, a.x + m1_, rows[r].y + m1_}, rows[r].y - previous, cond, ItemKind::stub);
+        m_.items.back().inner = inner;
+        inner = v;
+        previous = rows[r].y;
+        ++passed;
+    }
+    previous = a.line_low;
+    inner = owner;
+    passed = 0;
+    for (std::size_t r = rows.size(); r-- > 0 && passed < reach;) {
+        if (rows[r].y >= a.line_low) continue;
+        std::vector<int> cond = base;
+        cond.push_back(neg(t.at_least[r + 1]));
+        int v = stub(net, name + " down to " + std::to_string(to_um(rows[r].y)),
+                     Rect{a.x - m1_, rows[r].y - m1_, a.x + m1_, previous + m1_}, previous - rows[r].y, cond, ItemKind::stub);
+        m_.items.back().inner = inner;
+        inner = v;
+        previous = rows[r].y;
+        ++passed;
+    }
+}
+
+// ----------------------------------------------------------------------------
+// Trunks of a signal net, the stubs that reach them and the doglegs
+// ----------------------------------------------------------------------------
+
+void Builder::route_net(const std::string& net) {
+    std::vector<std::size_t> members;
+    for (std::size_t e = 0; e < elements_.size(); ++e)
+        if (elements_[e].net == net) members.push_back(e);
+    if (members.empty()) return;
+
+    // Columns that a trunk of this net may reach
+    std::vector<nm> xs;
+    for (auto e : members)
+        for (const auto& a : elements_[e].at) xs.push_back(a.x);
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    auto index = [&](nm x) { return static_cast<int>(std::lower_bound(xs.begin(), xs.end(), x) - xs.begin()); };
+    int n = static_cast<int>(xs.size());
+    int count = 1 + tp_.solver.doglegs;
+    const auto& rows = tp_.rows;
+    int levels = static_cast<int>(rows.size());
+
+    std::vector<Trunk> trunks(count);
+    for (int k = 0; k < count; ++k) {
+        Trunk& t = trunks[k];
+        std::string tag = net + " trunk " + std::to_string(k);
+        std::vector<int> choice;
+        for (const auto& row : rows) {
+            t.row.push_back(m_.logic.add(tag + " row " + std::to_string(to_um(row.y))));
+            choice.push_back(t.row.back());
+        }
+        if (k == 0) {
+            t.used = true_;
+        } else {
+            int unused = m_.logic.add(tag + " unused");
+            choice.push_back(unused);
+            t.used = m_.logic.add(tag + " used");
+            m_.logic.clauses.push_back({neg(t.used), neg(unused)});
+            m_.logic.clauses.push_back({pos(t.used), pos(unused)});
+            for (int r = 0; r < levels; ++r) m_.logic.clauses.push_back({neg(trunks[0].row[r]), neg(t.row[r])});
+        }
+        m_.logic.exactly(choice);
+
+        // Row order: at_least[r] holds when the trunk's row is r or higher
+        t.at_least.assign(levels + 1, -1);
+        for (int r = 0; r <= levels; ++r) {
+            t.at_least[r] = m_.logic.add(tag + " at or above row " + std::to_string(r));
+            std::vector<int> higher;
+            for (int q = r; q < levels; ++q) higher.push_back(t.row[q]);
+            if (higher.empty()) m_.logic.clauses.push_back({neg(t.at_least[r])});
+            else m_.logic.define_or(t.at_least[r], higher);
+        }
+
+        for (int i = 0; i < n; ++i) {
+            t.left.push_back(m_.logic.add(tag + " left <= " + std::to_string(i)));
+            t.right.push_back(m_.logic.add(tag + " right >= " + std::to_string(i)));
+        }
+        for (int i = 0; i + 1 < n; ++i) {
+            m_.logic.implies(t.left[i], t.left[i + 1]);
+            m_.logic.implies(t.right[i + 1], t.right[i]);
+        }
+        for (int i = 0; i < n; ++i) {
+            t.cover.push_back(m_.logic.add(tag + " covers " + std::to_string(i)));
+            m_.logic.define_and(t.cover.back(), {pos(t.left[i]), pos(t.right[i]), pos(t.used)});
+        }
+
+        // Segments between neighbouring columns on each row
+        for (int r = 0; r < levels; ++r)
+            for (int i = 0; i + 1 < n; ++i) {
+                Item seg;
+                seg.kind = ItemKind::segment;
+                seg.net = net;
+                seg.name = tag + " segment " + std::to_string(i) + " row " + std::to_string(to_um(rows[r].y));
+                seg.pieces.push_back({Layer::metal1, Rect{xs[i] - m1_, rows[r].y - m1_, xs[i + 1] + m1_, rows[r].y + m1_}, false});
+                seg.length = xs[i + 1] - xs[i];
+                seg.var = m_.logic.add(seg.name);
+                seg.condition = {pos(t.row[r]), pos(t.cover[i]), pos(t.cover[i + 1])};
+                m_.logic.define_and(seg.var, seg.condition);
+                m_.items.push_back(seg);
+            }
+    }
+
+    // Each element reaches one trunk by a stub in its own column
+    for (auto e : members) {
+        Element& el = elements_[e];
+        std::vector<int> reach;
+        for (int k = 0; k < count; ++k) {
+            if (count == 1) {
+                el.attach.push_back(el.optional ? el.present : true_);
+                continue;
+            }
+            el.attach.push_back(m_.logic.add(el.name + " reaches trunk " + std::to_string(k)));
+            reach.push_back(el.attach.back());
+            m_.logic.implies(el.attach.back(), trunks[k].used);
+        }
+        if (count > 1) {
+            if (el.optional) {
+                m_.logic.at_most(reach);
+                for (int a : reach) m_.logic.implies(a, el.present);
+                std::vector<int> any{neg(el.present)};
+                for (int a : reach) any.push_back(pos(a));
+                m_.logic.clauses.push_back(any);
+            } else {
+                m_.logic.exactly(reach);
+            }
+        }
+        for (int k = 0; k < count; ++k) {
+            const Trunk& t = trunks[k];
+            std::string tag = " to trunk " + std::to_string(k);
+            if (el.optional) {
+                // Orientation does not move the stub, so it hangs on the point
+                const Attach& a = el.at.front();
+                m_.logic.clauses.push_back({neg(el.present), neg(el.attach[k]), pos(t.cover[index(a.x)])});
+                std::vector<int> base{pos(el.present)};
+                if (count > 1) base.push_back(pos(el.attach[k]));
+                Attach centre{a.x, a.line_low - m1_, a.line_low + m1_, a.line_low, a.line_low};
+                stub_pieces(net, el.name + tag, centre, t, base, tp_.solver.access_reach);
+
+                // The trunk lies within the access stub's reach of the point
+                std::vector<int> near{neg(el.present)};
+                if (count > 1) near.push_back(neg(el.attach[k]));
+                nm pitch = rows[1].y - rows[0].y;
+                for (int r = 0; r < levels; ++r)
+                    if (std::abs(rows[r].y - a.line_low) <= tp_.solver.access_reach * pitch) near.push_back(pos(t.row[r]));
+                m_.logic.clauses.push_back(near);
+                continue;
+            }
+            for (std::size_t j = 0; j < el.options.size(); ++j) {
+                const Attach& a = el.at[j];
+                int o = m_.items[el.options[j]].var;
+                m_.logic.clauses.push_back({neg(o), neg(el.attach[k]), pos(t.cover[index(a.x)])});
+                std::vector<int> base{pos(o)};
+                if (count > 1) base.push_back(pos(el.attach[k]));
+                stub_pieces(net, m_.items[el.options[j]].name + tag, a, t, base, levels);
+            }
+        }
+    }
+
+    // A dogleg joins trunk 0 by a stub in one column that both cover; the
+    // stub passes between rows m and m + 1 where one trunk is above m and
+    // the other is not
+    for (int k = 1; k < count; ++k) {
+        std::vector<int> between;
+        for (int m = 0; m + 1 < levels; ++m) {
+            int a = trunks[0].at_least[m + 1], b = trunks[k].at_least[m + 1];
+            int x = m_.logic.add(net + " dogleg " + std::to_string(k) + " passes " + std::to_string(m));
+            m_.logic.clauses.push_back({neg(x), pos(a), pos(b)});
+            m_.logic.clauses.push_back({neg(x), neg(a), neg(b)});
+            m_.logic.clauses.push_back({pos(x), neg(a), pos(b)});
+            m_.logic.clauses.push_back({pos(x), pos(a), neg(b)});
+            between.push_back(x);
+        }
+        std::vector<int> joins;
+        for (int i = 0; i < n; ++i) {
+            int j = m_.logic.add(net + " dogleg " + std::to_string(k) + " joins at " + std::to_string(i));
+            joins.push_back(j);
+            m_.logic.implies(j, trunks[0].cover[i]);
+            m_.logic.implies(j, trunks[k].cover[i]);
+            for (int m = 0; m + 1 < levels; ++m)
+                stub(net, net + " dogleg " + std::to_string(k) + " at " + std::to_string(i) + " passes " + std::to_string(m),
+                     Rect{xs[i] - m1_, rows[m].y - m1_, xs[i] + m1_, rows[m + 1].y + m1_}, rows[m + 1].y - rows[m].y,
+                     {pos(j), pos(between[m])}, ItemKind::join);
+        }
+        std::vector<int> any{neg(trunks[k].used)};
+        for (int j : joins) any.push_back(pos(j));
+        m_.logic.clauses.push_back(any);
+        m_.logic.at_most(joins);
+        for (int j : joins) m_.logic.implies(j, trunks[k].used);
+    }
+}
+
+RouteModel Builder::build() {
+    true_ = m_.logic.add("true");
+    m_.logic.clauses.push_back({pos(true_)});
+
+    // Fixed shapes
+    nm rail = tp_.rail_width / 2;
+    m_.fixed.push_back({Layer::metal1, Rect{0, -rail, g_.width, rail}, tp_.kinds.ground});
+    m_.fixed.push_back({Layer::metal1, Rect{0, tp_.height - rail, g_.width, tp_.height + rail}, tp_.kinds.power});
+    for (const auto& f : g_.fixed) m_.fixed.push_back(f);
+
+    // Elements of every net
+    for (std::size_t t = 0; t < g_.terminals.size(); ++t) contact_element(g_.terminals[t], t);
+    for (const auto& [x, column] : g_.gate_columns) {
+        if (column.through()) {
+            pad_element(x, column.nmos, 0);
+            continue;
+        }
+        if (!column.nmos.empty()) pad_element(x, column.nmos, 1);
+        if (!column.pmos.empty()) pad_element(x, column.pmos, 2);
+    }
+    for (const auto& pin : g_.pins) access_elements(pin);
+
+    // Parts: exactly one option of each element, at most one of an access point
+    for (auto& e : elements_) {
+        std::vector<int> vars;
+        for (int i : e.options) vars.push_back(m_.items[i].var);
+        Part part{e.net, e.name, e.options, e.optional};
+        m_.parts.push_back(part);
+        if (e.optional) {
+            m_.logic.at_most(vars);
+            e.present = m_.logic.add(e.name + " present");
+            m_.logic.define_or(e.present, vars);
+        } else {
+            m_.logic.exactly(vars);
+        }
+    }
+
+    // Trunks of the signal nets
+    for (const auto& net : g_.nets)
+        if (!supply(net)) route_net(net);
+
+    // Two access points for each pin
+    for (const auto& pin : g_.pins) {
+        Logic::AtLeast least;
+        least.count = 2;
+        for (const auto& e : elements_)
+            if (e.optional && e.net == pin) least.vars.push_back(e.present);
+        m_.logic.at_least.push_back(least);
+    }
+
+    m_.counts.parts = static_cast<int>(m_.parts.size());
+    for (const auto& p : m_.parts) m_.counts.options += static_cast<int>(p.items.size());
+    m_.counts.items = static_cast<int>(m_.items.size());
+    m_.counts.variables = m_.logic.size();
+    m_.counts.structure_clauses = static_cast<int>(m_.logic.clauses.size());
+    return std::move(m_);
+}
+
+}  // namespace
+
+RouteModel build_options(const CellGeometry& geometry, const Template& tp) { return Builder(geometry, tp).build(); }
+
+}  // namespace vialatch
