@@ -14,6 +14,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <optional>
 
 namespace vialatch {
 
@@ -99,8 +100,16 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
     int tried_placements = 0, tried_offsets = 0;
     json attempts = json::array();
     std::map<std::string, int> reasons;
+    struct Chosen {
+        RouteAttempt attempt;
+        Placement placement;
+        CellGeometry geometry;
+        nm offset;
+        int index;
+    };
     for (int sites = placed.optimum_sites; sites <= tp.solver.max_sites; ++sites) {
         int index = 0;
+        std::optional<Chosen> chosen;
         std::vector<Placement> candidates = placed.candidates;
         if (sites != placed.optimum_sites) {
             auto wider = solve_placement(netlist, tp, sites);
@@ -124,43 +133,52 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                     ++reasons[best.reason];
                     continue;
                 }
-                const Route& route = best.route;
-                log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length)
-                    << " um\n";
 
-                json devices = json::array();
-                for (const auto& f : candidate.fingers)
-                    devices.push_back({{"name", f.name},
-                                       {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
-                                       {"w_um", to_um(f.width)},
-                                       {"band_limit_um", to_um(tp.band_limit(f.pmos))},
-                                       {"position", f.pos},
-                                       {"flipped", f.flip},
-                                       {"gate_x_um", to_um(f.x + offset)}});
-                json access = json::object();
-                for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
-                report["placement"] = placement_json(placed);
-                report["transistors"] = candidate.fingers.size();
-                std::string because;
-                if (sites > placed.optimum_sites)
-                    because = "no enumerated placement routed at " + std::to_string(sites - 1) + " sites";
-                report["routing"] = {{"routed_sites", sites},
-                                     {"wider_than_placement_because", because},
-                                     {"placements_tried", tried_placements},
-                                     {"offsets_tried", tried_offsets},
-                                     {"offset_um", to_um(offset)},
-                                     {"wire_length_um", to_um(route.wire_length)},
-                                     {"wire_length_proof", route.wire_proof},
-                                     {"wire_length_scope", "the options of the route model at the placement and offset above"},
-                                     {"missing_contacts", route.missing_contacts},
-                                     {"contact_proof", route.contact_proof},
-                                     {"attempts", attempts}};
-                report["devices"] = devices;
-                report["access_points"] = access;
-                report["z3"] = counts_json(counts);
-                return transistor_layout(netlist, geometry, route, tp);
+                // Every placement and offset of the width is tried, and the
+                // fewest missing contacts, then the least wire, is kept
+                bool better = !chosen || best.route.missing_contacts < chosen->attempt.route.missing_contacts ||
+                              (best.route.missing_contacts == chosen->attempt.route.missing_contacts &&
+                               best.route.wire_length < chosen->attempt.route.wire_length);
+                if (better) chosen = Chosen{best, candidate, geometry, offset, index};
             }
         }
+        if (!chosen) continue;
+
+        const Route& route = chosen->attempt.route;
+        const Placement& candidate = chosen->placement;
+        log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length) << " um\n";
+        json devices = json::array();
+        for (const auto& f : candidate.fingers)
+            devices.push_back({{"name", f.name},
+                               {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
+                               {"w_um", to_um(f.width)},
+                               {"band_limit_um", to_um(tp.band_limit(f.pmos))},
+                               {"position", f.pos},
+                               {"flipped", f.flip},
+                               {"gate_x_um", to_um(f.x + chosen->offset)}});
+        json access = json::object();
+        for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
+        report["placement"] = placement_json(placed);
+        report["transistors"] = candidate.fingers.size();
+        std::string because;
+        if (sites > placed.optimum_sites)
+            because = "no drawn placement routed at " + std::to_string(sites - 1) + " sites or below";
+        report["routing"] = {{"routed_sites", sites},
+                             {"wider_than_placement_because", because},
+                             {"placements_tried", tried_placements},
+                             {"offsets_tried", tried_offsets},
+                             {"chosen_placement", chosen->index},
+                             {"offset_um", to_um(chosen->offset)},
+                             {"wire_length_um", to_um(route.wire_length)},
+                             {"wire_length_proof", route.wire_proof},
+                             {"wire_length_scope", "the options of the route model at the placement and offset above"},
+                             {"missing_contacts", route.missing_contacts},
+                             {"contact_proof", route.contact_proof},
+                             {"attempts", attempts}};
+        report["devices"] = devices;
+        report["access_points"] = access;
+        report["z3"] = counts_json(counts);
+        return transistor_layout(netlist, chosen->geometry, route, tp);
     }
     std::string why;
     for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
