@@ -4,7 +4,7 @@ ViaLatch Layout Generator
 1 Design
 --------
 
-``vialatch-gen`` turns a cell's schematic (``cells/NAME.spice``) into its GDS, its LEF abstract and a solve report, using the template of "ViaLatch Cell Template" and the kit's rule values, which it reads by name. Placement and routing are solved in z3 through its C++ interface. Width in sites is minimised first and wire length second, and each optimum is proved by an unsatisfiable check one step below it. Every z3 check runs under a resource count (``rlimit``) and a fixed seed from the template, and a check that gives no answer within its count ends the run with the cell, the stage and the count in the message.
+``vialatch-gen`` turns a cell's schematic (``cells/NAME.spice``) into its GDS, its LEF abstract and a solve report, using the template of "ViaLatch Cell Template" and the kit's rule values, which it reads by name. Placement is solved in z3 through its C++ interface. Routing is track assignment over route parts: the generator builds every option of every part of every net in C++, computes the conflicts between options from the kit's rules, and lets z3 choose one option for each part. Width in sites is minimised first, then the contacts left out of their legal rows, then wire length, and each optimum is closed by an unsatisfiable check one step below it. Every z3 check runs under a resource count (``rlimit``) and a fixed seed from the template, and a check that gives no answer within its count ends the run with the cell, the stage and the count in the message.
 
 ``vialatch-enum`` is a second program that shares no source with the generator. For every cell of 8 transistors or fewer it enumerates every order and orientation of the devices in both rows and compares the least width with the placement optimum in the solve report.
 
@@ -15,14 +15,52 @@ A device wider than its band is folded into equal fingers on the 5 nm grid, at m
 
 The model carries two kinds of constraint that no placement can violate but that shorten z3's search. Interchangeable fingers (one gate, one pair of diffusion nets, one width) keep their list order, and two fingers without such a twin keep one order, because the mirror image of a placement is the same placement. Each row's span also has a floor from its diffusion graph, whose nets are vertices and whose fingers are edges. The fingers of a row form at least as many diffusion chains as the graph's odd vertices demand (two ends per chain, one chain for a component with none), every gap between chains is a break, and only a net that needs no contact can close a gap at the plain pitch.
 
-The least width is searched upward from that floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. For routing, z3's optimiser first finds the most NMOS and PMOS gates of one net that can share columns at the optimum, and the generator then enumerates up to 8 placements from that level down, first those without a split column. Each placement is packed to the left and tried at up to 8 offsets spread over the room left in the cell. ``--placement-only`` stops after the proof and writes the report alone.
+The least width is searched upward from that floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. For routing, z3's optimiser first finds the most NMOS and PMOS gates of one net that can share columns at a width, and the generator then draws up to 8 placements (``placements_per_width``) from that level down, first those without a split column. Each placement is packed to the left and routed at 2 offsets (``offsets_per_placement``), at the left edge and at the right end of the room left in the cell. The first router needed 8 offsets. With pads that move off their gates and snap to Metal2 tracks, a run with 8 offsets gave the same routed width, missing contacts and wire length as 2 offsets for vi_inv_1, vi_tie and case_one_column_pin, at about four times the time (commit 0d06d7d). ``--placement-only`` stops after the proof and writes the report alone.
 
 3 Routing Model
 ---------------
 
-Routing uses a grid of columns (contact columns, gate columns and the Metal2 tracks of the cell) and the template's routing rows. Metal1 runs in both directions between grid points, poly runs as stripes at the gates and sideways only in the gap between the bands (pad row and, for split columns, two thin jogs), and contacts join diffusion and pads to Metal1. Each pin gets at least two access points on Metal2 tracks. Every candidate shape is a rectangle, and the model holds two separate rules for each pair of shapes on one layer. Shapes that join must carry one net, which rules out a short. Shapes closer than the layer's spacing may both be drawn only if one drawn shape of their net fills the gap between them, which rules out a spacing or notch error. Connectivity is a tree of decreasing levels from one root of each net. Metal1 pieces under the kit's least area are found after each solve and ruled out, for at most 8 rounds.
+3.1 Parts and options
+~~~~~~~~~~~~~~~~~~~~~
 
-The routing objectives are the number of contacts left out of their legal rows, then the wire length. The router first asks for every legal contact, which settles the first objective at zero wherever that routes, and only otherwise searches it. The wire length counts every Metal1 segment, rail strap, poly bar and jog at its centre-line length and each gate pad at its width. z3's optimiser finds each optimum, and a plain check one step below proves it. The proof covers the placement and offset that routed first, not every placement of the same width.
+The geometry of a placement fixes the Activ, the gate stripes and the terminals. A through column (NMOS and PMOS gates of one net) has one stripe across the gap. A half column or each half of a split column has a stripe that ends Gat.c past its device. Every shape that the router draws belongs to one net before the solver sees it, so the model holds no net variables and no connectivity constraints. Table 1 lists the parts of a net and their options.
+
+.. list-table:: Table 1. Route parts
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Options
+   * - diffusion contact
+     - each run of neighbouring legal rows of the terminal, with a contact and a Metal1 landing laid across on each row and a Metal1 bar in the column between them; a supply terminal's option also draws the strap to its rail
+   * - gate pad
+     - each pad height of the template with each pad offset, and each offset within the largest one that puts the pad on a Metal2 track; the option draws the poly square, a poly neck from a half column's stripe, the contact and the upright landing
+   * - access point
+     - an upright Via1 landing on a Metal2 track and a routing row, at most one of each; upright landings of one pin on neighbouring rows of a track are joined by a bar
+   * - trunk
+     - one row for each trunk of a net and an extent over the net's columns, held as order variables (the left end at or left of a column, the right end at or right of it) with one segment item for each pair of neighbouring columns on each row
+   * - stub
+     - one piece for each row that a stub passes, from an option's Metal1 to its trunk row; the piece to row r exists when the option is chosen and the trunk lies at r or beyond, so a longer stub reuses the pieces of a shorter one
+   * - dogleg
+     - a second trunk on another row, joined to the first by a stub in one column; their number is ``doglegs`` in the template, now 0
+
+Each option has one Boolean. Each part has exactly one option, an access point at most one, and each pin needs at least two access points, counted as points on a track and row. An option in a column needs its trunk to cover that column. An access point must lie within ``access_reach`` rows (2) of its trunk, because a landing on the row beside its own trunk leaves a notch of 0.115 um that no option fills.
+
+3.2 Conflicts
+~~~~~~~~~~~~~
+
+Conflicts are computed in C++ from the kit's rule values. Two shapes of different nets on one layer that touch are a short. Two shapes that do not touch but lie closer than the layer's spacing (M1.b, Gat.b, Cnt.b) are a spacing conflict. The two cases are found by two separate tests and counted apart in the solve report, so that a dropped spacing rule leaves a gap that DRC measures and never a short. Across layers, a gate pad keeps Gat.d from Activ, its contact keeps Cnt.e from Activ, and pad poly keeps Cnt.f from diffusion contacts. Two shapes of one net that lie closer than the spacing without touching form a notch, and their clause allows them only together with an option of the net that fills the gap between them.
+
+An option that meets a fixed shape (rails, Activ, stripes) or leaves the cell's keep-out is dropped before the solve, and a part left with no option ends the attempt without a z3 call. Every other conflicting pair gives one clause over its two items. A pair is skipped where the two items cannot be drawn together (their deciding variables lie in one exactly-one group), and where an option that one of them implies (its part's option, or the shorter piece of its stub) already conflicts with the other. Candidate pairs are found by a sweep in x over each item's reach.
+
+3.3 Selection
+~~~~~~~~~~~~~
+
+z3 solves the Boolean model with its finite-domain solver (``QF_FD``), with the exactly-one, at-most-one and at-least-two groups as cardinality constraints. An attempt first checks that any choice routes. The contacts left out of their legal rows and then the wire length are each minimised by a binary search over pseudo-Boolean bounds, and each search ends with an unsatisfiable check one unit below the optimum, which is the proof written in the report. The wire length is the sum of the chosen options' centre-line lengths: trunk segments, stub pieces, contact bars, straps and pad offsets. The proof holds over the options of the model, not over every possible drawing of Metal1. After the solve, every Metal1 island of a signal net is checked against M1.d, and an island under it fails the attempt.
+
+At each width the generator routes every drawn placement at its offsets and keeps the route with the fewest missing contacts and then the least wire. The solve report lists every attempt with its width, placement, offset, result and reason, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
+
+The first router of the project held an integer net variable on every point of a grid of columns and rows and proved connectivity by levels. It routed vi_tie in 83 to 114 s and gave no result for case_latch8 in 25 minutes, because each placement at a narrow width took about a minute to prove unroutable. It was replaced by the model above.
 
 4 Placement Cases
 -----------------
@@ -115,58 +153,134 @@ case_two_pairs is the row of the first design review's finding O5. Every unshare
 
 The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit eda64e1, and the enumerator confirmed every case again in the CI run named in "ViaLatch CI Budget". A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
-5 Routing Cases and Limits of the Current Model
------------------------------------------------
+5 Routed Cells and Cases
+------------------------
 
-The routing cases of Table 2 (``tests/cases/routing``) have the shape of the release's clocking cells: a latch core, a transmission-gate multiplexer with buffered inputs and a driven output, a latch with a buffered input and Q outside the storage loop, a latch-plus-AND clock gate, and a latch with an active-low reset. They are cases, not library cells. Their placements were solved by ``vialatch-gen --placement-only`` on commit eda64e1 with the template's placement count raised from 2e7 to 2e9 for this measurement only, because the two largest cases exhaust 2e7. The kit's widths are those of the nearest sg13g2_stdcell cells.
+The figures of Tables 3 and 4 come from one run of each cell and case on one core (``taskset -c 0``), one after the other, with the generator of commit 0d06d7d on 2026-12-20. The three routing cases of 8 transistors were run with ``--max-sites 10``, as ``make cases`` runs them. The tap and fills are drawn from the template and take under 0.03 s each.
 
-.. list-table:: Table 2. Placement of the routing cases
+Table 3 gives the placement optimum and the routed width beside the nearest kit cell, with the attempts made and the time of the whole run.
+
+.. list-table:: Table 3. Routed width and time
    :header-rows: 1
-   :widths: 20 12 14 16 14 12 12
+   :widths: 22 10 12 12 20 12 12
 
-   * - Case
+   * - Cell or case
      - Transistors
-     - Optimum (sites)
+     - Placement optimum (sites)
+     - Routed (sites)
      - Nearest kit cell (sites)
-     - Largest count
+     - Attempts (routed)
      - Time (s)
-     - Routed
+   * - vi_tie
+     - 3
+     - 4
+     - 4
+     - sg13g2_tiehi (4)
+     - 4 (4)
+     - 1.88
+   * - vi_inv_1
+     - 2
+     - 3
+     - 3
+     - sg13g2_inv_1 (3)
+     - 8 (8)
+     - 2.22
+   * - case_nand2
+     - 4
+     - 4
+     - 4
+     - sg13g2_nand2_1 (4)
+     - 8 (3)
+     - 4.92
+   * - case_one_column_pin
+     - 6
+     - 5
+     - 6
+     - sg13g2_or2_1 (5)
+     - 32 (2)
+     - 24.35
+   * - case_inverter_pair
+     - 8
+     - 7
+     - 9
+     - two sg13g2_buf_1 (8)
+     - 48 (1)
+     - 61.85
    * - case_latch8
      - 8
      - 5
-     -
-     - 57672
-     - 0.11
-     - none in 25 min
-   * - case_mux12
-     - 12
-     - 8
-     - sg13g2_mux2_1 (10)
-     - 1313324
-     - 0.73
-     - none in 25 min
-   * - case_latch14
-     - 14
-     - 10
-     - sg13g2_dlhq_1 (17)
-     - 941663
-     - 0.81
-     - not run
-   * - case_icg16
+     - none up to 10
+     - none (latch core only)
+     - 83 (0)
+     - 128.80
+
+Table 4 gives the size of the routing model of the route that was kept: its parts and options, the items (options, stub pieces, trunk segments and access bars), the Boolean variables, the options dropped against fixed shapes, and the clauses of structure, shorts, spacings and notches. The z3 columns give the checks of the whole run and the largest resource count of any of them.
+
+.. list-table:: Table 4. Routing model of the kept route
+   :header-rows: 1
+   :widths: 20 8 8 8 9 8 17 10 12
+
+   * - Cell or case
+     - Parts
+     - Options
+     - Items
+     - Variables
+     - Dropped
+     - Clauses (structure, short, spacing, notch)
+     - z3 checks
+     - Largest count
+   * - vi_tie
+     - 63
+     - 107
+     - 747
+     - 912
+     - 33
+     - 2546, 3802, 3795, 5607
+     - 66
+     - 679136
+   * - vi_inv_1
+     - 47
+     - 74
+     - 471
+     - 580
      - 16
-     - 11
-     - sg13g2_lgcp_1 (15)
-     - 8058998
-     - 7.06
-     - not run
-   * - case_latchr18
-     - 18
-     - 13
-     - sg13g2_dlhrq_1 (15)
-     - 61179000
-     - 56.85
-     - not run
+     - 1596, 1947, 1510, 3963
+     - 126
+     - 421460
+   * - case_nand2
+     - 91
+     - 135
+     - 891
+     - 1093
+     - 28
+     - 3042, 6831, 5507, 8232
+     - 64
+     - 999030
+   * - case_one_column_pin
+     - 137
+     - 206
+     - 1394
+     - 1689
+     - 39
+     - 4719, 11804, 9456, 10141
+     - 77
+     - 1515187
+   * - case_inverter_pair
+     - 271
+     - 359
+     - 2382
+     - 2911
+     - 36
+     - 8146, 27698, 19411, 13344
+     - 90
+     - 3934233
 
-The placement optimum of every case is below the kit cell's width. Routing is the open part. Full generations of case_latch8 and case_mux12 with the generator of commit eda64e1, one core each and the routing count raised to 4e9, gave no result within 25 minutes and were stopped there, so the larger cases were not started. Both stay on the pending list as misses. A second run of case_latch8, with a build of the same sources that printed each z3 check as it ended, showed where the time goes. Every placement and offset at 5 and 6 sites was found unroutable, all of them within 6 s. At 7 sites each check took about a minute (resource counts of 8.5e7 and 1.2e8 for the first two), so the 8 placements at 8 offsets of one width cost over an hour before any route is found. The time is spent proving that narrower widths do not route, one placement and offset at a time. The present model proves the wire length over every Metal1, poly and contact choice of the grid. That proof grows fastest with the grid, and together with the optimiser's search it holds nearly all of the resource count of vi_tie. A version with one-hot Boolean nets, pseudo-Boolean objectives and connectivity added lazily as cuts was built and measured on vi_inv_1, where it took 19 s against 6 s, so it was not kept.
+Every library cell keeps its width. vi_tie generates in 1.9 s on one core, where the grid router took 83 to 114 s. vi_inv_1 leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y on track 1.20 and row 2.12 would leave a notch against a contact landing on row 2.46. The grid router drew every contact of vi_inv_1. case_nand2 leaves one contact out as well.
 
-Split columns are placed and proved, but no cell of the library needs one yet, so their routing has not been through the kit's DRC and LVS. A full generation of case_split_stacks was stopped after 500 s without a result, because the router spent that time on placements and offsets that do not route at the narrower widths.
+case_one_column_pin is a two-input OR whose pin D is one gate column between the NMOS and the PMOS stubs of the NOR output (finding R4). It routes one site over its placement optimum, and D takes its two access points on one row at two tracks. case_inverter_pair routes at 9 sites on a placement that separates the two input inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 was not drawn and its pads were not tried. That is listed as a miss.
+
+case_latch8 does not route from 5 to 10 sites. Of the 83 attempts (42 placements), 81 were unsatisfiable and 2 had no legal pad for X. Two of the drawn placements were examined by hand. In the first one at 10 sites, the node n1 of the feedback stack has terminals at both ends of the NMOS row, and X has contacts in both rows between them, so X's crossing of the gap is a wall that n1 cannot pass in Metal1 or poly. In the seventh at 8 sites, D connects an NMOS terminal left of X's NMOS contact with a PMOS terminal right of X's PMOS contact, so D and X cross. The placements are drawn from the most aligned gates down, and nothing in the placement model keeps a net's terminals on one side of another net's wall. The routing probes found the same traps ("Routing Probes of the 7-Track Template", section 3). The wall rule of the placement model, in the next part of step 3, is the fix, and the case stays a miss until then.
+
+Every attempt that failed on these cases ended within 2.2 s, 1.2 s on average for case_latch8 and case_inverter_pair (a second run of case_latch8 on one core with ``--verbose``). A profile of one attempt of case_latch8 at 7 sites put about 0.4 s into the conflict computation and 0.8 s into z3, much of it in building and rewriting the model rather than in search. An unsatisfiable attempt costs about as much as one that routes, so the time of a case grows with the number of attempts.
+
+Split columns are placed and can now take a pad on each half, but no cell of the library needs one, and no split column has been routed and checked by DRC and LVS.
