@@ -279,7 +279,7 @@ Every library cell keeps its width. vi_tie generates in 1.9 s on one core, where
 
 case_one_column_pin is a two-input OR whose pin D is one gate column between the NMOS and the PMOS stubs of the NOR output (finding R4). It routes one site over its placement optimum, and D takes its two access points on one row at two tracks. case_inverter_pair routes at 9 sites on a placement that separates the two input inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 was not drawn and its pads were not tried. That is listed as a miss.
 
-case_latch8 does not route from 5 to 10 sites. Of the 83 attempts (42 placements), 81 were unsatisfiable and 2 had no legal pad for X. Two of the drawn placements were examined by hand. In the first one at 10 sites, the node n1 of the feedback stack has terminals at both ends of the NMOS row, and X has contacts in both rows between them, so X's crossing of the gap is a wall that n1 cannot pass in Metal1 or poly. In the seventh at 8 sites, D connects an NMOS terminal left of X's NMOS contact with a PMOS terminal right of X's PMOS contact, so D and X cross. The placements are drawn from the most aligned gates down, and nothing in the placement model keeps a net's terminals on one side of another net's wall. The routing probes found the same traps ("Routing Probes of the 7-Track Template", section 3). The wall rule of the placement model, in the next part of step 3, is the fix, and the case stays a miss until then.
+case_latch8 does not route from 5 to 10 sites. Of the 83 attempts (42 placements), 81 were unsatisfiable and 2 had no legal pad for X. Two of the drawn placements were printed and read. In the first one at 10 sites, the node n1 of the feedback stack has terminals at both ends of the NMOS row, and X has contacts in both rows between them, so X's crossing of the gap is a wall that n1 cannot pass in Metal1 or poly. In the seventh at 8 sites, D connects an NMOS terminal left of X's NMOS contact with a PMOS terminal right of X's PMOS contact, so D and X cross. The placements are drawn from the most aligned gates down, and nothing in the placement model keeps a net's terminals on one side of another net's wall. The routing probes found the same traps ("Routing Probes of the 7-Track Template", section 3). The wall rule of the placement model, in the next part of step 3, is the fix, and the case stays a miss until then.
 
 Every attempt that failed on these cases ended within 2.2 s, 1.2 s on average for case_latch8 and case_inverter_pair (a second run of case_latch8 on one core with ``--verbose``). A profile of one attempt of case_latch8 at 7 sites put about 0.4 s into the conflict computation and 0.8 s into z3, much of it in building and rewriting the model rather than in search. An unsatisfiable attempt costs about as much as one that routes, so the time of a case grows with the number of attempts.
 
