@@ -328,7 +328,8 @@ belong to the placement for routing, the next part of step 3.
        and the enumerator hold a pad rule.
      - The router side is built: pads take the heights 1.10, 1.25, 1.44
        and 1.78 um and offsets of up to 0.17 um, and the case
-       case_inverter_pair routes clean at 9 sites in CI. The placement that
+       case_inverter_pair routes clean at 9 sites in the CI run of commit
+       1b0ce7f. The placement that
        routed separates the two inverters, so the arrangement of the finding
        was not drawn and its pads were not tried. That is listed as the miss
        misses:routing_case_inverter_pair_arrangement. The pad rule of the
@@ -352,7 +353,8 @@ belong to the placement for routing, the next part of step 3.
      - Built. The ctest case RoutingAccess.OneColumnPinTwoPointsOnOneTrack
        gives pin A of vi_inv_1 two access points on one track. The case
        case_one_column_pin, whose pin D lies between the NMOS and PMOS stubs
-       of the NOR output, routes clean at 6 sites in CI.
+       of the NOR output, routes clean at 6 sites in the CI run of commit
+       1b0ce7f.
    * - R5
      - medium
      - With a count of placements per width, a cell whose first placements

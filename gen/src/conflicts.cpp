@@ -25,10 +25,11 @@ enum class Clash { none, short_circuit, spacing, notch };
 // Rule values read once for a model
 struct Spacings {
     nm metal, poly, cont, cont_to_poly, poly_to_activ, gate_cont_to_activ, metal_width, poly_width;
+    nm metal_keepout, poly_keepout;
     explicit Spacings(const Template& tp)
         : metal(tp.rules("M1_b")), poly(tp.rules("Gat_b")), cont(tp.rules("Cnt_b")), cont_to_poly(tp.rules("Cnt_f")),
           poly_to_activ(tp.rules("Gat_d")), gate_cont_to_activ(tp.rules("Cnt_e")), metal_width(tp.rules("M1_a")),
-          poly_width(tp.rules("Gat_a")) {}
+          poly_width(tp.rules("Gat_a")), metal_keepout(tp.metal_keepout()), poly_keepout(tp.poly_keepout()) {}
 };
 
 // Least distance that the kit asks between two pieces, or none
@@ -64,8 +65,8 @@ Clash clash(const Piece& a, bool same_net, const Piece& b, const Spacings& rule)
     return joinable && same_net ? Clash::notch : Clash::spacing;
 }
 
-bool inside_cell(const Piece& p, nm width, const Template& tp) {
-    nm keep = p.layer == Layer::metal1 ? tp.metal_keepout() : p.layer == Layer::poly ? tp.poly_keepout() : 0;
+bool inside_cell(const Piece& p, nm width, const Spacings& rule) {
+    nm keep = p.layer == Layer::metal1 ? rule.metal_keepout : p.layer == Layer::poly ? rule.poly_keepout : 0;
     return p.rect.x1 >= keep && p.rect.x2 <= width - keep;
 }
 
@@ -111,7 +112,7 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
     // Options that meet a fixed shape, or leave the cell, are dropped
     for (auto& item : items) {
         for (const auto& p : item.pieces) {
-            if (!inside_cell(p, geometry.width, tp)) {
+            if (!inside_cell(p, geometry.width, rule)) {
                 item.dropped = true;
                 item.dropped_because = "outside the cell's keep-out";
                 break;
