@@ -13,8 +13,10 @@ CELLS   := vi_tap vi_fill_1 vi_fill_2 vi_tie vi_inv_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 SMALL   := vi_tie vi_inv_1
 CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
-REPORTS := $(CASES:%=build/cases/solve/%.json)
-ROUTED  := case_nand2 case_latch8 case_inverter_pair case_one_column_pin
+SMALL_ROUTED := case_latch8 case_inverter_pair case_one_column_pin
+REPORTS := $(CASES:%=build/cases/solve/%.json) $(SMALL_ROUTED:%=build/cases/solve/%.json)
+ROUTED  := case_nand2 case_split_stacks case_latch8 case_inverter_pair case_one_column_pin \
+           case_mux12 case_latch14 case_icg16 case_latchr18
 CASE_SITES := 10
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
@@ -67,6 +69,9 @@ readback: $(GDS) $(VENV)/.installed
 build/cases/solve/%.json: tests/cases/placement/%.spice tech/template.json $(BUILT)
 	$(GEN) --placement-only --cell $* --schematic $< --template tech/template.json --out build/cases
 
+build/cases/solve/%.json: tests/cases/routing/%.spice tech/template.json $(BUILT)
+	$(GEN) --placement-only --cell $* --schematic $< --template tech/template.json --out build/cases
+
 placement-reports: $(BUILT)
 	for cell in $(SMALL); do \
 	  $(GEN) --placement-only --cell $$cell --schematic cells/$$cell.spice --template tech/template.json --out build || exit 1; \
@@ -82,6 +87,10 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/placement/$$cell.spice \
 	    --report build/cases/solve/$$cell.json || status=1; \
 	done; \
+	for cell in $(SMALL_ROUTED); do \
+	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/routing/$$cell.spice \
+	    --report build/cases/solve/$$cell.json || status=1; \
+	done; \
 	exit $$status
 
 # ----------------------------------------------------------------------------
@@ -92,14 +101,18 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 # fails its items; its rows in signoff/pending hold the measured reason
 cases: $(ROUTED:%=build/routing/gds/%.gds)
 
-build/routing/gds/%.gds: tests/cases/placement/%.spice tech/template.json $(BUILT)
-	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing
-
-build/routing/gds/%.gds: tests/cases/routing/%.spice tech/template.json $(BUILT)
+define route_case
 	@mkdir -p build/routing
 	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing --max-sites $(CASE_SITES) \
 	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
 	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
+endef
+
+build/routing/gds/%.gds: tests/cases/placement/%.spice tech/template.json $(BUILT)
+	$(route_case)
+
+build/routing/gds/%.gds: tests/cases/routing/%.spice tech/template.json $(BUILT)
+	$(route_case)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

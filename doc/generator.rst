@@ -11,11 +11,57 @@ ViaLatch Layout Generator
 2 Placement Model
 -----------------
 
-A device wider than its band is folded into equal fingers on the 5 nm grid, at most four. Each finger gets a position in its row, an orientation (source on the left or right) and a gate centre x in nanometres. The pitch between neighbours in a row is set by the terminals they face, as given in "ViaLatch Cell Template", section 4. An NMOS and a PMOS gate either share a column (one stripe for one net, or a split column for two nets) or stay Gat.a plus Gat.b apart. The width is the exact extent of the diffusion with its keep-out, rounded up to whole sites.
+A device wider than its band is folded into equal fingers on the 5 nm grid, at most four. Each finger gets a position in its row, an orientation (source on the left or right) and a gate centre x on the 5 nm grid. The pitch between neighbours in a row is set by the terminals they face, as given in "ViaLatch Cell Template", section 4. An NMOS and a PMOS gate either share a column (one stripe for one net, or a split column for two nets) or stay Gat.a plus Gat.b apart. The width is the exact extent of the diffusion with its keep-out, rounded up to whole sites.
 
-The model carries two kinds of constraint that no placement can violate but that shorten z3's search. Interchangeable fingers (one gate, one pair of diffusion nets, one width) keep their list order, and two fingers without such a twin keep one order, because the mirror image of a placement is the same placement. Each row's span also has a floor from its diffusion graph, whose nets are vertices and whose fingers are edges. The fingers of a row form at least as many diffusion chains as the graph's odd vertices demand (two ends per chain, one chain for a component with none), every gap between chains is a break, and only a net that needs no contact can close a gap at the plain pitch.
+The model carries two kinds of constraint that no placement can violate but that shorten z3's search. Interchangeable fingers (one gate, one pair of diffusion nets, one width) keep their list order, and two fingers without such a twin keep one order, because the mirror image of a placement is the same placement. Every rule below reads the same on a placement and its mirror image. Each row's span also has a floor from its diffusion graph, whose nets are vertices and whose fingers are edges. The fingers of a row form at least as many diffusion chains as the graph's odd vertices demand (two ends per chain, one chain for a component with none), every gap between chains is a break, and only a net that needs no contact can close a gap at the plain pitch.
 
-The least width is searched upward from that floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report. For routing, z3's optimiser first finds the most NMOS and PMOS gates of one net that can share columns at a width, and the generator then draws up to 8 placements (``placements_per_width``) from that level down, first those without a split column. Each placement is packed to the left and routed at 2 offsets (``offsets_per_placement``), at the left edge and at the right end of the room left in the cell. The first router needed 8 offsets. With pads that move off their gates and snap to Metal2 tracks, a run with 8 offsets gave the same routed width, missing contacts and wire length as 2 offsets for vi_inv_1, vi_tie and case_one_column_pin, at about four times the time (commit 0d06d7d). ``--placement-only`` stops after the proof and writes the report alone.
+2.1 Terminals
+~~~~~~~~~~~~~
+
+A terminal at a row end or a break is a contact 0.255 um from its gate (Gat.a/2 + Cnt.f + Cnt.a/2). A terminal shared by two neighbours is one contact whose position the model chooses between 0.255 um right of the left gate and 0.255 um left of the right gate, and the layout draws it there. A shared terminal of a plain net (two diffusion terminals in one row, no gate, no port) has no contact and takes part in none of the rules below. The terminals of a net are its contacts and its gate columns. The supplies are left out of the rules, because they reach their rails by straps.
+
+2.2 Pad rule
+~~~~~~~~~~~~
+
+Every gate column holds one pad for each gate net in it, whose centre lies within the template's largest pad offset (0.17 um) of the column. Table 1a gives the distances that the pads keep. They come from the kit's rules and the template, and the pad heights do not enter them, because the four pad heights lie within 0.48 um of each other apart from the pair 1.10 and 1.78 (finding W4).
+
+.. list-table:: Table 1a. Distances of the pad rule
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Pair
+     - Distance (um)
+     - Derivation
+   * - two pads of different nets
+     - 0.48
+     - pad 0.30 (Cnt.a + 2 Cnt.d) + Gat.b
+   * - a pad and the gate of another net in another column
+     - 0.395
+     - pad/2 + Gat.a/2 + Gat.b
+   * - a pad and the crossing of another net's wall
+     - 0.34
+     - M1.a + M1.b
+
+A split column holds two pads at one x, which must stack. It is allowed only where two template heights 0.48 um apart give the NMOS half's pad Gat.d and Cnt.e from its diffusion and Gat.b from the PMOS half's stripe, and the PMOS half's pad the same on its side. With today's template that holds for any NMOS width and a PMOS width of 0.63 um or less (pads at 1.25 and 1.78 um), so a split column of the input inverters (0.67 and 0.92 um) is never drawn.
+
+2.3 Wall rule
+~~~~~~~~~~~~~
+
+A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall, but the devices sit on the outer edges of their bands, so the rows 0.42 and 2.46 um are legal for every contact and no row lies outside a wall. The router has no poly bar yet (section 3.1), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
+
+2.4 Density rule
+~~~~~~~~~~~~~~~~
+
+At every gate column, the signal nets with a terminal left of it and a terminal right of it must not outnumber the template's rows (7), because each of them needs a trunk row across the column.
+
+2.5 Width and drawn placements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rules can trap a net at every width, so the generator first checks the template's largest width (24 sites). Where that is unsatisfiable, no placement exists, the report gives the optimum as null, and ``vialatch-gen`` stops with an error that names the traps of z3's unsatisfiable core (each trap is a net and the wall it cannot pass). Otherwise the least width is searched upward from the floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report, with the traps of its core.
+
+At each width from the optimum up, placements are drawn by plain satisfiable checks. Each drawn placement is blocked before the next by its orders, orientations, shared columns and the order of its NMOS and PMOS gates. The first placement sets a scale: a bound on the total net span (the sum over signal nets of the distance between a net's outermost terminals) starts at half its span and rises in steps of an eighth of it (``span_steps`` is 4), so that short placements come first without any order being proved. When nothing is left under the bound, an unbounded check either finds that nothing is left at all or gives the next bound. The generator routes each drawn placement at 2 offsets (``offsets_per_placement``), at the left edge and at the right end of the room left in the cell, and the first width at which a placement routes is the routed width. There the drawing stops at the first route that leaves no contact out, or after 8 placements (``placements_per_width``), and the route with the fewest missing contacts, then the least wire, is kept.
+
+A width at which the 8 placements ran out before the model became unsatisfiable is undecided, because placements were left that were never routed. The solve report lists, for every width tried, the placements drawn with their spans and the nets that pass a wall only in poly, the nets of the routing model's unsatisfiable cores, and whether the width is undecided. It names the undecided widths below the routed width, and a cell or case with any of them stays a miss in ``signoff/pending``. ``--placement-only`` stops after the proof and writes the report alone. A drawn placement is not packed to the left, since z3 leaves any room that the rules allow, but it keeps its row ends within the width.
 
 3 Routing Model
 ---------------

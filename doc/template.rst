@@ -191,12 +191,15 @@ The solver section of the template holds the values of Table 5. Every limit is a
      - rlimit count of each routing check.
    * - placements_per_width
      - 8
-     - Placements drawn at each width.
+     - Placements drawn and routed at each width before the width is called undecided.
+   * - span_steps
+     - 4
+     - Steps from half of the first placement's total net span to all of it, for the bound under which placements are drawn.
    * - offset_step
      - 0.01 um
      - Step of a placement's offset in its cell.
    * - offsets_per_placement
-     - 8
+     - 2
      - Most offsets tried for one placement, spread over the cell's slack.
    * - doglegs
      - 0

@@ -5,6 +5,7 @@
 
 #include <cstdint>
 #include <iosfwd>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -24,6 +25,11 @@ struct Refused : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// No placement meets the rules at any width
+struct Unplaceable : Error {
+    using Error::Error;
+};
+
 using nanometres = std::int64_t;
 
 // Micrometres to whole nanometres
@@ -40,13 +46,28 @@ struct Kit {
     nanometres band[2] = {0, 0};    // limit per row: 0 NMOS, 1 PMOS
     nanometres length[2] = {0, 0};  // gate length per row
     int max_fingers = 0;
+    int max_sites = 0;  // largest cell width that the generator tries
 
     // Kit rules
+    nanometres gate_length = 0;       // Gat_a
     nanometres gate_space = 0;        // Gat_b
+    nanometres gate_end = 0;          // Gat_c
+    nanometres gate_active = 0;       // Gat_d
     nanometres contact_size = 0;      // Cnt_a
     nanometres contact_enclosure = 0; // Cnt_c
+    nanometres contact_pad = 0;       // Cnt_d
+    nanometres contact_active = 0;    // Cnt_e
     nanometres contact_gate = 0;      // Cnt_f
     nanometres active_space = 0;      // Act_b
+    nanometres metal_width = 0;       // M1_a
+    nanometres metal_space = 0;       // M1_b
+
+    // Band edges, routing rows and gate pads
+    nanometres nmos_bottom = 0;
+    nanometres pmos_top = 0;
+    std::vector<nanometres> rows;         // y of each routing row
+    std::vector<nanometres> pad_heights;
+    std::vector<nanometres> pad_offsets;
 
     // Split columns: two gate nets in one column, cut in the band gap
     bool split_columns = false;
@@ -85,6 +106,7 @@ struct Finger {
     std::string name;
     bool pmos = false;
     std::string drain, gate, source;
+    nanometres width = 0;
 };
 
 std::vector<Finger> fold(const Circuit& circuit, const Kit& kit);
@@ -97,14 +119,19 @@ struct Enumeration {
     std::uint64_t orders = 0; // complete orders reached
 };
 
-// Throws Refused past most_transistors fingers
+// Two pad heights fit a split column of these finger widths
+bool split_fits(const Kit& kit, nanometres nmos_width, nanometres pmos_width);
+
+// Throws Refused past most_transistors fingers, Error when no placement
+// meets the rules
 Enumeration enumerate(const Circuit& circuit, const Kit& kit);
 
 // ----------------------------------------------------------------------------
 // Report and command line
 // ----------------------------------------------------------------------------
 
-int read_report_sites(const std::string& path, const std::string& cell);
+// The report's placement optimum; none where the report gives null
+std::optional<int> read_report_sites(const std::string& path, const std::string& cell);
 
 // Exit status: 0 pass or not applicable, 1 fail, 2 error, 3 refused
 int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);

@@ -54,6 +54,7 @@ json attempt_json(const RouteAttempt& a, int sites, int placement, nm offset) {
             {"offset_um", to_um(offset)},
             {"routed", a.routed},
             {"reason", a.reason},
+            {"failing_nets", a.failing_nets},
             {"parts", a.model.parts},
             {"options", a.model.options},
             {"items", a.model.items},
@@ -68,9 +69,10 @@ json attempt_json(const RouteAttempt& a, int sites, int placement, nm offset) {
 }
 
 json placement_json(const PlacementSolve& placed) {
-    return {{"optimum_sites", placed.optimum_sites},
+    json sites = placed.optimum_sites > 0 ? json(placed.optimum_sites) : json(nullptr);
+    return {{"optimum_sites", sites},
             {"proof", placed.proof},
-            {"candidates_at_optimum", placed.candidates.size()}};
+            {"traps_in_core", placed.traps}};
 }
 
 // Offsets of a placement in its cell: every step, or a spread of at most the
@@ -93,12 +95,20 @@ std::vector<nm> offsets(nm slack, const Template& tp) {
 // ----------------------------------------------------------------------------
 
 Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log, bool verbose) {
-    PlacementSolve placed = solve_placement(netlist, tp);
+    PlacementSolve placed = solve_placement(netlist, tp, false);
+    if (placed.optimum_sites == 0) {
+        std::string traps;
+        for (const auto& t : placed.traps) traps += (traps.empty() ? "" : ", ") + t;
+        throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
+                    std::to_string(tp.solver.max_sites) + " sites (" + placed.proof +
+                    (traps.empty() ? "" : "; traps in the unsatisfiable core: " + traps) + ")");
+    }
     std::vector<StageCount> counts = placed.counts;
     log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
 
     int tried_placements = 0, tried_offsets = 0;
-    json attempts = json::array();
+    json attempts = json::array(), widths = json::array();
+    std::vector<int> undecided;
     std::map<std::string, int> reasons;
     struct Chosen {
         RouteAttempt attempt;
@@ -108,21 +118,24 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
         int index;
     };
     for (int sites = placed.optimum_sites; sites <= tp.solver.max_sites; ++sites) {
-        int index = 0;
         std::optional<Chosen> chosen;
-        std::vector<Placement> candidates = placed.candidates;
-        if (sites != placed.optimum_sites) {
-            auto wider = solve_placement(netlist, tp, sites);
-            counts.insert(counts.end(), wider.counts.begin(), wider.counts.end());
-            candidates = wider.candidates;
-        }
-        for (const auto& candidate : candidates) {
+        Drawer drawer(netlist, tp, sites);
+        json drawn = json::array();
+        std::map<std::string, int> failing, traps;
+        int index = 0;
+        while (index < tp.solver.placements_per_width) {
+            std::optional<Placement> candidate = drawer.next();
+            if (!candidate) break;
             ++tried_placements;
             ++index;
-            nm slack = candidate.width - tp.activ_keepout() - candidate.extent_right;
+            drawn.push_back({{"placement", index},
+                             {"span_um", to_um(candidate->span)},
+                             {"poly_passes", candidate->poly_passes}});
+            for (const auto& pass : candidate->poly_passes) ++traps[pass];
+            nm slack = candidate->width - tp.activ_keepout() - candidate->extent_right;
             for (nm offset : offsets(slack, tp)) {
                 ++tried_offsets;
-                CellGeometry geometry = derive_geometry(netlist, candidate, offset, tp);
+                CellGeometry geometry = derive_geometry(netlist, *candidate, offset, tp);
                 auto begin = std::chrono::steady_clock::now();
                 RouteAttempt best = route_cell(geometry, tp);
                 counts.insert(counts.end(), best.counts.begin(), best.counts.end());
@@ -131,18 +144,45 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                 if (verbose) log << netlist.cell << ": " << attempts.back().dump() << "\n" << std::flush;
                 if (!best.routed) {
                     ++reasons[best.reason];
+                    for (const auto& net : best.failing_nets) ++failing[net];
                     continue;
                 }
 
-                // Every placement and offset of the width is tried, and the
-                // fewest missing contacts, then the least wire, is kept
+                // The fewest missing contacts, then the least wire, of the
+                // placements drawn at this width
                 bool better = !chosen || best.route.missing_contacts < chosen->attempt.route.missing_contacts ||
                               (best.route.missing_contacts == chosen->attempt.route.missing_contacts &&
                                best.route.wire_length < chosen->attempt.route.wire_length);
-                if (better) chosen = Chosen{best, candidate, geometry, offset, index};
+                if (better) chosen = Chosen{best, *candidate, geometry, offset, index};
             }
+            if (chosen && chosen->attempt.route.missing_contacts == 0) break;
         }
-        if (!chosen) continue;
+
+        // A width whose count ran out with placements left is undecided
+        bool left = false;
+        if (!chosen && !drawer.exhausted()) left = drawer.next().has_value();
+        const auto& drawing = drawer.counts();
+        counts.insert(counts.end(), drawing.begin(), drawing.end());
+        widths.push_back({{"sites", sites},
+                          {"placements_drawn", index},
+                          {"routed", chosen.has_value()},
+                          {"undecided", left},
+                          {"failing_nets", failing},
+                          {"poly_passes", traps},
+                          {"placements", drawn}});
+        if (left) undecided.push_back(sites);
+        if (!chosen) {
+            auto listed = [](const std::map<std::string, int>& counted) {
+                std::string text;
+                for (const auto& [name, count] : counted)
+                    text += (text.empty() ? "" : ", ") + name + " (" + std::to_string(count) + ")";
+                return text.empty() ? std::string("none") : text;
+            };
+            log << netlist.cell << ": no route at " << sites << " sites (" << index << " placements"
+                << (left ? ", width undecided" : ", none left") << "; nets in unsatisfiable cores: " << listed(failing)
+                << "; nets passing a wall only in poly: " << listed(traps) << ")\n";
+            continue;
+        }
 
         const Route& route = chosen->attempt.route;
         const Placement& candidate = chosen->placement;
@@ -162,9 +202,13 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
         report["transistors"] = candidate.fingers.size();
         std::string because;
         if (sites > placed.optimum_sites)
-            because = "no drawn placement routed at " + std::to_string(sites - 1) + " sites or below";
+            because = undecided.empty() ? "no placement routed at " + std::to_string(sites - 1) +
+                                              " sites or below, and none was left undrawn there"
+                                        : "no drawn placement routed at " + std::to_string(sites - 1) +
+                                              " sites or below, and the undecided widths were not finished";
         report["routing"] = {{"routed_sites", sites},
                              {"wider_than_placement_because", because},
+                             {"undecided_widths", undecided},
                              {"placements_tried", tried_placements},
                              {"offsets_tried", tried_offsets},
                              {"chosen_placement", chosen->index},
@@ -174,17 +218,26 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                              {"wire_length_scope", "the options of the route model at the placement and offset above"},
                              {"missing_contacts", route.missing_contacts},
                              {"contact_proof", route.contact_proof},
+                             {"widths", widths},
                              {"attempts", attempts}};
         report["devices"] = devices;
         report["access_points"] = access;
         report["z3"] = counts_json(counts);
+        if (!undecided.empty()) {
+            std::string list;
+            for (int w : undecided) list += (list.empty() ? "" : ", ") + std::to_string(w);
+            log << netlist.cell << ": undecided widths below the routed width: " << list << " sites\n";
+        }
         return transistor_layout(netlist, chosen->geometry, route, tp);
     }
     std::string why;
     for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
+    std::string open;
+    for (int w : undecided) open += (open.empty() ? "" : ", ") + std::to_string(w);
     throw Error(netlist.cell + ": the cell does not route at any width from " + std::to_string(placed.optimum_sites) +
                 " up to " + std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
-                " placements and " + std::to_string(tried_offsets) + " offsets tried" + why + ")");
+                " placements and " + std::to_string(tried_offsets) + " offsets tried" + why +
+                (open.empty() ? "" : "; undecided widths: " + open) + ")");
 }
 
 }  // namespace
@@ -230,7 +283,11 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
                 std::ofstream r(out.report);
                 r << report.dump(2) << "\n";
                 if (!r) throw Error("writing " + out.report.string() + " failed");
-                log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
+                if (placed.optimum_sites == 0)
+                    log << options.cell << ": no placement at any width (" << placed.proof << "; traps in the core: "
+                        << report["placement"]["traps_in_core"].dump() << ")\n";
+                else
+                    log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
                 return 0;
             }
             layout = solve_cell(netlist, tp, report, log, options.verbose);

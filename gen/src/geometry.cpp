@@ -103,7 +103,7 @@ CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement,
             if (!is_plain) {
                 nm middle = (f.x + h.x) / 2;
                 middle -= middle % grid;
-                terminal(row, f.right(), middle, narrow);
+                terminal(row, f.right(), f.shared_contact ? *f.shared_contact + offset : middle, narrow);
             }
         }
     }

@@ -8,6 +8,7 @@
 #include <algorithm>
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 
 namespace vialatch {
@@ -130,22 +131,118 @@ bool twins(const Finger& p, const Finger& q) {
            ((p.drain == q.drain && p.source == q.source) || (p.drain == q.source && p.source == q.drain));
 }
 
-struct Model {
-    z3::context& ctx;
-    std::vector<z3::expr> pos, x;
-    std::vector<z3::expr> flip;
-    explicit Model(z3::context& c) : ctx(c) {}
+const std::string& side_net(const Finger& f, bool right, bool flipped) {
+    return right ? (flipped ? f.source : f.drain) : (flipped ? f.drain : f.source);
+}
+
+// Rule values of the model in grid steps
+struct Steps {
+    nm grid = 1;
+    int edge = 0, contact = 0, plain = 0, offset = 0, pads = 0, pad_gate = 0, wall = 0;
+
+    explicit Steps(const Template& tp) {
+        grid = to_nm(tp.rules.raw("grid"));
+        Pitches p = pitches(tp);
+        nm most = 0;
+        for (nm o : tp.pad_offsets) most = std::max(most, o < 0 ? -o : o);
+        nm pad = tp.rules("Cnt_a") / 2 + tp.rules("Cnt_d");
+        edge = steps(p.edge, "row end");
+        contact = steps(tp.contact_offset(), "contact offset");
+        plain = steps(p.plain, "plain pitch");
+        offset = steps(most, "pad offset");
+        pads = steps(2 * pad + tp.rules("Gat_b"), "pad spacing");
+        pad_gate = steps(pad + tp.gate_length() / 2 + tp.rules("Gat_b"), "pad to gate");
+        wall = steps(tp.rules("M1_a") + tp.rules("M1_b"), "wall spacing");
+    }
+    int steps(nm value, const std::string& what) const {
+        if (value % grid != 0)
+            throw Error("the placement value " + what + " (" + std::to_string(value) + " nm) is off the " +
+                        std::to_string(grid) + " nm grid");
+        return static_cast<int>(value / grid);
+    }
 };
 
-void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Template& tp, nm width,
-           const std::set<std::string>& plain) {
-    Pitches p = pitches(tp);
-    std::size_t n = fingers.size();
-    for (std::size_t i = 0; i < n; ++i) {
-        m.pos.push_back(m.ctx.int_const(("pos_" + std::to_string(i)).c_str()));
-        m.flip.push_back(m.ctx.bool_const(("flip_" + std::to_string(i)).c_str()));
-        m.x.push_back(m.ctx.int_const(("x_" + std::to_string(i)).c_str()));
+// A position that holds a net's terminal when its condition holds
+struct Candidate {
+    z3::expr at;
+    z3::expr when;
+};
+
+struct Model {
+    z3::context& ctx;
+    std::vector<z3::expr> pos, x, flip, pad, left, right, absent_left, absent_right;
+    std::vector<std::string> nets, walls;
+    std::map<std::string, z3::expr> lo, hi, crossing;
+    z3::expr span;
+
+    // One assumed literal for each net and wall, so that an unsatisfiable
+    // check names the traps of its core
+    z3::expr_vector guards;
+    std::vector<std::string> traps;
+    z3::expr_vector passes;  // a net passes a wall in poly
+
+    explicit Model(z3::context& c) : ctx(c), span(c.int_val(0)), guards(c), passes(c) {}
+
+    z3::check_result check(z3::solver& s, const std::string& cell, const std::string& stage, unsigned rlimit,
+                           std::vector<StageCount>& counts) const {
+        return counted_check(s, cell, stage, rlimit, counts, guards);
     }
+    std::vector<std::string> core(z3::solver& s) const {
+        std::vector<std::string> out;
+        z3::expr_vector found = s.unsat_core();
+        for (unsigned k = 0; k < guards.size(); ++k)
+            for (unsigned i = 0; i < found.size(); ++i)
+                if (z3::eq(found[i], guards[k])) out.push_back(traps[k]);
+        return out;
+    }
+};
+
+z3::expr apart(const z3::expr& a, const z3::expr& b, int distance) { return a - b >= distance || b - a >= distance; }
+
+// Lowest and highest template row that a contact on a finger of this width can take
+std::pair<nm, nm> legal_rows(const Template& tp, const Finger& f) {
+    nm half = tp.rules("Cnt_a") / 2, enclosure = tp.rules("Cnt_c");
+    nm bottom = f.pmos ? tp.pmos_top - f.width : tp.nmos_bottom;
+    nm top = f.pmos ? tp.pmos_top : tp.nmos_bottom + f.width;
+    nm low = 0, high = 0;
+    bool any = false;
+    for (const auto& row : tp.rows)
+        if (row.y - half >= bottom + enclosure && row.y + half <= top - enclosure) {
+            if (!any) low = row.y;
+            high = row.y;
+            any = true;
+        }
+    if (!any) return {tp.height, 0};
+    return {low, high};
+}
+
+void build(Model& m, z3::solver& s, const Netlist& netlist, const std::vector<Finger>& fingers, const Template& tp,
+           nm width, const std::set<std::string>& plain) {
+    Pitches p = pitches(tp);
+    Steps u(tp);
+    z3::context& ctx = m.ctx;
+    std::size_t n = fingers.size();
+    auto supply = [&](const std::string& net) { return net == tp.kinds.power || net == tp.kinds.ground; };
+    for (std::size_t i = 0; i < n; ++i) {
+        std::string k = std::to_string(i);
+        m.pos.push_back(ctx.int_const(("pos_" + k).c_str()));
+        m.flip.push_back(ctx.bool_const(("flip_" + k).c_str()));
+        m.x.push_back(ctx.int_const(("x_" + k).c_str()));
+        m.pad.push_back(ctx.int_const(("pad_" + k).c_str()));
+        m.left.push_back(ctx.int_const(("left_" + k).c_str()));
+        m.right.push_back(ctx.int_const(("right_" + k).c_str()));
+    }
+    int right_end = u.steps(width - p.edge, "right row end");
+    int whole = u.steps(width, "cell width");
+    auto bounded = [&](const z3::expr& v) { s.add(v >= 0 && v <= whole); };
+    for (std::size_t i = 0; i < n; ++i)
+        for (const auto* v : {&m.x[i], &m.pad[i], &m.left[i], &m.right[i]}) bounded(*v);
+    std::vector<z3::expr_vector> absent_left, absent_right;
+    for (std::size_t i = 0; i < n; ++i) {
+        absent_left.emplace_back(ctx);
+        absent_right.emplace_back(ctx);
+    }
+
     for (bool row : {false, true}) {
         std::vector<std::size_t> members;
         for (std::size_t i = 0; i < n; ++i)
@@ -154,11 +251,13 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         if (count == 0) continue;
 
         // Orders, row ends
-        z3::expr_vector order(m.ctx);
+        z3::expr_vector order(ctx);
         for (auto i : members) {
             s.add(m.pos[i] >= 0 && m.pos[i] < count);
-            s.add(m.x[i] >= static_cast<int>(p.edge) && m.x[i] <= static_cast<int>(width - p.edge));
+            s.add(m.x[i] >= u.edge && m.x[i] <= right_end);
             order.push_back(m.pos[i]);
+            s.add(z3::implies(m.pos[i] == 0, m.left[i] == m.x[i] - u.contact));
+            s.add(z3::implies(m.pos[i] == count - 1, m.right[i] == m.x[i] + u.contact));
         }
         s.add(z3::distinct(order));
 
@@ -167,19 +266,34 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
             for (std::size_t b = a + 1; b < members.size(); ++b)
                 if (twins(fingers[members[a]], fingers[members[b]])) s.add(m.pos[members[a]] < m.pos[members[b]]);
 
-        // Neighbour pitches
+        // Neighbour pitches and the terminals they face
         for (auto i : members)
             for (auto j : members) {
                 if (i == j) continue;
                 z3::expr adjacent = m.pos[j] == m.pos[i] + 1;
-                s.add(z3::implies(m.pos[j] > m.pos[i], m.x[j] - m.x[i] >= static_cast<int>(p.plain)));
+                s.add(z3::implies(m.pos[j] > m.pos[i], m.x[j] - m.x[i] >= u.plain));
                 for (bool fi : {false, true})
                     for (bool fj : {false, true}) {
-                        nm pitch = pair_pitch(fingers[i], fingers[j], fi, fj, p, plain);
-                        z3::expr when = adjacent && m.flip[i] == m.ctx.bool_val(fi) && m.flip[j] == m.ctx.bool_val(fj);
-                        s.add(z3::implies(when, m.x[j] - m.x[i] >= static_cast<int>(pitch)));
+                        int pitch = u.steps(pair_pitch(fingers[i], fingers[j], fi, fj, p, plain), "pitch");
+                        z3::expr when = adjacent && m.flip[i] == ctx.bool_val(fi) && m.flip[j] == ctx.bool_val(fj);
+                        s.add(z3::implies(when, m.x[j] - m.x[i] >= pitch));
+                        const std::string& a = side_net(fingers[i], true, fi);
+                        const std::string& b = side_net(fingers[j], false, fj);
+                        if (a != b) {
+                            s.add(z3::implies(when, m.right[i] == m.x[i] + u.contact && m.left[j] == m.x[j] - u.contact));
+                        } else if (plain.count(a)) {
+                            absent_right[i].push_back(when);
+                            absent_left[j].push_back(when);
+                        } else {
+                            s.add(z3::implies(when, m.left[j] == m.right[i] && m.right[i] >= m.x[i] + u.contact &&
+                                                        m.right[i] <= m.x[j] - u.contact));
+                        }
                     }
             }
+    }
+    for (std::size_t i = 0; i < n; ++i) {
+        m.absent_left.push_back(absent_left[i].empty() ? ctx.bool_val(false) : z3::mk_or(absent_left[i]));
+        m.absent_right.push_back(absent_right[i].empty() ? ctx.bool_val(false) : z3::mk_or(absent_right[i]));
     }
 
     // Chain bound on each row's span, implied by the pitches above
@@ -189,16 +303,17 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         for (const auto& f : fingers) count += f.pmos == row;
         for (std::size_t i = 0; i < n; ++i)
             if (fingers[i].pmos == row)
-                s.add(z3::implies(m.pos[i] == count - 1, m.x[i] >= static_cast<int>(p.edge + span)));
+                s.add(z3::implies(m.pos[i] == count - 1, m.x[i] >= u.steps(p.edge + span, "row span")));
     }
 
-    // Mirror image: one order of two fingers that have no twin
+    // Mirror image: one order of two fingers that have no twin; every rule
+    // below reads the same on a placement and its mirror image
     std::size_t first = n, second = n;
     std::size_t nmos_count = 0;
     for (const auto& f : fingers) nmos_count += !f.pmos;
-    bool row = nmos_count * 2 < n;
+    bool mirror_row = nmos_count * 2 < n;
     for (std::size_t i = 0; i < n; ++i) {
-        if (fingers[i].pmos != row) continue;
+        if (fingers[i].pmos != mirror_row) continue;
         bool twin = false;
         for (std::size_t j = 0; j < n; ++j) twin = twin || (j != i && twins(fingers[i], fingers[j]));
         if (twin) continue;
@@ -207,57 +322,397 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
     }
     if (second < n) s.add(m.pos[first] < m.pos[second]);
 
-    // Gate alignment across rows
+    // Gate alignment across rows; a split column needs room for two stacked pads
     for (std::size_t i = 0; i < n; ++i)
         for (std::size_t j = 0; j < n; ++j) {
             if (fingers[i].pmos || !fingers[j].pmos) continue;
-            z3::expr apart = m.x[i] - m.x[j] >= static_cast<int>(p.plain) || m.x[j] - m.x[i] >= static_cast<int>(p.plain);
-            if (fingers[i].gate == fingers[j].gate || tp.split_gates) s.add(m.x[i] == m.x[j] || apart);
-            else s.add(apart);
+            z3::expr away = m.x[i] - m.x[j] >= u.plain || m.x[j] - m.x[i] >= u.plain;
+            bool split = tp.split_gates && split_allowed(tp, fingers[i].width, fingers[j].width);
+            if (fingers[i].gate == fingers[j].gate || split) s.add(m.x[i] == m.x[j] || away);
+            else s.add(away);
         }
-}
 
-// Greedy packing to the left that keeps the model's order and alignments
-Placement compact(const std::vector<Finger>& solved, const Template& tp, const std::set<std::string>& plain) {
-    Pitches p = pitches(tp);
-    std::vector<std::size_t> order(solved.size());
-    for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
-    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return solved[a].x < solved[b].x; });
+    // ------------------------------------------------------------------------
+    // Terminals of every signal net
+    // ------------------------------------------------------------------------
 
-    Placement out;
-    out.fingers = solved;
-    std::map<std::size_t, nm> placed;
-    for (std::size_t k = 0; k < order.size();) {
-        std::vector<std::size_t> group{order[k]};
-        std::size_t next = k + 1;
-        while (next < order.size() && solved[order[next]].x == solved[order[k]].x) group.push_back(order[next++]);
-        nm x = p.edge;
-        for (auto g : group) {
-            for (const auto& [q, xq] : placed) {
-                if (solved[q].pmos == solved[g].pmos) {
-                    if (solved[q].pos + 1 == solved[g].pos)
-                        x = std::max(x, xq + pair_pitch(solved[q], solved[g], solved[q].flip, solved[g].flip, p, plain));
-                    else if (solved[q].pos < solved[g].pos)
-                        x = std::max(x, xq + p.plain);
-                } else {
-                    x = std::max(x, xq + p.plain);
+    auto is_net = [&](std::size_t i, bool right, const std::string& net) {
+        bool plain_side = side_net(fingers[i], right, false) == net;
+        bool flipped_side = side_net(fingers[i], right, true) == net;
+        if (plain_side && flipped_side) return ctx.bool_val(true);
+        if (plain_side) return !m.flip[i];
+        if (flipped_side) return m.flip[i];
+        return ctx.bool_val(false);
+    };
+    auto contact_at = [&](std::size_t i, bool right) { return right ? m.right[i] : m.left[i]; };
+    auto present = [&](std::size_t i, bool right) { return !(right ? m.absent_right[i] : m.absent_left[i]); };
+
+    std::set<std::string> named;
+    for (const auto& f : fingers)
+        for (const auto* net : {&f.drain, &f.gate, &f.source})
+            if (!supply(*net)) named.insert(*net);
+    m.nets.assign(named.begin(), named.end());
+
+    std::map<std::string, std::vector<Candidate>> terminals;
+    for (std::size_t i = 0; i < n; ++i) {
+        for (bool right : {false, true})
+            for (bool flipped : {false, true}) {
+                const std::string& net = side_net(fingers[i], right, flipped);
+                if (supply(net)) continue;
+                if (flipped && side_net(fingers[i], right, false) == net) continue;
+                terminals[net].push_back({contact_at(i, right), is_net(i, right, net) && present(i, right)});
+            }
+        if (!supply(fingers[i].gate)) terminals[fingers[i].gate].push_back({m.x[i], ctx.bool_val(true)});
+    }
+    z3::expr span = ctx.int_val(0);
+    for (const auto& net : m.nets) {
+        z3::expr lo = ctx.int_const(("lo_" + net).c_str());
+        z3::expr hi = ctx.int_const(("hi_" + net).c_str());
+        bounded(lo);
+        bounded(hi);
+        s.add(lo <= hi);
+        for (const auto& c : terminals[net]) s.add(z3::implies(c.when, lo <= c.at && hi >= c.at));
+        m.lo.emplace(net, lo);
+        m.hi.emplace(net, hi);
+        span = span + (hi - lo);
+    }
+    m.span = span;
+
+    // ------------------------------------------------------------------------
+    // Wall rule
+    // ------------------------------------------------------------------------
+
+    std::map<std::string, std::set<bool>> diffusion_rows;
+    for (const auto& f : fingers)
+        for (const auto* net : {&f.drain, &f.source}) diffusion_rows[*net].insert(f.pmos);
+    for (const auto& net : m.nets)
+        if (diffusion_rows[net].size() == 2) m.walls.push_back(net);
+
+    for (const auto& wall : m.walls) {
+        z3::expr crossing = ctx.int_const(("crossing_" + wall).c_str());
+        bounded(crossing);
+        z3::expr_vector at(ctx);
+        for (std::size_t i = 0; i < n; ++i)
+            for (bool right : {false, true}) {
+                z3::expr mine = is_net(i, right, wall);
+                if (mine.is_false()) continue;
+                at.push_back(mine && present(i, right) && crossing == contact_at(i, right));
+            }
+        s.add(z3::mk_or(at));
+
+        // Contacts of other nets stay clear of the wall's Metal1
+        for (std::size_t i = 0; i < n; ++i)
+            for (bool right : {false, true})
+                s.add(z3::implies(present(i, right) && !is_net(i, right, wall),
+                                  apart(contact_at(i, right), crossing, u.wall)));
+        m.crossing.emplace(wall, crossing);
+    }
+    for (std::size_t a = 0; a < m.walls.size(); ++a)
+        for (std::size_t b = a + 1; b < m.walls.size(); ++b)
+            s.add(apart(m.crossing.at(m.walls[a]), m.crossing.at(m.walls[b]), u.wall));
+
+    // A net with terminals on both sides of a wall passes it in poly, between
+    // two of its gates with no gate of another net between them
+    for (const auto& wall : m.walls) {
+        nm lowest = tp.height, highest = 0;
+        for (const auto& f : fingers) {
+            if (f.drain != wall && f.source != wall) continue;
+            auto [low, high] = legal_rows(tp, f);
+            if (!f.pmos) lowest = std::min(lowest, low);
+            else highest = std::max(highest, high);
+        }
+        bool outside = false;
+        for (const auto& row : tp.rows) outside = outside || row.y < lowest || row.y > highest;
+        if (outside) continue;
+
+        const z3::expr& c = m.crossing.at(wall);
+        for (const auto& net : m.nets) {
+            if (net == wall || terminals[net].size() < 2) continue;
+            z3::expr_vector passes(ctx);
+            for (std::size_t i = 0; i < n; ++i)
+                for (std::size_t j = 0; j < n; ++j) {
+                    if (i == j || fingers[i].gate != net || fingers[j].gate != net) continue;
+                    z3::expr_vector clear(ctx);
+                    clear.push_back(m.x[i] < c);
+                    clear.push_back(c < m.x[j]);
+                    for (std::size_t k = 0; k < n; ++k)
+                        if (fingers[k].gate != net) clear.push_back(!(m.x[i] < m.x[k] && m.x[k] < m.x[j]));
+                    passes.push_back(z3::mk_and(clear));
                 }
+            z3::expr trapped = m.lo.at(net) < c && m.hi.at(net) > c;
+            m.passes.push_back(trapped);
+            z3::expr guard = ctx.bool_const(("trap " + net + " behind " + wall).c_str());
+            m.guards.push_back(guard);
+            m.traps.push_back(net + " behind " + wall);
+            s.add(z3::implies(guard, z3::implies(trapped, passes.empty() ? ctx.bool_val(false) : z3::mk_or(passes))));
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Pad rule
+    // ------------------------------------------------------------------------
+
+    for (std::size_t i = 0; i < n; ++i) s.add(m.pad[i] >= m.x[i] - u.offset && m.pad[i] <= m.x[i] + u.offset);
+    for (std::size_t i = 0; i < n; ++i)
+        for (std::size_t j = 0; j < n; ++j) {
+            if (i == j) continue;
+            bool row = fingers[i].pmos == fingers[j].pmos;
+            bool same = fingers[i].gate == fingers[j].gate;
+            if (same && !row && !fingers[i].pmos) s.add(z3::implies(m.x[i] == m.x[j], m.pad[i] == m.pad[j]));
+            if (same) continue;
+
+            // Pads of two nets, and a pad against another net's stripe; the
+            // two halves of a split column stack their pads instead
+            z3::expr pads = apart(m.pad[i], m.pad[j], u.pads);
+            z3::expr stripe = apart(m.pad[i], m.x[j], u.pad_gate);
+            if (row) {
+                if (i < j) s.add(pads);
+                s.add(stripe);
+            } else {
+                if (i < j) s.add(z3::implies(m.x[i] != m.x[j], pads));
+                s.add(z3::implies(m.x[i] != m.x[j], stripe));
             }
         }
-        for (auto g : group) placed[g] = x;
-        k = next;
+    for (std::size_t i = 0; i < n; ++i)
+        for (const auto& wall : m.walls)
+            if (fingers[i].gate != wall) s.add(apart(m.pad[i], m.crossing.at(wall), u.wall));
+
+    // ------------------------------------------------------------------------
+    // Density rule
+    // ------------------------------------------------------------------------
+
+    int rows = static_cast<int>(tp.rows.size());
+    for (std::size_t k = 0; k < n; ++k) {
+        z3::expr crossing_nets = ctx.int_val(0);
+        for (const auto& net : m.nets)
+            crossing_nets = crossing_nets + z3::ite(m.lo.at(net) < m.x[k] && m.hi.at(net) > m.x[k], ctx.int_val(1), ctx.int_val(0));
+        s.add(crossing_nets <= rows);
     }
+    (void)netlist;
+}
+
+// Terminal positions of each signal net in a solved placement
+std::map<std::string, std::vector<nm>> net_terminals(const Placement& placed, const Template& tp,
+                                                     const std::set<std::string>& plain) {
+    std::map<std::string, std::vector<nm>> out;
+    auto add = [&](const std::string& net, nm x) {
+        if (net != tp.kinds.power && net != tp.kinds.ground) out[net].push_back(x);
+    };
+    nm c = tp.contact_offset();
+    for (bool row : {false, true}) {
+        std::vector<const Finger*> fs;
+        for (const auto& f : placed.fingers)
+            if (f.pmos == row) fs.push_back(&f);
+        std::sort(fs.begin(), fs.end(), [](const Finger* a, const Finger* b) { return a->pos < b->pos; });
+        for (std::size_t k = 0; k < fs.size(); ++k) {
+            const Finger& f = *fs[k];
+            add(f.gate, f.x);
+            if (k == 0) add(f.left(), f.x - c);
+            if (k + 1 == fs.size() || f.right() != fs[k + 1]->left()) {
+                add(f.right(), f.x + c);
+                if (k + 1 < fs.size()) add(fs[k + 1]->left(), fs[k + 1]->x - c);
+            } else if (!plain.count(f.right())) {
+                add(f.right(), *f.shared_contact);
+            }
+        }
+    }
+    return out;
+}
+
+Placement extract(const Model& m, const z3::model& model, const std::vector<Finger>& fingers, const Template& tp,
+                  int sites, const std::set<std::string>& plain) {
+    nm grid = to_nm(tp.rules.raw("grid"));
+    auto value = [&](const z3::expr& e) { return model.eval(e, true).get_numeral_int64() * grid; };
+    Placement out;
+    out.fingers = fingers;
+    out.sites = sites;
+    out.width = sites * tp.site_width;
+    for (std::size_t i = 0; i < fingers.size(); ++i) {
+        Finger& f = out.fingers[i];
+        f.pos = model.eval(m.pos[i], true).get_numeral_int();
+        f.flip = model.eval(m.flip[i], true).is_true();
+        f.x = value(m.x[i]);
+        f.pad = value(m.pad[i]);
+    }
+    for (std::size_t i = 0; i < fingers.size(); ++i)
+        for (std::size_t j = 0; j < fingers.size(); ++j) {
+            Finger& f = out.fingers[i];
+            const Finger& h = out.fingers[j];
+            if (f.pmos == h.pmos && h.pos == f.pos + 1 && f.right() == h.left() && !plain.count(f.right()))
+                f.shared_contact = value(m.right[i]);
+        }
+    for (const auto& [wall, c] : m.crossing) out.crossings[wall] = value(c);
+
+    // Shift to the left edge; every rule is kept under a shift
+    Pitches p = pitches(tp);
+    nm least = out.width;
+    for (const auto& f : out.fingers) least = std::min(least, f.x);
+    nm shift = least - p.edge;
     nm right = 0;
     for (auto& f : out.fingers) {
-        f.x = placed[static_cast<std::size_t>(&f - &out.fingers[0])];
+        f.x -= shift;
+        f.pad -= shift;
+        if (f.shared_contact) *f.shared_contact -= shift;
         right = std::max(right, f.x + p.edge);
     }
+    for (auto& [wall, c] : out.crossings) c -= shift;
     out.extent_left = p.edge - tp.gate_length() / 2 - tp.end_extension();
     out.extent_right = right - tp.activ_keepout();
+
+    // Span, and the nets that pass a wall only in poly
+    auto terminals = net_terminals(out, tp, plain);
+    for (const auto& [net, at] : terminals)
+        out.span += *std::max_element(at.begin(), at.end()) - *std::min_element(at.begin(), at.end());
+    for (const auto& [wall, c] : out.crossings)
+        for (const auto& [net, at] : terminals) {
+            if (net == wall) continue;
+            bool left = false, right_side = false;
+            for (nm t : at) {
+                left = left || t < c;
+                right_side = right_side || t > c;
+            }
+            if (left && right_side) out.poly_passes.push_back(net + " under " + wall);
+        }
     return out;
 }
 
 }  // namespace
+
+// ----------------------------------------------------------------------------
+// Split columns
+// ----------------------------------------------------------------------------
+
+bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width) {
+    nm pad = tp.rules("Cnt_a") / 2 + tp.rules("Cnt_d"), cut = tp.rules("Cnt_a") / 2;
+    nm nmos_top = tp.nmos_bottom + nmos_width, pmos_bottom = tp.pmos_top - pmos_width;
+    for (nm low : tp.pad_heights)
+        for (nm high : tp.pad_heights) {
+            bool fits = high - low >= 2 * pad + tp.rules("Gat_b") &&
+                        low - pad >= nmos_top + tp.rules("Gat_d") && low - cut >= nmos_top + tp.rules("Cnt_e") &&
+                        high + pad <= pmos_bottom - tp.rules("Gat_d") && high + cut <= pmos_bottom - tp.rules("Cnt_e") &&
+                        low + pad + tp.rules("Gat_b") <= pmos_bottom - tp.rules("Gat_c") &&
+                        high - pad - tp.rules("Gat_b") >= nmos_top + tp.rules("Gat_c");
+            if (fits) return true;
+        }
+    return false;
+}
+
+// ----------------------------------------------------------------------------
+// Drawing placements of one width
+// ----------------------------------------------------------------------------
+
+struct Drawer::State {
+    const Netlist& netlist;
+    const Template& tp;
+    int sites;
+    std::vector<Finger> fingers;
+    std::set<std::string> plain;
+    z3::context ctx;
+    z3::solver solver;
+    Model model;
+    std::vector<StageCount> counts;
+    std::string stage;
+    bool started = false, done = false;
+    long long bound = 0, step = 1;
+
+    // Placements whose nets pass no wall in poly come first, because the
+    // router has no poly bar; blocking clauses outlive that first scope
+    bool poly_first = true;
+    std::vector<z3::expr> blocks;
+
+    State(const Netlist& n, const Template& t, int s)
+        : netlist(n), tp(t), sites(s), fingers(fold(n, t)), solver(ctx), model(ctx) {
+        auto list = plain_nets(netlist, fingers);
+        plain.insert(list.begin(), list.end());
+        configure(solver, tp.solver.rlimit_placement, tp.solver.seed);
+        build(model, solver, netlist, fingers, tp, sites * tp.site_width, plain);
+        stage = "placement drawing at " + std::to_string(sites) + " sites";
+        solver.push();
+        if (!model.passes.empty()) solver.add(!z3::mk_or(model.passes));
+    }
+
+    // The first scope is empty: leave it and draw the rest
+    bool next_scope() {
+        if (!poly_first) return false;
+        poly_first = false;
+        solver.pop();
+        for (const auto& b : blocks) solver.add(b);
+        started = false;
+        return true;
+    }
+
+    bool check() { return model.check(solver, netlist.cell, stage, tp.solver.rlimit_placement, counts) == z3::sat; }
+    long long steps(nm value) const { return value / to_nm(tp.rules.raw("grid")); }
+};
+
+Drawer::Drawer(const Netlist& netlist, const Template& tp, int sites)
+    : state_(std::make_unique<State>(netlist, tp, sites)) {}
+Drawer::~Drawer() = default;
+bool Drawer::exhausted() const { return state_->done; }
+const std::vector<StageCount>& Drawer::counts() const { return state_->counts; }
+
+std::optional<Placement> Drawer::next() {
+    State& st = *state_;
+    if (st.done) return std::nullopt;
+    z3::context& ctx = st.ctx;
+
+    // The first placement sets the scale of the span bound: it starts at half
+    // that placement's span and rises by a fixed fraction of it
+    while (!st.started) {
+        st.started = true;
+        if (!st.check()) {
+            if (st.next_scope()) continue;
+            st.done = true;
+            return std::nullopt;
+        }
+        Placement first = extract(st.model, st.solver.get_model(), st.fingers, st.tp, st.sites, st.plain);
+        long long span = st.steps(first.span);
+        st.bound = span / 2;
+        st.step = std::max(1LL, span / (2LL * st.tp.solver.span_steps));
+    }
+    while (true) {
+        st.solver.push();
+        st.solver.add(st.model.span <= ctx.int_val(static_cast<int64_t>(st.bound)));
+        bool found = st.check();
+        if (found) {
+            z3::model model = st.solver.get_model();
+            Placement placed = extract(st.model, model, st.fingers, st.tp, st.sites, st.plain);
+            st.solver.pop();
+
+            // Block its orders, orientations, shared columns and column order
+            z3::expr_vector differ(ctx);
+            std::size_t n = st.fingers.size();
+            for (std::size_t i = 0; i < n; ++i) {
+                differ.push_back(st.model.pos[i] != placed.fingers[i].pos);
+                differ.push_back(st.model.flip[i] != ctx.bool_val(placed.fingers[i].flip));
+            }
+            for (std::size_t i = 0; i < n; ++i)
+                for (std::size_t j = 0; j < n; ++j) {
+                    if (st.fingers[i].pmos || !st.fingers[j].pmos) continue;
+                    const Finger& a = placed.fingers[i];
+                    const Finger& b = placed.fingers[j];
+                    z3::expr same = st.model.x[i] == st.model.x[j];
+                    z3::expr before = st.model.x[i] < st.model.x[j];
+                    differ.push_back(a.x == b.x ? !same : same);
+                    differ.push_back(a.x < b.x ? !before : before);
+                }
+            st.blocks.push_back(z3::mk_or(differ));
+            st.solver.add(st.blocks.back());
+            return placed;
+        }
+        st.solver.pop();
+
+        // Nothing left under this bound: stop when nothing is left at all,
+        // else raise the bound, at most to the span of a placement still left
+        if (!st.check()) {
+            if (st.next_scope()) return next();
+            st.done = true;
+            return std::nullopt;
+        }
+        Placement left = extract(st.model, st.solver.get_model(), st.fingers, st.tp, st.sites, st.plain);
+        st.bound = std::min(st.bound + st.step, st.steps(left.span));
+    }
+}
 
 // ----------------------------------------------------------------------------
 // Solving
@@ -265,77 +720,14 @@ Placement compact(const std::vector<Finger>& solved, const Template& tp, const s
 
 PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites) {
     PlacementSolve out;
-    auto fingers = fold(netlist, tp);
-    auto plain_list = plain_nets(netlist, fingers);
-    std::set<std::string> plain(plain_list.begin(), plain_list.end());
-
-    z3::context ctx;
-    z3::solver s(ctx);
-    configure(s, tp.solver.rlimit_placement, tp.solver.seed);
-    Model m(ctx);
-    nm width = sites * tp.site_width;
-    build(m, s, fingers, tp, width, plain);
-
-    // Aligned gates first: NMOS and PMOS of one gate net in one column
-    z3::expr aligned = ctx.int_val(0);
-    int most = 0;
-    for (std::size_t i = 0; i < fingers.size(); ++i)
-        for (std::size_t j = 0; j < fingers.size(); ++j)
-            if (!fingers[i].pmos && fingers[j].pmos && fingers[i].gate == fingers[j].gate) {
-                aligned = aligned + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
-                ++most;
-            }
-
-    // Split columns only after every placement without one
-    z3::expr splits = ctx.int_val(0);
-    for (std::size_t i = 0; i < fingers.size(); ++i)
-        for (std::size_t j = 0; j < fingers.size(); ++j)
-            if (!fingers[i].pmos && fingers[j].pmos && fingers[i].gate != fingers[j].gate)
-                splits = splits + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
-
-    // The most alignment that any placement reaches, so that enumeration
-    // starts at a level that holds placements
-    std::string stage = "placement enumeration at " + std::to_string(sites) + " sites";
-    {
-        z3::optimize best(ctx);
-        z3::params p(ctx);
-        p.set("rlimit", tp.solver.rlimit_placement);
-        best.set(p);
-        for (const auto& a : s.assertions()) best.add(a);
-        best.maximize(aligned);
-        if (counted_check(best, netlist.cell, "placement alignment at " + std::to_string(sites) + " sites",
-                          tp.solver.rlimit_placement, out.counts) == z3::sat)
-            most = best.get_model().eval(aligned, true).get_numeral_int();
+    Drawer drawer(netlist, tp, sites);
+    while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
+        auto placed = drawer.next();
+        if (!placed) break;
+        out.candidates.push_back(*placed);
     }
-
-    std::vector<z3::expr> blocked;
-    for (int phase = 0; phase < 2; ++phase)
-    for (int target = most; target >= 0; --target) {
-        s.push();
-        s.add(aligned >= target);
-        s.add(phase == 0 ? splits == 0 : splits > 0);
-        for (const auto& b : blocked) s.add(b);
-        while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
-            if (counted_check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) != z3::sat) break;
-            z3::model model = s.get_model();
-            std::vector<Finger> solved = fingers;
-            z3::expr_vector differ(ctx);
-            for (std::size_t i = 0; i < fingers.size(); ++i) {
-                solved[i].pos = model.eval(m.pos[i], true).get_numeral_int();
-                solved[i].flip = model.eval(m.flip[i], true).is_true();
-                solved[i].x = model.eval(m.x[i], true).get_numeral_int64();
-                differ.push_back(m.pos[i] != solved[i].pos);
-                differ.push_back(m.flip[i] != ctx.bool_val(solved[i].flip));
-            }
-            Placement placed = compact(solved, tp, plain);
-            placed.sites = sites;
-            placed.width = width;
-            out.candidates.push_back(placed);
-            blocked.push_back(z3::mk_or(differ));
-            s.add(blocked.back());
-        }
-        s.pop();
-    }
+    out.exhausted = drawer.exhausted();
+    out.counts = drawer.counts();
     return out;
 }
 
@@ -358,26 +750,42 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
         z3::context ctx;
         z3::solver s(ctx);
         configure(s, tp.solver.rlimit_placement, tp.solver.seed);
+        z3::params minimal(ctx);
+        minimal.set("core.minimize", true);
+        s.set(minimal);
         Model m(ctx);
-        build(m, s, fingers, tp, sites * tp.site_width, plain);
-        return counted_check(s, netlist.cell, "placement width " + std::to_string(sites) + " sites",
-                             tp.solver.rlimit_placement, out.counts) == z3::sat;
+        build(m, s, netlist, fingers, tp, sites * tp.site_width, plain);
+        bool sat = m.check(s, netlist.cell, "placement width " + std::to_string(sites) + " sites",
+                           tp.solver.rlimit_placement, out.counts) == z3::sat;
+        if (!sat) out.traps = m.core(s);
+        return sat;
     };
 
+    if (lower > tp.solver.max_sites) {
+        out.proof = "the row span bound alone needs " + std::to_string(lower) + " sites";
+        return out;
+    }
     if (lower > 1 && feasible(lower - 1))
         throw Error(netlist.cell + ": the placement model found a width below its own lower bound");
+
+    // A wall can trap a net at every width, so the largest width is tried first
+    if (!feasible(tp.solver.max_sites)) {
+        out.proof = "unsat at " + std::to_string(tp.solver.max_sites) + " sites, the template's largest width";
+        return out;
+    }
     for (int sites = lower; sites <= tp.solver.max_sites; ++sites) {
         if (!feasible(sites)) continue;
         out.optimum_sites = sites;
         out.proof = sites > 1 ? "unsat at " + std::to_string(sites - 1) + " sites" : "one site is the least width";
         if (!enumerate) return out;
-        auto enumerated = solve_placement(netlist, tp, sites);
-        out.candidates = enumerated.candidates;
-        out.counts.insert(out.counts.end(), enumerated.counts.begin(), enumerated.counts.end());
+        auto drawn = solve_placement(netlist, tp, sites);
+        out.candidates = drawn.candidates;
+        out.exhausted = drawn.exhausted;
+        out.counts.insert(out.counts.end(), drawn.counts.begin(), drawn.counts.end());
         return out;
     }
-    throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
-                std::to_string(tp.solver.max_sites) + " sites");
+    throw Error(netlist.cell + ": the placement model is unsatisfiable below the template's largest width but "
+                "satisfiable at it, with no width found between");
 }
 
 }  // namespace vialatch

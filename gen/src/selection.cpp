@@ -56,6 +56,9 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
     z3::solver s(ctx, "QF_FD");
     unsigned rlimit = tp.solver.rlimit_routing;
     configure(s, rlimit, tp.solver.seed);
+    z3::params minimal(ctx);
+    minimal.set("core.minimize", true);
+    s.set(minimal);
     std::string where = " at " + std::to_string(geometry.sites) + " sites, offset " + std::to_string(to_um(geometry.offset)) + " um";
 
     std::vector<z3::expr> var;
@@ -73,8 +76,25 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
         for (int l : clause) lits.push_back(literal(l));
         s.add(z3::mk_or(lits));
     }
+    // Each net's parts must be chosen only while its guard is assumed, so
+    // that an unsatisfiable check names the nets of its core
+    std::map<int, std::string> net_of;
+    for (const auto& item : model.items) net_of[item.var] = item.net;
+    std::map<std::string, z3::expr> guards;
+    auto guarded = [&](const std::vector<int>& vars, const z3::expr& constraint) {
+        for (int v : vars) {
+            auto found = net_of.find(v);
+            if (found == net_of.end()) continue;
+            auto g = guards.find(found->second);
+            if (g == guards.end())
+                g = guards.emplace(found->second, ctx.bool_const(("net " + found->second).c_str())).first;
+            s.add(z3::implies(g->second, constraint));
+            return;
+        }
+        s.add(constraint);
+    };
     for (const auto& group : model.logic.exactly_one) {
-        s.add(z3::mk_or(vector_of(group)));
+        guarded(group, z3::mk_or(vector_of(group)));
         if (group.size() > 1) s.add(z3::atmost(vector_of(group), 1));
     }
     for (const auto& group : model.logic.at_most_one)
@@ -84,13 +104,20 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
             out.reason = "a pin has fewer access points than it needs";
             return out;
         }
-        s.add(z3::atleast(vector_of(least.vars), static_cast<unsigned>(least.count)));
+        guarded(least.vars, z3::atleast(vector_of(least.vars), static_cast<unsigned>(least.count)));
     }
 
-    if (counted_check(s, geometry.cell, "routing" + where, rlimit, out.counts) != z3::sat) {
+    z3::expr_vector assumed(ctx);
+    for (const auto& [net, g] : guards) assumed.push_back(g);
+    if (counted_check(s, geometry.cell, "routing" + where, rlimit, out.counts, assumed) != z3::sat) {
         out.reason = "no choice of options routes";
+        z3::expr_vector core = s.unsat_core();
+        for (const auto& [net, g] : guards)
+            for (unsigned i = 0; i < core.size(); ++i)
+                if (z3::eq(core[i], g)) out.failing_nets.push_back(net);
         return out;
     }
+    for (const auto& [net, g] : guards) s.add(g);
     z3::model best = s.get_model();
 
     // Objective terms: contacts left out, then wire length

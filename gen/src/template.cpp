@@ -190,6 +190,9 @@ Template read_template(const std::string& path) {
         tp.solver.rlimit_placement = need(s, "rlimit_placement", "solver.");
         tp.solver.rlimit_routing = need(s, "rlimit_routing", "solver.");
         tp.solver.placements_per_width = need(s, "placements_per_width", "solver.");
+        if (tp.solver.placements_per_width < 1) throw Error("the template's solver.placements_per_width is under 1");
+        tp.solver.span_steps = need(s, "span_steps", "solver.");
+        if (tp.solver.span_steps < 1) throw Error("the template's solver.span_steps is under 1");
         tp.solver.offset_step = um(s, "offset_step", "solver.");
         tp.solver.offsets_per_placement = need(s, "offsets_per_placement", "solver.");
         if (tp.solver.offsets_per_placement < 2) throw Error("the template's solver.offsets_per_placement is under 2");

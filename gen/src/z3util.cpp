@@ -29,16 +29,24 @@ static std::string reason(z3::optimize& optimizer) {
 }
 
 // Solver and optimiser alike: check, record, and end the run on unknown
-template <typename Checker>
+template <typename Checker, typename Check>
 static z3::check_result checked(Checker& checker, const std::string& cell, const std::string& stage,
-                                unsigned rlimit, std::vector<StageCount>& counts) {
+                                unsigned rlimit, std::vector<StageCount>& counts, Check check) {
+    // The statistic adds up over a solver's checks; the limit holds per check
+    unsigned long long before = 0;
+    try {
+        before = rlimit_count(checker.statistics());
+    } catch (const z3::exception&) {
+        before = 0;
+    }
     z3::check_result result;
     try {
-        result = checker.check();
+        result = check();
     } catch (const z3::exception& e) {
         throw Error(cell + ": z3 failed in stage " + stage + " (rlimit " + std::to_string(rlimit) + "): " + e.msg());
     }
-    unsigned long long used = rlimit_count(checker.statistics());
+    unsigned long long total = rlimit_count(checker.statistics());
+    unsigned long long used = total > before ? total - before : 0;
     std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
     counts.push_back({stage, word, used});
     if (result == z3::unknown)
@@ -49,12 +57,18 @@ static z3::check_result checked(Checker& checker, const std::string& cell, const
 
 z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts) {
-    return checked(solver, cell, stage, rlimit, counts);
+    return checked(solver, cell, stage, rlimit, counts, [&] { return solver.check(); });
+}
+
+z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
+                               unsigned rlimit, std::vector<StageCount>& counts, const z3::expr_vector& assumptions) {
+    z3::expr_vector copy = assumptions;
+    return checked(solver, cell, stage, rlimit, counts, [&] { return solver.check(copy); });
 }
 
 z3::check_result counted_check(z3::optimize& optimizer, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts) {
-    return checked(optimizer, cell, stage, rlimit, counts);
+    return checked(optimizer, cell, stage, rlimit, counts, [&] { return optimizer.check(); });
 }
 
 }  // namespace vialatch

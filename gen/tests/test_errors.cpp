@@ -274,6 +274,26 @@ TEST(RunErrors, LargestWidthJustEnough) {
     EXPECT_EQ(vialatch::solve_placement(netlist, cell_template).optimum_sites, 3);
 }
 
+// A width whose count of drawn placements ran out with placements left is
+// undecided: the cell is written at the width that routed, and the report
+// names the width below it
+TEST(RunReport, UndecidedWidthWithOnePlacement) {
+    Scratch scratch;
+    json settings = load_json(real_template);
+    settings["solver"]["placements_per_width"] = 1;
+    settings["solver"]["max_sites"] = 7;
+    std::string template_file = template_copy(scratch, settings);
+    std::string name = "case_one_column_pin";
+    auto result = generate(scratch, root + "/tests/cases/routing/" + name + ".spice", template_file, name);
+    ASSERT_EQ(result.status, 0) << result.message;
+    json report = load_json((scratch.out() / "solve" / (name + ".json")).string());
+    EXPECT_EQ(report["placement"]["optimum_sites"], 5);
+    EXPECT_EQ(report["routing"]["routed_sites"], 6);
+    EXPECT_EQ(report["routing"]["undecided_widths"], json::array({5}));
+    EXPECT_TRUE(report["routing"]["widths"][0]["undecided"].get<bool>());
+    EXPECT_NE(result.log.find("undecided widths below the routed width: 5 sites"), std::string::npos) << result.log;
+}
+
 // ----------------------------------------------------------------------------
 // Kit and template files
 // ----------------------------------------------------------------------------
@@ -346,6 +366,32 @@ TEST(RunErrors, TemplateErrorsNameTheCell) {
         std::string template_file = (scratch.folder / "absent.json").string();
         auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_file);
         expect_cell_failure(scratch, result, "cannot read the template");
+    }
+}
+
+// Drawing counts: one is the least, and a missing or garbled value fails
+TEST(RunErrors, DrawingCounts) {
+    for (const char* key : {"placements_per_width", "span_steps"}) {
+        for (int value : {0, 1}) {
+            Scratch scratch;
+            json settings = load_json(real_template);
+            settings["solver"][key] = value;
+            settings["solver"]["max_sites"] = 3;
+            auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+            if (value == 1) EXPECT_EQ(result.status, 0) << key << ": " << result.message;
+            else expect_cell_failure(scratch, result, std::string("the template's solver.") + key + " is under 1");
+        }
+        Scratch missing;
+        json settings = load_json(real_template);
+        settings["solver"].erase(key);
+        auto result = generate(missing, missing.write("inv.spice", inverter()), template_copy(missing, settings));
+        expect_cell_failure(missing, result, std::string("the template has no solver.") + key);
+
+        Scratch garbled;
+        settings = load_json(real_template);
+        settings["solver"][key] = "eight";
+        result = generate(garbled, garbled.write("inv.spice", inverter()), template_copy(garbled, settings));
+        expect_failure(garbled, result, "has a value of the wrong type");
     }
 }
 

@@ -13,6 +13,7 @@
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
+#include <functional>
 #include <filesystem>
 #include <fstream>
 #include <string>
@@ -121,10 +122,13 @@ TEST(PlacementWidth, TwoContactedPairsWithBreakNeedSevenSites) {
     EXPECT_EQ(solve.optimum_sites, 7);
     EXPECT_EQ(solve.proof, "unsat at 6 sites");
     ASSERT_FALSE(solve.candidates.empty());
+
+    // Drawn placements are not packed, but each keeps its row ends inside 7 sites
     for (const auto& candidate : solve.candidates) {
         nm right = 0;
         for (const auto& finger : candidate.fingers) right = std::max(right, finger.x + pitch.edge);
-        EXPECT_EQ(right, width);
+        EXPECT_GE(right, width);
+        EXPECT_LE(right, 7 * cell_template.site_width);
     }
 }
 
@@ -332,4 +336,177 @@ TEST(Fold, FingerCountLimit) {
     } catch (const vialatch::Error& error) {
         EXPECT_NE(std::string(error.what()).find("needs 5 fingers"), std::string::npos) << error.what();
     }
+}
+
+// ----------------------------------------------------------------------------
+// Pad, wall and density rules
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Template copy with edited values
+vialatch::Template edited_template(const Scratch& scratch, const std::function<void(json&)>& edit) {
+    json settings;
+    {
+        std::ifstream in(root + "/tech/template.json");
+        settings = json::parse(in);
+    }
+    edit(settings);
+    return vialatch::read_template(scratch.write("template.json", settings.dump(2)));
+}
+
+// Sites of 10 nm, so that a width reads in nanometres
+vialatch::Template fine_template(const Scratch& scratch) {
+    return edited_template(scratch, [](json& t) {
+        t["site"]["width"] = 0.01;
+        t["solver"]["max_sites"] = 600;
+    });
+}
+
+// Input inverters of a latch sharing both supplies: [GN, G, VSS, D, DN]
+const std::string inverter_pair = "MN0 GN G VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP0 GN G VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
+                                  "MN1 DN D VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                  "MP1 DN D VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n";
+
+// Stacks of four different gates
+std::string split_stacks(const std::string& nmos, const std::string& pmos) {
+    return "MN0 Y A n1 VSS sg13_lv_nmos w=" + nmos + " l=0.13u\n" + "MN1 n1 B VSS VSS sg13_lv_nmos w=" + nmos +
+           " l=0.13u\n" + "MP0 Y C n2 VDD sg13_lv_pmos w=" + pmos + " l=0.13u\n" +
+           "MP1 n2 D VDD VDD sg13_lv_pmos w=" + pmos + " l=0.13u\n";
+}
+
+bool has_split_column(const vialatch::Placement& placed) {
+    for (const auto& a : placed.fingers)
+        for (const auto& b : placed.fingers)
+            if (!a.pmos && b.pmos && a.x == b.x && a.gate != b.gate) return true;
+    return false;
+}
+
+}  // namespace
+
+TEST(PlacementRules, PadRuleWidensInputInverterPair) {
+    Scratch scratch;
+    auto fine = fine_template(scratch);
+    auto netlist = vialatch::read_spice(scratch.write("pair.spice", ".subckt vi_pair G D GN DN VDD VSS\n" +
+                                                                        inverter_pair + ".ends vi_pair\n"),
+                                        "vi_pair", fine.kinds);
+
+    // Pitch rules alone: 0.51 + 0.51 + 0.51 = 1.53 um. The walls of GN and DN
+    // stand 0.255 outside the gates, so each pad keeps M1.a + M1.b = 0.34 from
+    // them (offset at least +0.085 for G, at most -0.085 for D) and the two
+    // pads keep 0.30 + Gat.b = 0.48: the gates stand 0.085 + 0.48 + 0.085 = 0.65
+    // apart, and the row is 0.51 + 0.65 + 0.51 = 1.67 um
+    auto solve = vialatch::solve_placement(netlist, fine);
+    EXPECT_EQ(solve.optimum_sites, 167);
+    EXPECT_EQ(solve.proof, "unsat at 166 sites");
+    ASSERT_FALSE(solve.candidates.empty());
+    for (const auto& placed : solve.candidates) {
+        nm g = 0, d = 0;
+        for (const auto& f : placed.fingers) (f.gate == "G" ? g : d) = f.pad;
+        EXPECT_GE(std::abs(g - d), 480);
+        for (const auto& [wall, x] : placed.crossings)
+            for (const auto& f : placed.fingers) EXPECT_GE(std::abs(f.pad - x), 340) << wall;
+    }
+}
+
+TEST(PlacementRules, SplitColumnNeedsTwoStackedPads) {
+    const auto& tp = shared_template();
+
+    // The PMOS half's pad at 1.78 keeps Gat.d and Cnt.e from its diffusion up
+    // to 0.63 um; the NMOS half's pad at 1.25 is legal up to the band's 0.67
+    EXPECT_TRUE(vialatch::split_allowed(tp, 400, 600));
+    EXPECT_TRUE(vialatch::split_allowed(tp, 670, 630));
+    EXPECT_FALSE(vialatch::split_allowed(tp, 670, 635));
+    EXPECT_FALSE(vialatch::split_allowed(tp, 670, 920));
+
+    Scratch scratch;
+    auto narrow = parse(scratch, "vi_split_narrow", "A B C D Y VDD VSS", split_stacks("0.40u", "0.60u"));
+    auto wide = parse(scratch, "vi_split_wide", "A B C D Y VDD VSS", split_stacks("0.67u", "0.92u"));
+    auto narrow_solve = vialatch::solve_placement(narrow, tp);
+    auto wide_solve = vialatch::solve_placement(wide, tp);
+    EXPECT_EQ(narrow_solve.optimum_sites, 4);
+    EXPECT_EQ(wide_solve.optimum_sites, 6);
+    for (const auto& placed : wide_solve.candidates) EXPECT_FALSE(has_split_column(placed));
+}
+
+TEST(PlacementRules, WallRuleWidensLatchCore) {
+    // X, Q and D cross the gap; n1 and the clock nets have terminals on both
+    // sides of them. A row below every legal contact row lies outside every
+    // wall, so with it no net is trapped
+    Scratch scratch;
+    const auto& tp = shared_template();
+    auto latch = vialatch::read_spice(root + "/tests/cases/routing/case_latch8.spice", "case_latch8", tp.kinds);
+    auto walled = vialatch::solve_placement(latch, tp);
+    EXPECT_EQ(walled.optimum_sites, 8);
+    EXPECT_EQ(walled.proof, "unsat at 7 sites");
+
+    auto open = edited_template(scratch, [](json& t) {
+        t["rows"].insert(t["rows"].begin(), json{{"y", 0.30}, {"band", "nmos"}});
+    });
+    EXPECT_EQ(vialatch::solve_placement(latch, open, false).optimum_sites, 6);
+}
+
+TEST(PlacementRules, DensityRuleWidensWithTwoRows) {
+    // Rows 0.42 and 2.46 only: three nets cross a column line of the AOI22 at 6 sites
+    Scratch scratch;
+    const auto& tp = shared_template();
+    auto aoi = vialatch::read_spice(root + "/tests/cases/placement/case_aoi22.spice", "case_aoi22", tp.kinds);
+    EXPECT_EQ(vialatch::solve_placement(aoi, tp, false).optimum_sites, 6);
+
+    auto three = edited_template(scratch, [](json& t) {
+        t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 1.44}, {"band", "gap"}},
+                                 json{{"y", 2.46}, {"band", "pmos"}}});
+    });
+    EXPECT_EQ(vialatch::solve_placement(aoi, three, false).optimum_sites, 6);
+
+    auto two = edited_template(scratch, [](json& t) {
+        t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 2.46}, {"band", "pmos"}}});
+    });
+    EXPECT_EQ(vialatch::solve_placement(aoi, two, false).optimum_sites, 7);
+}
+
+TEST(PlacementRules, TransmissionGateMuxHasNoPlacement) {
+    // Y crosses the gap between the pass gates, and the select nets and the
+    // inputs have terminals on both sides of it with no poly path
+    const auto& tp = shared_template();
+    auto mux = vialatch::read_spice(root + "/tests/cases/placement/case_mux2_tg.spice", "case_mux2_tg", tp.kinds);
+    auto solve = vialatch::solve_placement(mux, tp, false);
+    EXPECT_EQ(solve.optimum_sites, 0);
+    EXPECT_EQ(solve.proof, "unsat at 24 sites, the template's largest width");
+}
+
+// ----------------------------------------------------------------------------
+// Drawn placements
+// ----------------------------------------------------------------------------
+
+TEST(PlacementDrawing, DrawsDistinctPlacementsUntilNoneIsLeft) {
+    Scratch scratch;
+    auto tp = edited_template(scratch, [](json& t) { t["solver"]["placements_per_width"] = 1000; });
+    auto netlist = vialatch::read_spice(root + "/cells/vi_inv_1.spice", "vi_inv_1", tp.kinds);
+    vialatch::Drawer drawer(netlist, tp, 3);
+    std::vector<vialatch::Placement> drawn;
+    while (auto placed = drawer.next()) drawn.push_back(*placed);
+    EXPECT_TRUE(drawer.exhausted());
+    ASSERT_GE(drawn.size(), 2u);
+    for (std::size_t a = 0; a < drawn.size(); ++a)
+        for (std::size_t b = a + 1; b < drawn.size(); ++b) {
+            bool same = true;
+            for (std::size_t i = 0; i < drawn[a].fingers.size(); ++i) {
+                const auto& p = drawn[a].fingers[i];
+                const auto& q = drawn[b].fingers[i];
+                same = same && p.pos == q.pos && p.flip == q.flip;
+            }
+            same = same && (drawn[a].fingers[0].x == drawn[a].fingers[1].x) == (drawn[b].fingers[0].x == drawn[b].fingers[1].x) &&
+                   (drawn[a].fingers[0].x < drawn[a].fingers[1].x) == (drawn[b].fingers[0].x < drawn[b].fingers[1].x);
+            EXPECT_FALSE(same) << a << " " << b;
+        }
+}
+
+TEST(PlacementDrawing, NoPlacementAtOneSiteBelowTheOptimum) {
+    const auto& tp = shared_template();
+    auto netlist = vialatch::read_spice(root + "/cells/vi_inv_1.spice", "vi_inv_1", tp.kinds);
+    vialatch::Drawer drawer(netlist, tp, 2);
+    EXPECT_FALSE(drawer.next().has_value());
+    EXPECT_TRUE(drawer.exhausted());
 }

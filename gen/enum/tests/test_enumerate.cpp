@@ -201,16 +201,21 @@ TEST(EnumeratorLineOrder, PermutedNandGivesOneWidth) {
 // Split columns
 // ============================================================================
 
-// Stacks of four different gates: split columns give 3 sites, none give 5
-const std::string split_stacks = subcircuit("A B C D Y VDD VSS",
-                                            "MN0 Y A n1 VSS sg13_lv_nmos w=0.40u l=0.13u\n"
-                                            "MN1 n1 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u\n"
-                                            "MP0 Y C n2 VDD sg13_lv_pmos w=0.60u l=0.13u\n"
-                                            "MP1 n2 D VDD VDD sg13_lv_pmos w=0.60u l=0.13u\n");
+// Stacks of four different gates
+std::string stacks(const std::string& nmos_width, const std::string& pmos_width) {
+    return subcircuit("A B C D Y VDD VSS", "MN0 Y A n1 VSS sg13_lv_nmos w=" + nmos_width + " l=0.13u\n"
+                                           "MN1 n1 B VSS VSS sg13_lv_nmos w=" + nmos_width + " l=0.13u\n"
+                                           "MP0 Y C n2 VDD sg13_lv_pmos w=" + pmos_width + " l=0.13u\n"
+                                           "MP1 n2 D VDD VDD sg13_lv_pmos w=" + pmos_width + " l=0.13u\n");
+}
+
+// Split columns give 4 sites, none give 6
+const std::string split_stacks = stacks("0.40u", "0.60u");
 
 TEST(EnumeratorSplitColumns, TemplateGapAllowsThem) {
     EXPECT_TRUE(kit().split_columns);
-    EXPECT_EQ(least_sites(split_stacks), 3);
+    // Was 3: the first pads keep 0.34 um from Y's crossing at the row ends, the next 0.48 um on (1.50 um)
+    EXPECT_EQ(least_sites(split_stacks), 4);
 }
 
 // Gap 0.58 um is two Gat_d, two Gat_a and one Gat_b: just enough; 5 nm less is not
@@ -223,8 +228,155 @@ TEST(EnumeratorSplitColumns, GapOneStepTooNarrow) {
         std::istringstream in(split_stacks);
         const int sites = enumerate(parse_schematic(in, cell, narrow), narrow).sites;
         EXPECT_EQ(narrow.split_columns, nmos_top < 0.981) << nmos_top;
-        EXPECT_EQ(sites, nmos_top < 0.981 ? 3 : 5) << nmos_top;
+        // Was 3 and 5: pads keep 0.34 um from Y's crossing and 0.395 um from other gates (1.50 and 2.52 um)
+        EXPECT_EQ(sites, nmos_top < 0.981 ? 4 : 6) << nmos_top;
     }
+}
+
+// ============================================================================
+// Pad, wall and density rules
+// ============================================================================
+
+// Template copy with one change
+template <typename Change>
+Kit changed_kit(const Folder& folder, Change change) {
+    json settings = json::parse(std::ifstream(template_path));
+    change(settings);
+    return read_template(folder.write("template.json", settings.dump()));
+}
+
+int least_sites_with(const Kit& changed, const std::string& text) {
+    std::istringstream in(text);
+    return enumerate(parse_schematic(in, cell, changed), changed).sites;
+}
+
+// Input inverters of a latch, G to GN and D to DN, each output driving a
+// further inverter; both pairs share VSS and VDD
+const std::string inverter_pair = subcircuit("D G YD YG VDD VSS", "MN0 GN G VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                                                  "MP0 GN G VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
+                                                                  "MN1 DN D VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                                                  "MP1 DN D VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
+                                                                  "MN2 YG GN VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                                                  "MP2 YG GN VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
+                                                                  "MN3 YD DN VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
+                                                                  "MP3 YD DN VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
+
+// Storage node of a latch: input transmission gate and clocked feedback inverter
+std::string storage_node(const std::string& nmos_width, const std::string& pmos_width) {
+    const std::string nmos = " VSS sg13_lv_nmos w=" + nmos_width + " l=0.13u\n";
+    const std::string pmos = " VDD sg13_lv_pmos w=" + pmos_width + " l=0.13u\n";
+    return subcircuit("D G GN Q X VDD VSS", "MN0 X G D" + nmos + "MP0 X GN D" + pmos + "MN2 X Q n1" + nmos +
+                                                "MN3 n1 GN VSS" + nmos + "MP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
+}
+
+// Two transmission gates onto one output
+const std::string gate_pair = subcircuit("A0 A1 S SN Y VDD VSS", "MN1 Y SN A0 VSS sg13_lv_nmos w=0.50u l=0.13u\n"
+                                                                 "MP1 Y S A0 VDD sg13_lv_pmos w=0.80u l=0.13u\n"
+                                                                 "MN2 Y S A1 VSS sg13_lv_nmos w=0.50u l=0.13u\n"
+                                                                 "MP2 Y SN A1 VDD sg13_lv_pmos w=0.80u l=0.13u\n");
+
+// Cross-coupled NMOS pair
+const std::string cross_coupled = subcircuit("A Y VDD VSS", "MN0 Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u\n"
+                                                            "MN1 A Y VSS VSS sg13_lv_nmos w=0.40u l=0.13u\n");
+
+TEST(EnumeratorPadRule, InverterPairWidens) {
+    // [GN G VSS D DN] and [YG GN VSS DN YD]: every row end is the only contact
+    // of a wall net, so the two pads of a pair keep 0.34 um inside those
+    // crossings and 0.48 um apart, and the gates need 0.65 um instead of
+    // 0.51. A 5 nm site gives the width: 3.06 um (612) before the pad rule,
+    // 3.34 um (668) with it
+    Folder folder;
+    const Kit fine = changed_kit(folder, [](json& settings) { settings["site"]["width"] = 0.005; });
+    const int before = 612;
+    const int now = least_sites_with(fine, inverter_pair);
+    EXPECT_EQ(now, 668);
+    EXPECT_GT(now, before);
+
+    // 3.34 um still fits the 7 sites (3.36 um) of the old rules
+    EXPECT_EQ(least_sites(inverter_pair), 7);
+}
+
+TEST(EnumeratorPadRule, SplitColumnNeedsNarrowDevices) {
+    // At 0.67/0.92 um no pair of pad heights clears both devices, and four
+    // single columns need 2.52 um
+    EXPECT_FALSE(split_fits(kit(), 670, 920));
+    EXPECT_EQ(least_sites(stacks("0.67u", "0.92u")), 6);
+
+    // At 0.40/0.60 um the pads fit at 1.25 and 1.78 um: two split columns, 1.50 um
+    EXPECT_TRUE(split_fits(kit(), 400, 600));
+    EXPECT_EQ(least_sites(split_stacks), 4);
+}
+
+TEST(EnumeratorWallRule, StorageNodeTrapsTheClocks) {
+    // Without the rule 4 sites: [D G X Q n1 GN VSS] over [D GN X Q n2 G VDD],
+    // with X contacted only between the first two columns. G and GN reach
+    // from the first column to the third past that crossing, with Q's gate
+    // between, so both are trapped. The trap alone needs 5 sites, and with
+    // the crossing keep-outs 2.52 um, 6 sites
+    EXPECT_EQ(least_sites(storage_node("0.40u", "0.60u")), 6);
+}
+
+TEST(EnumeratorWallRule, GatelessWallsLeaveNoPlacement) {
+    // Y, A0 and A1 have contacts in both rows and no gate, so none may reach
+    // past the crossing of another; no placement of the four fingers meets
+    // that together with the crossing and pad keep-outs
+    EXPECT_THROW(enumerate_text(gate_pair), Error);
+}
+
+TEST(EnumeratorDensityRule, GateOnTheLineIsOnNeitherSide) {
+    // [Y A VSS Y A] shares VSS in 1.53 um. At the line of the first column Y
+    // has its contact left and its gate right, and A has only its gate on the
+    // line, so one net crosses it and one row is enough
+    Folder folder;
+    const json bottom = {{"y", 0.42}, {"band", "nmos"}}, top = {{"y", 2.46}, {"band", "pmos"}};
+    const Kit two_rows = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, top}); });
+    const Kit one_row = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom}); });
+    EXPECT_EQ(least_sites(cross_coupled), 4);
+    EXPECT_EQ(least_sites_with(two_rows, cross_coupled), 4);
+    EXPECT_EQ(least_sites_with(one_row, cross_coupled), 4);
+}
+
+TEST(EnumeratorDensityRule, TwoRowsWidenTheAoi22) {
+    // Three nets cross a column line of every 6-site placement of the AOI22,
+    // so rows 0.42 and 2.46 alone need 7 sites; a third row at 1.44 is enough
+    Folder folder;
+    const json bottom = {{"y", 0.42}, {"band", "nmos"}}, middle = {{"y", 1.44}, {"band", "gap"}},
+               top = {{"y", 2.46}, {"band", "pmos"}};
+    const Kit two_rows = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, top}); });
+    const Kit three_rows =
+        changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, middle, top}); });
+    const std::string path = root + "/tests/cases/placement/case_aoi22.spice";
+    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", kit()), kit()).sites, 6);
+    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", three_rows), three_rows).sites, 6);
+    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", two_rows), two_rows).sites, 7);
+}
+
+// ============================================================================
+// Limits of the new rules
+// ============================================================================
+
+TEST(EnumeratorLimits, SplitColumnPmosWidth) {
+    // PMOS pad at 1.78 um: 2.63 - 0.07 - 0.15 - 1.78 leaves 0.63 um of PMOS
+    EXPECT_TRUE(split_fits(kit(), 670, 630));
+    EXPECT_FALSE(split_fits(kit(), 670, 635));
+    EXPECT_EQ(least_sites(stacks("0.40u", "0.63u")), 4);
+    EXPECT_EQ(least_sites(stacks("0.40u", "0.635u")), 6);
+}
+
+TEST(EnumeratorLimits, SplitColumnNmosWidth) {
+    // NMOS pad at 1.25 um: 1.25 - 0.15 - 0.07 - 0.27 leaves 0.76 um, past the band
+    EXPECT_TRUE(split_fits(kit(), 760, 630));
+    EXPECT_FALSE(split_fits(kit(), 765, 630));
+}
+
+TEST(EnumeratorLimits, WallReachesTheEndRows) {
+    // A contact on row 0.42 um needs 0.30 um of NMOS and one on row 2.46 um
+    // needs 0.32 um of PMOS. Below either, the walls leave that row free and
+    // trap nothing, and the crossing keep-outs alone give 5 sites
+    EXPECT_EQ(least_sites(storage_node("0.30u", "0.60u")), 6);
+    EXPECT_EQ(least_sites(storage_node("0.295u", "0.60u")), 5);
+    EXPECT_EQ(least_sites(storage_node("0.40u", "0.32u")), 6);
+    EXPECT_EQ(least_sites(storage_node("0.40u", "0.315u")), 5);
 }
 
 // ============================================================================
@@ -257,6 +409,30 @@ TEST_F(EnumeratorVerdict, OneAboveFails) {
               cell + ": enumerated least width 5 sites, report 6 sites: FAIL (report above the enumerated optimum)\n");
 }
 
+// A report without an optimum agrees only where no placement fits
+TEST_F(EnumeratorVerdict, NoPlacementAgreesWithNullReport) {
+    const std::string pair = folder.write("pair.spice", gate_pair);
+    const std::string none = folder.write("none.json", R"({"cell": ")" + cell + R"(", "placement": {"optimum_sites": null}})");
+    const Outcome result = check(pair, none);
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_EQ(result.out, cell + ": enumerated least width none up to 24 sites, report none: pass\n");
+}
+
+TEST_F(EnumeratorVerdict, NullReportFailsWherePlacementFits) {
+    const std::string none = folder.write("none.json", R"({"cell": ")" + cell + R"(", "placement": {"optimum_sites": null}})");
+    const Outcome result = check(schematic, none);
+    EXPECT_EQ(result.status, 1);
+    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report none: FAIL (report gives no placement where one fits)\n");
+}
+
+TEST_F(EnumeratorVerdict, WidthFailsWhereNoPlacementFits) {
+    const std::string pair = folder.write("pair.spice", gate_pair);
+    const Outcome result = check(pair, folder.write("five.json", report_text(5)));
+    EXPECT_EQ(result.status, 1);
+    EXPECT_EQ(result.out,
+              cell + ": enumerated least width none up to 24 sites, report 5 sites: FAIL (report gives a width where no placement fits)\n");
+}
+
 TEST_F(EnumeratorVerdict, CellWithoutDevicesIsNotApplicable) {
     const std::string empty = folder.write("empty.spice", subcircuit("VDD VSS", ""));
     const Outcome result = check(empty, folder.at("absent.json"));
@@ -273,6 +449,19 @@ protected:
     Folder folder;
     std::string schematic = folder.write("probe.spice", unshared(1, 1));
     std::string report = folder.write("report.json", report_text(3));
+
+    // Template whose rule file lacks one rule
+    std::string without_rule(const std::string& name) const {
+        const char* kit_root = std::getenv("PDK_ROOT");
+        if (!kit_root) throw std::runtime_error("PDK_ROOT is not set");
+        json settings = json::parse(std::ifstream(template_path));
+        std::string rule_path = settings["kit"]["rules"].get<std::string>();
+        rule_path.replace(rule_path.find("$PDK_ROOT"), 9, kit_root);
+        json rules = json::parse(std::ifstream(rule_path));
+        rules["drc_rules"].erase(name);
+        settings["kit"]["rules"] = folder.write("rules.json", rules.dump());
+        return folder.write("template.json", settings.dump());
+    }
 };
 
 TEST_F(EnumeratorFailure, MissingReport) { expect_error(check(schematic, folder.at("absent.json")), "cannot read the report"); }
@@ -316,15 +505,32 @@ TEST_F(EnumeratorFailure, SchematicWithoutCell) {
 }
 
 TEST_F(EnumeratorFailure, RuleFileWithoutContactSpace) {
-    const char* kit_root = std::getenv("PDK_ROOT");
-    ASSERT_NE(kit_root, nullptr);
+    expect_error(check(schematic, report, without_rule("Cnt_f")), "has no rule Cnt_f");
+}
+
+TEST_F(EnumeratorFailure, RuleFileWithoutMetalSpace) {
+    expect_error(check(schematic, report, without_rule("M1_b")), "has no rule M1_b");
+}
+
+TEST_F(EnumeratorFailure, TemplateWithoutPadHeights) {
     json settings = json::parse(std::ifstream(template_path));
-    std::string rule_path = settings["kit"]["rules"].get<std::string>();
-    rule_path.replace(rule_path.find("$PDK_ROOT"), 9, kit_root);
-    json rules = json::parse(std::ifstream(rule_path));
-    rules["drc_rules"].erase("Cnt_f");
-    settings["kit"]["rules"] = folder.write("rules.json", rules.dump());
-    expect_error(check(schematic, report, folder.write("template.json", settings.dump())), "has no rule Cnt_f");
+    settings["pads"].erase("heights");
+    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
+                 "the template has no pads.heights");
+}
+
+TEST_F(EnumeratorFailure, TemplateWithGarbledPadOffsets) {
+    json settings = json::parse(std::ifstream(template_path));
+    settings["pads"]["offsets"] = "-0.17 0.17";
+    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
+                 "the template value pads.offsets is not a list of numbers");
+}
+
+TEST_F(EnumeratorFailure, TemplateRowWithoutHeight) {
+    json settings = json::parse(std::ifstream(template_path));
+    settings["rows"][2].erase("y");
+    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
+                 "the template value rows has a row without a numeric y");
 }
 
 TEST_F(EnumeratorFailure, TemplateWithWrongKit) {

@@ -6,6 +6,9 @@
 #include "vialatch/netlist.h"
 #include "vialatch/template.h"
 
+#include <map>
+#include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -22,6 +25,8 @@ struct Finger {
     int pos = 0;       // order in the row
     bool flip = false; // false: source on the left
     nm x = 0;          // gate centre
+    nm pad = 0;        // pad centre that the placement rules found
+    std::optional<nm> shared_contact;  // contact shared with the right neighbour
 
     const std::string& left() const { return flip ? drain : source; }
     const std::string& right() const { return flip ? source : drain; }
@@ -32,6 +37,9 @@ struct Placement {
     int sites = 0;
     nm width = 0;
     nm extent_left = 0, extent_right = 0;  // diffusion extent, before the offset
+    nm span = 0;                           // total net span
+    std::map<std::string, nm> crossings;   // wall net to its crossing column
+    std::vector<std::string> poly_passes;  // nets that pass a wall only in poly
 };
 
 // Figures of one z3 stage
@@ -42,9 +50,11 @@ struct StageCount {
 };
 
 struct PlacementSolve {
-    int optimum_sites = 0;
+    int optimum_sites = 0;              // 0 when no width up to the largest holds a placement
     std::string proof;
-    std::vector<Placement> candidates;  // at the optimum width, compacted
+    std::vector<Placement> candidates;  // drawn at one width
+    bool exhausted = false;             // no placement is left at that width
+    std::vector<std::string> traps;     // of the core of the last unsatisfiable width
     std::vector<StageCount> counts;
 };
 
@@ -58,6 +68,24 @@ Pitches pitches(const Template& tp);
 
 // Nets whose shared diffusion needs no contact
 std::vector<std::string> plain_nets(const Netlist& netlist, const std::vector<Finger>& fingers);
+
+// Split column of two widths: both pads fit one above the other
+bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width);
+
+// Placements of one width, drawn one by one under a rising bound on total
+// net span, each blocked before the next
+class Drawer {
+  public:
+    Drawer(const Netlist& netlist, const Template& tp, int sites);
+    ~Drawer();
+    std::optional<Placement> next();
+    bool exhausted() const;
+    const std::vector<StageCount>& counts() const;
+
+  private:
+    struct State;
+    std::unique_ptr<State> state_;
+};
 
 PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites);
 PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true);

@@ -76,6 +76,7 @@ struct ModelCounts {
 struct RouteAttempt {
     bool routed = false;
     std::string reason;  // why it did not route
+    std::vector<std::string> failing_nets;  // nets of an unsatisfiable core
     Route route;
     ModelCounts model;
     std::vector<StageCount> counts;

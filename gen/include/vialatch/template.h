@@ -42,6 +42,7 @@ struct SolverLimits {
     unsigned rlimit_placement = 0;
     unsigned rlimit_routing = 0;
     int placements_per_width = 8;
+    int span_steps = 4;
     nm offset_step = 10;
     int offsets_per_placement = 8;
     int doglegs = 0;

@@ -20,6 +20,10 @@ void configure(z3::solver& solver, unsigned rlimit, unsigned seed);
 z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts);
 
+// The same, under assumptions whose unsatisfiable core the caller reads
+z3::check_result counted_check(z3::solver& solver, const std::string& cell, const std::string& stage,
+                               unsigned rlimit, std::vector<StageCount>& counts, const z3::expr_vector& assumptions);
+
 z3::check_result counted_check(z3::optimize& optimizer, const std::string& cell, const std::string& stage,
                                unsigned rlimit, std::vector<StageCount>& counts);
 

@@ -4,7 +4,7 @@
 
 ViaLatch is a standard-cell library for the clock network of a low-power block in IHP SG13G2. It is built on a 7-track template of its own: cells are 2.94 um high, which is 7 Metal1 pitches of 0.42 um, and sit on `vialatch_site`, 0.48 um wide. The template does not abut sg13g2_stdcell. Cells carry no well ties, and `vi_tap` ties the wells in every row.
 
-Every transistor layout is generated from the cell's hand-written schematic (`cells/NAME.spice`) by `vialatch-gen`, a C++17 program that places the devices with the z3 SMT solver, routes them by letting z3 choose one option for each route part of each net (trunks, stubs, contacts, gate pads with offsets, access points), and writes GDS, a LEF abstract and a solve report. Rule values are read by name from the kit's rule file at run time, so no rule value is retyped. A second program, `vialatch-enum`, which shares no source with the generator, confirms the placement optimum of every cell of 8 transistors or fewer by enumerating every order and orientation. The layouts are judged by the kit's DRC and LVS decks through `signoff`.
+Every transistor layout is generated from the cell's hand-written schematic (`cells/NAME.spice`) by `vialatch-gen`, a C++17 program that places the devices with the z3 SMT solver under pad, wall and density rules that keep nets from being trapped, routes them by letting z3 choose one option for each route part of each net (trunks, stubs, contacts, gate pads with offsets, access points), and writes GDS, a LEF abstract and a solve report. Rule values are read by name from the kit's rule file at run time, so no rule value is retyped. A second program, `vialatch-enum`, which shares no source with the generator, confirms the placement optimum of every cell of 8 transistors or fewer by enumerating every order and orientation. The layouts are judged by the kit's DRC and LVS decks through `signoff`.
 
 The cells of the current build are listed in the table below. Widths are those of the generated layouts.
 
@@ -25,7 +25,7 @@ Two commands are used on a fresh machine.
     make        # virtual environment, generator, cells, placement proof, read-back and signoff run
     make test   # ctest (generator unit tests) and pytest
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `make cases` generates the layouts of the generator's routing cases, trying the 8-transistor cases up to 10 sites, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` judges them. A case that does not route leaves no layout, and its rows in `signoff/pending` give the measured reason. `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `make cases` generates the layouts of the generator's routing cases, trying each up to 10 sites, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` judges them. A case that does not route leaves no layout, and its rows in `signoff/pending` give the measured reason. `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
 
 ## 3 Required tools
 
