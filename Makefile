@@ -18,6 +18,7 @@ REPORTS := $(CASES:%=build/cases/solve/%.json) $(SMALL_ROUTED:%=build/cases/solv
 ROUTED  := case_nand2 case_split_stacks case_latch8 case_inverter_pair case_one_column_pin \
            case_mux12 case_latch14 case_icg16 case_latchr18
 CASE_SITES := 10
+WIDE    := case_mux12 case_latch14 case_icg16 case_latchr18
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
 .PHONY: all venv gen cells readback prove placement-reports cases signoff test ctest pytest clean
@@ -97,14 +98,16 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 # Routing cases, judged by signoff/cases.toml
 # ----------------------------------------------------------------------------
 
-# A case that does not route within CASE_SITES leaves no layout, so signoff
+# The cases of 8 transistors or fewer are tried up to CASE_SITES and the
+# others up to the template's largest width. A case that does not route
+# leaves no layout, so signoff
 # fails its items; its rows in signoff/pending hold the measured reason
 cases: $(ROUTED:%=build/routing/gds/%.gds)
 
 define route_case
 	@mkdir -p build/routing
-	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing --max-sites $(CASE_SITES) \
-	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
+	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing \
+	  $(if $(filter $*,$(WIDE)),,--max-sites $(CASE_SITES)) > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
 	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
 endef
 

@@ -296,8 +296,8 @@ Table 2 lists the four cases.
 The grid router of the first plan gave no result for an 8-transistor latch
 core in 25 minutes, so the plan now routes by track assignment over
 net-fixed route parts. Table 3 lists the five findings of the review of that
-revision, with the test or run that covers each and its state. R1 and R5
-belong to the placement for routing, the next part of step 3.
+revision, with the test or run that covers each and its state. R1, R2 and
+R5 were closed by the placement for routing, the second part of step 3.
 
 .. list-table:: Table 3. Findings of the routing revision
    :header-rows: 1
@@ -315,10 +315,14 @@ belong to the placement for routing, the next part of step 3.
      - Placements are drawn by plain satisfiable checks, each one blocked,
        under a net-span bound raised in steps. The density bound sits in
        the placement model.
-     - Not built yet. It belongs to the placement for routing, the next
-       part of step 3, and stays on the pending list under
-       plan:generator_routing. The present generator still draws up to
-       eight placements at each width, starting from the most aligned.
+     - Built. Placements are drawn under a span bound that starts at half
+       the first placement's span and rises in eighths of it, and the
+       density rule is part of the placement model ("ViaLatch Layout
+       Generator", section 2). The ctest case
+       PlacementDrawing.DrawsDistinctPlacementsUntilNoneIsLeft draws every
+       placement of vi_inv_1 at 3 sites. The width proofs of the 12- to
+       18-transistor cases do not fit the template's count, so the time of
+       the 18-transistor case is not measured (misses:placement_count).
    * - R2
      - high
      - The input-inverter pair [GN, G, VSS, D, DN] leaves 0.34 um between
@@ -326,14 +330,17 @@ belong to the placement for routing, the next part of step 3.
        the placement model accepts the placement as optimal.
      - Pads may sit at several heights in the gap, and the placement model
        and the enumerator hold a pad rule.
-     - The router side is built: pads take the heights 1.10, 1.25, 1.44
-       and 1.78 um and offsets of up to 0.17 um, and the case
-       case_inverter_pair routes clean at 9 sites in the CI run of commit
-       1b0ce7f. The placement that
-       routed separates the two inverters, so the arrangement of the finding
-       was not drawn and its pads were not tried. That is listed as the miss
-       misses:routing_case_inverter_pair_arrangement. The pad rule of the
-       placement model comes with the next part of step 3.
+     - Built. Pads take the heights 1.10, 1.25, 1.44 and 1.78 um and offsets
+       of up to 0.17 um, and the placement model and the enumerator hold the
+       pad rule. The ctest cases PlacementRules.PadRuleWidensInputInverterPair
+       and EnumeratorPadRule.InverterPairWidens show that the pair needs its
+       gates 0.65 um apart: 1.67 um instead of 1.53 um for the two inverters
+       alone, and 3.34 um instead of 3.06 um with an inverter load on each.
+       case_inverter_pair routes clean at 9 sites, with 8 sites undecided
+       (misses:routing_case_inverter_pair_undecided), on a placement that
+       breaks the diffusion between every two inverters, so the arrangement
+       of the finding has not been routed
+       (misses:routing_case_inverter_pair_arrangement).
    * - R3
      - medium
      - Whole-net candidates multiply, to about 20,000 candidates for one
@@ -362,9 +369,11 @@ belong to the placement for routing, the next part of step 3.
        was never decided.
      - A width whose count ran out is undecided, the report names it, and
        the cell stays a miss until none is left.
-     - Not built yet. It belongs to the placement for routing, the next
-       part of step 3, and stays on the pending list under
-       plan:generator_routing.
+     - Built. The solve report names every undecided width, and the ctest
+       case RunReport.UndecidedWidthWithOnePlacement draws one placement
+       per width and finds case_one_column_pin written at 6 sites with 5
+       sites undecided. The routing cases with undecided widths are listed
+       in signoff/pending.
 
 5 Findings of the Metal2 Walls Review
 =====================================
@@ -412,8 +421,13 @@ points as Metal1 landings only.
        per-gate pad rule accepts pads 0.057 um apart.
      - The pad rule is pairwise, and an upright landing on a gap row blocks
        Metal1 on the rows beside it.
-     - The router side is built and covered by the ctest cases
+     - Built. The ctest cases
        RoutingPads.GapRowPadsOfDifferentNetsKeepGatB and
-       RoutingPads.UprightLandingBlocksNeighbourRows. The pairwise rule of
-       the placement model comes with the next part of step 3.
-
+       RoutingPads.UprightLandingBlocksNeighbourRows test the router side.
+       The placement model
+       and the enumerator keep pads of different nets 0.48 um apart at any
+       height, and a split column only where its two pads stack (ctest cases
+       PlacementRules.SplitColumnNeedsTwoStackedPads and
+       EnumeratorPadRule.SplitColumnNeedsNarrowDevices, which widen the
+       four-gate stacks at 0.67 and 0.92 um to 6 sites). case_split_stacks
+       routes clean at 5 sites with a split column.

@@ -23,9 +23,9 @@ A terminal at a row end or a break is a contact 0.255 um from its gate (Gat.a/2 
 2.2 Pad rule
 ~~~~~~~~~~~~
 
-Every gate column holds one pad for each gate net in it, whose centre lies within the template's largest pad offset (0.17 um) of the column. Table 1a gives the distances that the pads keep. They come from the kit's rules and the template, and the pad heights do not enter them, because the four pad heights lie within 0.48 um of each other apart from the pair 1.10 and 1.78 (finding W4).
+Every gate column holds one pad for each gate net in it, whose centre lies within the template's largest pad offset (0.17 um) of the column. Table 1 gives the distances that the pads keep. They come from the kit's rules and the template, and the pad heights do not enter them, because the four pad heights lie within 0.48 um of each other apart from the pair 1.10 and 1.78 (finding W4).
 
-.. list-table:: Table 1a. Distances of the pad rule
+.. list-table:: Table 1. Distances of the pad rule
    :header-rows: 1
    :widths: 40 20 40
 
@@ -47,7 +47,7 @@ A split column holds two pads at one x, which must stack. It is allowed only whe
 2.3 Wall rule
 ~~~~~~~~~~~~~
 
-A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall, but the devices sit on the outer edges of their bands, so the rows 0.42 and 2.46 um are legal for every contact and no row lies outside a wall. The router has no poly bar yet (section 3.1), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
+A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall, but the devices sit on the outer edges of their bands, so the rows 0.42 and 2.46 um are legal for every contact and no row lies outside a wall. The router has no poly bar yet (section 3.1, Table 2), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
 
 2.4 Density rule
 ~~~~~~~~~~~~~~~~
@@ -69,9 +69,9 @@ A width at which the 8 placements ran out before the model became unsatisfiable 
 3.1 Parts and options
 ~~~~~~~~~~~~~~~~~~~~~
 
-The geometry of a placement fixes the Activ, the gate stripes and the terminals. A through column (NMOS and PMOS gates of one net) has one stripe across the gap. A half column or each half of a split column has a stripe that ends Gat.c past its device. Every shape that the router draws belongs to one net before the solver sees it, so the model holds no net variables and no connectivity constraints. Table 1 lists the parts of a net and their options.
+The geometry of a placement fixes the Activ, the gate stripes and the terminals. A through column (NMOS and PMOS gates of one net) has one stripe across the gap. A half column or each half of a split column has a stripe that ends Gat.c past its device. Every shape that the router draws belongs to one net before the solver sees it, so the model holds no net variables and no connectivity constraints. Table 2 lists the parts of a net and their options.
 
-.. list-table:: Table 1. Route parts
+.. list-table:: Table 2. Route parts
    :header-rows: 1
    :widths: 18 82
 
@@ -89,6 +89,8 @@ The geometry of a placement fixes the Activ, the gate stripes and the terminals.
      - one piece for each row that a stub passes, from an option's Metal1 to its trunk row; the piece to row r exists when the option is chosen and the trunk lies at r or beyond, so a longer stub reuses the pieces of a shorter one
    * - dogleg
      - a second trunk on another row, joined to the first by a stub in one column; their number is ``doglegs`` in the template, now 0
+   * - poly bar
+     - not built; a net that the wall rule lets pass a wall only in poly has no route yet
 
 Each option has one Boolean. Each part has exactly one option, an access point at most one, and each pin needs at least two access points, counted as points on a track and row. An option in a column needs its trunk to cover that column. An access point must lie within ``access_reach`` rows (2) of its trunk, because a landing on the row beside its own trunk leaves a notch of 0.115 um that no option fills.
 
@@ -104,117 +106,188 @@ An option that meets a fixed shape (rails, Activ, stripes) or leaves the cell's 
 
 z3 solves the Boolean model with its finite-domain solver (``QF_FD``), with the exactly-one, at-most-one and at-least-two groups as cardinality constraints. An attempt first checks that any choice routes. The contacts left out of their legal rows and then the wire length are each minimised by a binary search over pseudo-Boolean bounds, and each search ends with an unsatisfiable check one unit below the optimum, which is the proof written in the report. The wire length is the sum of the chosen options' centre-line lengths: trunk segments, stub pieces, contact bars, straps and pad offsets. The proof holds over the options of the model, not over every possible drawing of Metal1. After the solve, every Metal1 island of a signal net is checked against M1.d, and an island under it fails the attempt.
 
-At each width the generator routes every drawn placement at its offsets and keeps the route with the fewest missing contacts and then the least wire. The solve report lists every attempt with its width, placement, offset, result and reason, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
+At each width the generator routes the drawn placements at their offsets as section 2.5 gives, and keeps the route with the fewest missing contacts and then the least wire. Each net's parts are required only under an assumed literal of the net, so an unsatisfiable attempt names the nets of z3's unsatisfiable core (minimised by z3), and the report gives them for the attempt and counted for the width. The solve report lists every attempt with its width, placement, offset, result and reason, failing nets, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
 
 The first router of the project held an integer net variable on every point of a grid of columns and rows and proved connectivity by levels. It routed vi_tie in 83 to 114 s and gave no result for case_latch8 in 25 minutes, because each placement at a narrow width took about a minute to prove unroutable. It was replaced by the model above.
 
 4 Placement Cases
 -----------------
 
-The cases of Table 1 are netlists written for the generator's tests (``tests/cases/placement``), together with the library's cells of 8 transistors or fewer. Each is placed by ``vialatch-gen --placement-only`` and confirmed by ``vialatch-enum``. The z3 columns give the number of width checks (the optimum and the one below it) and the largest resource count of either, and the time is the whole placement run.
+The cases of Table 3 are netlists written for the generator's tests (``tests/cases/placement`` and ``tests/cases/routing``), together with the library's cells of 8 transistors or fewer. Each was placed by ``vialatch-gen --placement-only`` with the generator of commit 8fe374d on 2026-12-20, one after the other on one core. The column of pitch rules gives the optimum before the pad, wall and density rules, from the previous table of this section. For the cases of 12 transistors or more it is the project's placement optimum given in "Routing Probes of the 7-Track Template", Table 1. The width checks are the check at one site under the floor, the check at the largest width and the checks from the floor up, and the largest count is that of any one of them.
 
-.. list-table:: Table 1. Placement optimum of each case
+.. list-table:: Table 3. Placement optimum of each case
    :header-rows: 1
-   :widths: 22 12 12 18 12 12 12
+   :widths: 22 10 12 12 16 10 12 10
 
    * - Cell or case
      - Transistors
+     - Pitch rules only (sites)
      - Optimum (sites)
      - Proof
      - Width checks
      - Largest count
      - Time (s)
-   * - case_nand2
-     - 4
-     - 4
-     - unsat at 3
-     - 2
-     - 6624
-     - 0.05
-   * - case_nor2
-     - 4
-     - 4
-     - unsat at 3
-     - 2
-     - 6490
-     - 0.06
-   * - case_inv_folded
-     - 4
-     - 4
-     - unsat at 3
-     - 2
-     - 6681
-     - 0.06
-   * - case_two_pairs
-     - 4
-     - 7
-     - unsat at 6
-     - 2
-     - 15201
-     - 0.05
-   * - case_split_stacks
-     - 4
-     - 3
-     - unsat at 2
-     - 2
-     - 6851
-     - 0.06
-   * - case_aoi21
-     - 6
-     - 5
-     - unsat at 4
-     - 2
-     - 23238
-     - 0.07
-   * - case_mux2_tg
-     - 6
-     - 6
-     - unsat at 5
-     - 2
-     - 17024
-     - 0.06
-   * - case_aoi22
-     - 8
-     - 6
-     - unsat at 5
-     - 2
-     - 68537
-     - 0.09
-   * - vi_inv_1
-     - 2
-     - 3
-     - unsat at 2
-     - 2
-     - 911
-     - in the full run
    * - vi_tie
      - 3
      - 4
+     - 4
      - unsat at 3
+     - 3
+     - 15883
+     - 0.08
+   * - vi_inv_1
      - 2
-     - 3432
-     - in the full run
+     - 3
+     - 3
+     - unsat at 2
+     - 3
+     - 4632
+     - 0.11
+   * - case_nand2
+     - 4
+     - 4
+     - 4
+     - unsat at 3
+     - 3
+     - 21048
+     - 0.14
+   * - case_nor2
+     - 4
+     - 4
+     - 4
+     - unsat at 3
+     - 3
+     - 23958
+     - 0.09
+   * - case_inv_folded
+     - 4
+     - 4
+     - 4
+     - unsat at 3
+     - 3
+     - 16512
+     - 0.08
+   * - case_two_pairs
+     - 4
+     - 7
+     - 7
+     - unsat at 6
+     - 3
+     - 64785
+     - 0.16
+   * - case_split_stacks
+     - 4
+     - 3
+     - 4
+     - unsat at 3
+     - 4
+     - 24038
+     - 0.15
+   * - case_aoi21
+     - 6
+     - 5
+     - 5
+     - unsat at 4
+     - 3
+     - 113394
+     - 0.20
+   * - case_one_column_pin
+     - 6
+     - 5
+     - 5
+     - unsat at 4
+     - 3
+     - 90878
+     - 0.25
+   * - case_mux2_tg
+     - 6
+     - 6
+     - none
+     - unsat at 24
+     - 2
+     - 653443
+     - 1.47
+   * - case_aoi22
+     - 8
+     - 6
+     - 6
+     - unsat at 5
+     - 3
+     - 644256
+     - 0.53
+   * - case_inverter_pair
+     - 8
+     - 7
+     - 7
+     - unsat at 6
+     - 3
+     - 674973
+     - 0.71
+   * - case_latch8
+     - 8
+     - 5
+     - 8
+     - unsat at 7
+     - 6
+     - 2283728
+     - 5.64
+   * - case_mux12
+     - 12
+     - 8
+     - no answer
+     - count out at 24
+     - 1
+     - 2e7
+     - 14.41
+   * - case_latch14
+     - 14
+     - 10
+     - no answer
+     - count out at 24
+     - 1
+     - 2e7
+     - 14.42
+   * - case_icg16
+     - 16
+     - 11
+     - no answer
+     - count out at 10
+     - 1
+     - 2e7
+     - 13.28
+   * - case_latchr18
+     - 18
+     - 13
+     - no answer
+     - count out at 12
+     - 1
+     - 2e7
+     - 15.85
 
-case_two_pairs is the row of the first design review's finding O5. Every unshared terminal reaches 0.34 um past its gate, so it needs 3.06 um, which is 7 sites, where the 0.23 um of Act.c alone would give 2.62 um and 6 sites. case_split_stacks needs split columns for its 3 sites. With every gate of one row kept 0.31 um from those of the other it needs 5 sites, and a unit test of the enumerator holds both answers.
+The three rules widen three cases. case_latch8 goes from 5 to 8 sites. At 7 sites the traps of z3's unsatisfiable core are G, GN and Q behind D, G behind Q, and D, G and GN behind X. case_split_stacks goes from 3 to 4 sites: Y crosses the gap at the left end of both stacks, so the first pads keep 0.34 um right of it, and the pads of the next column need 0.48 um from them while keeping 0.395 um from the first stripe. Its split columns are still legal at 0.40 and 0.60 um. case_mux2_tg has no placement at any width. A0, A1 and Y each have contacts in both rows and no gate, so none of them can pass another's wall in poly, and the core names A1, SN and Y behind A0, A0 and Y behind SN, and A0, S and SN behind Y.
 
-The enumerator agreed with every optimum of Table 1. The figures come from ``make prove`` on 2026-12-19 on commit eda64e1, and the enumerator confirmed every case again in the CI run named in "ViaLatch CI Budget". A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
+The four cases of 12 to 18 transistors get no answer within the template's count of 2e7 for one check. A scratch program that ran the placement model of this change (before its trap literals were added) at 24 sites with a count of 4e9 (outside CI, one core each, with other runs on the machine) found case_mux12 unsatisfiable in 65 s (count 6.3e7) and case_latch14 in 522 s (count 4.5e8), so neither has a placement at any width. case_icg16 and case_latchr18 gave no answer at 24 sites within 15 minutes there, and ``vialatch-gen --placement-only`` with a template copy whose count is 4e9 gave no answer for either within 60 minutes. In the template's count, both stop at the check one site under their row span bound (10 and 12 sites), which the bound already excludes. A build that made that check with the pitch rules alone still got no answer within the count for either case, so it was not kept. A second version of the model, which added each trap constraint only once a model broke it, took 69 s on case_mux12 and about the same time on case_latch8, so it was not kept. The count stays 2e7, and the cases stay misses (misses:placement_count).
+
+The enumerator, which derives the three rules again in its own code, agreed with every optimum of Table 3 for the cells and cases of 8 transistors or fewer, including the absence of a placement for case_mux2_tg up to 24 sites (``make prove`` on commit 8fe374d). It searches the orders, orientations and column orders, and for each structure under its best width solves the positions exactly as difference constraints on the 5 nm grid, splitting every rule into the ways of keeping it. Each case takes under 1.1 s. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
 5 Routed Cells and Cases
 ------------------------
 
-The figures of Tables 3 and 4 come from one run of each cell and case on one core (``taskset -c 0``), one after the other, with the generator of commit 0d06d7d on 2026-12-20. The three routing cases of 8 transistors were run with ``--max-sites 10``, as ``make cases`` runs them. The tap and fills are drawn from the template and take under 0.03 s each.
+The figures of Tables 4 and 5 come from one run of each cell and case with the generator of commit 8fe374d on 2026-12-20, one after the other on one core (``taskset``), with other runs on the machine's other cores. Every case was tried up to the template's largest width of 24 sites. The tap and fills are drawn from the template and take under 0.03 s each. case_mux12, case_latch14, case_icg16 and case_latchr18 have no row, because no placement of them is decided within the template's count (section 4).
 
-Table 3 gives the placement optimum and the routed width beside the nearest kit cell, with the attempts made and the time of the whole run.
+Table 4 gives the placement optimum and the routed width beside the nearest kit cell, with the undecided widths below the routed width, the placements drawn, the attempts made (a placement at one offset) and the time of the whole run.
 
-.. list-table:: Table 3. Routed width and time
+.. list-table:: Table 4. Routed width and time
    :header-rows: 1
-   :widths: 22 10 12 12 20 12 12
+   :widths: 20 9 11 11 17 11 9 11 9
 
    * - Cell or case
      - Transistors
      - Placement optimum (sites)
      - Routed (sites)
      - Nearest kit cell (sites)
+     - Undecided widths (sites)
+     - Placements drawn
      - Attempts (routed)
      - Time (s)
    * - vi_tie
@@ -222,47 +295,68 @@ Table 3 gives the placement optimum and the routed width beside the nearest kit 
      - 4
      - 4
      - sg13g2_tiehi (4)
-     - 4 (4)
-     - 1.88
+     - none
+     - 1
+     - 2 (2)
+     - 1.09
    * - vi_inv_1
      - 2
      - 3
      - 3
      - sg13g2_inv_1 (3)
-     - 8 (8)
-     - 2.22
+     - none
+     - 8
+     - 16 (4)
+     - 5.82
    * - case_nand2
      - 4
      - 4
      - 4
      - sg13g2_nand2_1 (4)
-     - 8 (3)
-     - 4.92
+     - none
+     - 6
+     - 12 (5)
+     - 8.68
+   * - case_split_stacks
+     - 4
+     - 4
+     - 5
+     - none
+     - none
+     - 2
+     - 4 (1)
+     - 6.33
    * - case_one_column_pin
      - 6
      - 5
-     - 6
+     - 5
      - sg13g2_or2_1 (5)
-     - 32 (2)
-     - 24.35
+     - none
+     - 2
+     - 4 (2)
+     - 4.58
    * - case_inverter_pair
      - 8
      - 7
      - 9
      - two sg13g2_buf_1 (8)
-     - 48 (1)
-     - 61.85
+     - 8
+     - 13
+     - 26 (2)
+     - 45.51
    * - case_latch8
      - 8
-     - 5
-     - none up to 10
+     - 8
+     - none up to 24
      - none (latch core only)
-     - 83 (0)
-     - 128.80
+     - 9 to 24
+     - 129
+     - 258 (0)
+     - 1080.66
 
-Table 4 gives the size of the routing model of the route that was kept: its parts and options, the items (options, stub pieces, trunk segments and access bars), the Boolean variables, the options dropped against fixed shapes, and the clauses of structure, shorts, spacings and notches. The z3 columns give the checks of the whole run and the largest resource count of any of them.
+Table 5 gives the size of the routing model of the route that was kept: its parts and options, the items (options, stub pieces, trunk segments and access bars), the Boolean variables, the options dropped against fixed shapes, and the clauses of structure, shorts, spacings and notches. The z3 columns give the checks of the whole run, placement drawing included, and the largest resource count of any one of them.
 
-.. list-table:: Table 4. Routing model of the kept route
+.. list-table:: Table 5. Routing model of the kept route
    :header-rows: 1
    :widths: 20 8 8 8 9 8 17 10 12
 
@@ -281,9 +375,9 @@ Table 4 gives the size of the routing model of the route that was kept: its part
      - 747
      - 912
      - 33
-     - 2546, 3802, 3795, 5607
-     - 66
-     - 679136
+     - 2546, 3802, 3796, 5613
+     - 44
+     - 459918
    * - vi_inv_1
      - 47
      - 74
@@ -291,42 +385,83 @@ Table 4 gives the size of the routing model of the route that was kept: its part
      - 580
      - 16
      - 1596, 1947, 1510, 3963
-     - 126
-     - 421460
+     - 556
+     - 496147
    * - case_nand2
-     - 91
-     - 135
-     - 891
+     - 92
+     - 159
      - 1093
-     - 28
-     - 3042, 6831, 5507, 8232
-     - 64
-     - 999030
+     - 1307
+     - 46
+     - 3652, 8298, 7475, 16156
+     - 102
+     - 1070443
+   * - case_split_stacks
+     - 183
+     - 259
+     - 1758
+     - 2147
+     - 50
+     - 6013, 26040, 21161, 16453
+     - 27
+     - 2343060
    * - case_one_column_pin
-     - 137
-     - 206
-     - 1394
-     - 1689
-     - 39
-     - 4719, 11804, 9456, 10141
-     - 77
-     - 1515187
+     - 116
+     - 198
+     - 1409
+     - 1686
+     - 61
+     - 4733, 12447, 10826, 15699
+     - 45
+     - 1258329
    * - case_inverter_pair
-     - 271
-     - 359
-     - 2382
-     - 2911
+     - 272
+     - 360
+     - 2383
+     - 2912
      - 36
-     - 8146, 27698, 19411, 13344
-     - 90
-     - 3934233
+     - 8146, 28267, 19067, 12870
+     - 95
+     - 2775885
 
-Every library cell keeps its width. vi_tie generates in 1.9 s on one core, where the grid router took 83 to 114 s. vi_inv_1 leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y on track 1.20 and row 2.12 would leave a notch against a contact landing on row 2.46. The grid router drew every contact of vi_inv_1. case_nand2 leaves one contact out as well.
+Every library cell keeps its width, and vi_inv_1 still leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y would leave a notch against it. It draws all 8 placements at 3 sites in search of a route with every contact, which is why it takes 5.8 s. case_one_column_pin now routes at its placement optimum of 5 sites, the width of sg13g2_or2_1, where the placements of the earlier generator needed 6. case_split_stacks routes at 5 sites with a split column (the NMOS gate of A under the PMOS gate of C), and it is clean in DRC, LVS, LEF and abutment. Its one placement at 4 sites does not route. case_inverter_pair still routes at 9 sites, on a placement with a diffusion break between every two of its inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 has still not been routed (misses:routing_case_inverter_pair_arrangement). Its 4 placements at 7 sites pair each input inverter with its load inverter, and none routes. At 8 sites 8 placements did not route and more were left, so 8 sites is undecided.
 
-case_one_column_pin is a two-input OR whose pin D is one gate column between the NMOS and the PMOS stubs of the NOR output (finding R4). It routes one site over its placement optimum, and D takes its two access points on one row at two tracks. case_inverter_pair routes at 9 sites on a placement that separates the two input inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 was not drawn and its pads were not tried. That is listed as a miss.
+case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. The case stays a miss (misses:routing_case_latch8).
 
-case_latch8 does not route from 5 to 10 sites. Of the 83 attempts (42 placements), 81 were unsatisfiable and 2 had no legal pad for X. Two of the drawn placements were printed and read. In the first one at 10 sites, the node n1 of the feedback stack has terminals at both ends of the NMOS row, and X has contacts in both rows between them, so X's crossing of the gap is a wall that n1 cannot pass in Metal1 or poly. In the seventh at 8 sites, D connects an NMOS terminal left of X's NMOS contact with a PMOS terminal right of X's PMOS contact, so D and X cross. The placements are drawn from the most aligned gates down, and nothing in the placement model keeps a net's terminals on one side of another net's wall. The routing probes found the same traps ("Routing Probes of the 7-Track Template", section 3). The wall rule of the placement model, in the next part of step 3, is the fix, and the case stays a miss until then.
+The failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 
-Every attempt that failed on these cases ended within 2.2 s, 1.2 s on average for case_latch8 and case_inverter_pair (a second run of case_latch8 on one core with ``--verbose``). A profile of one attempt of case_latch8 at 7 sites put about 0.4 s into the conflict computation and 0.8 s into z3, much of it in building and rewriting the model rather than in search. An unsatisfiable attempt costs about as much as one that routes, so the time of a case grows with the number of attempts.
+6 Generate Stage of the Release
+-------------------------------
 
-Split columns are placed and can now take a pad on each half, but no cell of the library needs one, and no split column has been routed and checked by DRC and LVS.
+Table 6 projects the generate stage of the release's 12 cells ("ViaLatch Architecture", section 4.1) from the runs above, one core each, against the 7 minutes of the architecture's Table 5 on 2 cores. A latch-sized cell is taken at the cost of the routing case of its size, which is the least it costs, since its placement must be decided before any routing starts.
+
+.. list-table:: Table 6. Projected generate time of the release's cells
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Cells
+     - Measured case
+     - Projected time on one core
+   * - vi_tap, vi_fill_1, vi_fill_2
+     - the cells themselves
+     - under 0.1 s
+   * - vi_tie, vi_inv_1
+     - the cells themselves
+     - 7 s
+   * - vi_inv_4, vi_buf_2
+     - case_inv_folded and case_nand2 placed; case_nand2 routed
+     - about 20 s
+   * - vi_ckmux2_1
+     - case_mux12
+     - 65 s to prove that no placement exists
+   * - vi_dlhq_1, vi_dllq_1
+     - case_latch14
+     - 522 s each to prove that no placement exists
+   * - vi_icg_1, vi_dlhrq_1
+     - case_icg16, case_latchr18
+     - over 15 minutes each, undecided
+   * - total
+     -
+     - over 48 minutes, about 24 on 2 cores, without one latch-sized cell written
+
+The projection does not fit. With the template's count of 2e7 the stage ends in about a minute, but every latch-sized cell ends in an error without a layout. Two versions of the placement model were measured, the one committed and one that adds each trap constraint only when a model breaks it, and both spend about the same time on case_mux12 and case_latch8. The time goes into proving that the wall rule leaves no placement at all, so the change of model that can make the stage fit is the Metal2 wall of the next part of step 3, under which these cells have placements. The limit stays as it is.
