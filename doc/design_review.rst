@@ -336,7 +336,8 @@ R5 were closed by the placement for routing, the second part of step 3.
        and EnumeratorPadRule.InverterPairWidens show that the pair needs its
        gates 0.65 um apart: 1.67 um instead of 1.53 um for the two inverters
        alone, and 3.34 um instead of 3.06 um with an inverter load on each.
-       case_inverter_pair routes clean at 9 sites, with 8 sites undecided
+       case_inverter_pair routes clean at 9 sites in the CI run of commit
+       804d61f, with 8 sites undecided
        (misses:routing_case_inverter_pair_undecided), on a placement that
        breaks the diffusion between every two inverters, so the arrangement
        of the finding has not been routed
@@ -360,8 +361,8 @@ R5 were closed by the placement for routing, the second part of step 3.
      - Built. The ctest case RoutingAccess.OneColumnPinTwoPointsOnOneTrack
        gives pin A of vi_inv_1 two access points on one track. The case
        case_one_column_pin, whose pin D lies between the NMOS and PMOS stubs
-       of the NOR output, routes clean at 6 sites in the CI run of commit
-       1b0ce7f.
+       of the NOR output, routes clean at 5 sites, the width of
+       sg13g2_or2_1, in the CI run of commit 804d61f.
    * - R5
      - medium
      - With a count of placements per width, a cell whose first placements
@@ -430,4 +431,5 @@ points as Metal1 landings only.
        PlacementRules.SplitColumnNeedsTwoStackedPads and
        EnumeratorPadRule.SplitColumnNeedsNarrowDevices, which widen the
        four-gate stacks at 0.67 and 0.92 um to 6 sites). case_split_stacks
-       routes clean at 5 sites with a split column.
+       routes clean at 5 sites with a split column in the CI run of commit
+       804d61f.

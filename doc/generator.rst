@@ -424,9 +424,9 @@ Table 5 gives the size of the routing model of the route that was kept: its part
      - 95
      - 2775885
 
-Every library cell keeps its width, and vi_inv_1 still leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y would leave a notch against it. It draws all 8 placements at 3 sites in search of a route with every contact, which is why it takes 5.8 s. case_one_column_pin now routes at its placement optimum of 5 sites, the width of sg13g2_or2_1, where the placements of the earlier generator needed 6. case_split_stacks routes at 5 sites with a split column (the NMOS gate of A under the PMOS gate of C), and it is clean in DRC, LVS, LEF and abutment. Its one placement at 4 sites does not route. case_inverter_pair still routes at 9 sites, on a placement with a diffusion break between every two of its inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 has still not been routed (misses:routing_case_inverter_pair_arrangement). Its 4 placements at 7 sites pair each input inverter with its load inverter, and none routes. At 8 sites 8 placements did not route and more were left, so 8 sites is undecided.
+Every library cell keeps its width, and vi_inv_1 still leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y would leave a notch against it. It draws all 8 placements at 3 sites in search of a route with every contact, which is why it takes 5.8 s. case_one_column_pin now routes at its placement optimum of 5 sites, the width of sg13g2_or2_1, where the placements of the earlier generator needed 6. case_split_stacks routes at 5 sites with a split column (the NMOS gate of A under the PMOS gate of C), and it is clean in DRC, LVS, LEF and abutment in the CI run of commit 804d61f ("ViaLatch CI Budget"), as are case_nand2, case_one_column_pin and case_inverter_pair. Its one placement at 4 sites does not route. case_inverter_pair still routes at 9 sites, on a placement with a diffusion break between every two of its inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 has still not been routed (misses:routing_case_inverter_pair_arrangement). Its 4 placements at 7 sites pair each input inverter with its load inverter, and none routes. At 8 sites 8 placements did not route and more were left, so 8 sites is undecided. A second run with a template copy that draws 40 placements per width (``placements_per_width``) routed none of 40 placements at 8 sites either, and 8 sites stayed undecided.
 
-case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. The case stays a miss (misses:routing_case_latch8).
+case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. A run that drew 40 placements at 9 sites routed none of them, and every one passed Q behind X's wall in poly. The case stays a miss (misses:routing_case_latch8).
 
 The failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 
@@ -459,9 +459,9 @@ Table 6 projects the generate stage of the release's 12 cells ("ViaLatch Archite
      - 522 s each to prove that no placement exists
    * - vi_icg_1, vi_dlhrq_1
      - case_icg16, case_latchr18
-     - over 15 minutes each, undecided
+     - over 60 minutes each, undecided
    * - total
      -
-     - over 48 minutes, about 24 on 2 cores, without one latch-sized cell written
+     - over 2 hours, over 1 hour on 2 cores, without one latch-sized cell written
 
 The projection does not fit. With the template's count of 2e7 the stage ends in about a minute, but every latch-sized cell ends in an error without a layout. Two versions of the placement model were measured, the one committed and one that adds each trap constraint only when a model breaks it, and both spend about the same time on case_mux12 and case_latch8. The time goes into proving that the wall rule leaves no placement at all, so the change of model that can make the stage fit is the Metal2 wall of the next part of step 3, under which these cells have placements. The limit stays as it is.
