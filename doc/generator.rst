@@ -47,7 +47,7 @@ A split column holds two pads at one x, which must stack. It is allowed only whe
 2.3 Wall rule
 ~~~~~~~~~~~~~
 
-A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall, but the devices sit on the outer edges of their bands, so the rows 0.42 and 2.46 um are legal for every contact and no row lies outside a wall. The router has no poly bar yet (section 3.1, Table 2), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
+A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall. The wall reaches a row where any finger of the wall net could hold a contact on it, judged by the finger's own width. The devices sit on the outer edges of their bands, so row 0.42 um is legal on any NMOS finger of 0.30 um or more and row 2.46 um on any PMOS finger of 0.32 um or more, and no row lies outside the wall of any cell or case. The router has no poly bar yet (section 3.1, Table 2), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
 
 2.4 Density rule
 ~~~~~~~~~~~~~~~~

@@ -641,7 +641,7 @@ private:
                         const int node = nodes_++;
                         edges_.push_back({column_node(last), node, offset});
                         edges_.push_back({node, column_node(c), offset});
-                        add_contact({node, 0}, right, side, std::min(width, before_width));
+                        add_contact({node, 0}, right, side, std::max(width, before_width));
                     }
                 }
                 const int net = row.gate[static_cast<std::size_t>(finger)];
@@ -658,8 +658,10 @@ private:
             }
         }
 
-        // Walls. One traps only when a contact reaches the bottom row and one
-        // the top row; with no legal row in a band it reaches neither.
+        // Walls. One traps only when a finger of the wall net reaches the
+        // bottom row and one the top row, each judged by its own width, so a
+        // shared contact reaches a row where either of its fingers does; with
+        // no legal row in a band it reaches neither.
         for (std::size_t net = 0; net < nets; ++net) {
             if (!cell_.nets[net].wall || wall_contacts_[net].empty()) continue;
             walls_.push_back(static_cast<int>(net));

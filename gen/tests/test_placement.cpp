@@ -510,3 +510,23 @@ TEST(PlacementDrawing, NoPlacementAtOneSiteBelowTheOptimum) {
     EXPECT_FALSE(drawer.next().has_value());
     EXPECT_TRUE(drawer.exhausted());
 }
+
+TEST(PlacementRules, WallReachJudgedByEachFinger) {
+    // A contact on row 0.42 um needs 0.30 um of NMOS. Where no finger of X
+    // reaches it, the row lies outside X's wall and nothing is trapped; one
+    // finger that reaches it is enough, whichever it is
+    const auto& tp = shared_template();
+    auto node = [&](const std::string& first, const std::string& second, const std::string& rest) {
+        Scratch scratch;
+        std::string nmos = " VSS sg13_lv_nmos l=0.13u w=";
+        std::string pmos = " VDD sg13_lv_pmos w=0.60u l=0.13u\n";
+        auto netlist = parse(scratch, "vi_node", "D G GN Q X VDD VSS",
+                             "MN0 X G D" + nmos + first + "\nMP0 X GN D" + pmos + "MN2 X Q n1" + nmos + second +
+                                 "\nMN3 n1 GN VSS" + nmos + rest + "\nMP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
+        return vialatch::solve_placement(netlist, tp, false).optimum_sites;
+    };
+    EXPECT_EQ(node("0.30u", "0.30u", "0.30u"), 6);
+    EXPECT_EQ(node("0.295u", "0.295u", "0.295u"), 5);
+    EXPECT_EQ(node("0.295u", "0.40u", "0.40u"), 6);
+    EXPECT_EQ(node("0.40u", "0.295u", "0.40u"), 6);
+}

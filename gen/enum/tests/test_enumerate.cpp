@@ -377,6 +377,19 @@ TEST(EnumeratorLimits, WallReachesTheEndRows) {
     EXPECT_EQ(least_sites(storage_node("0.295u", "0.60u")), 5);
     EXPECT_EQ(least_sites(storage_node("0.40u", "0.32u")), 6);
     EXPECT_EQ(least_sites(storage_node("0.40u", "0.315u")), 5);
+
+    // One finger of X wide enough is enough, whichever finger it is and
+    // whether or not the two share X's contact
+    for (const bool first_narrow : {true, false}) {
+        const std::string narrow = " VSS sg13_lv_nmos w=0.295u l=0.13u\n";
+        const std::string wide = " VSS sg13_lv_nmos w=0.40u l=0.13u\n";
+        const std::string pmos = " VDD sg13_lv_pmos w=0.60u l=0.13u\n";
+        const std::string mixed =
+            subcircuit("D G GN Q X VDD VSS", "MN0 X G D" + (first_narrow ? narrow : wide) + "MP0 X GN D" + pmos +
+                                                 "MN2 X Q n1" + (first_narrow ? wide : narrow) + "MN3 n1 GN VSS" + wide +
+                                                 "MP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
+        EXPECT_EQ(least_sites(mixed), 6) << first_narrow;
+    }
 }
 
 // ============================================================================
