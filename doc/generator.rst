@@ -106,7 +106,7 @@ An option that meets a fixed shape (rails, Activ, stripes) or leaves the cell's 
 
 z3 solves the Boolean model with its finite-domain solver (``QF_FD``), with the exactly-one, at-most-one and at-least-two groups as cardinality constraints. An attempt first checks that any choice routes. The contacts left out of their legal rows and then the wire length are each minimised by a binary search over pseudo-Boolean bounds, and each search ends with an unsatisfiable check one unit below the optimum, which is the proof written in the report. The wire length is the sum of the chosen options' centre-line lengths: trunk segments, stub pieces, contact bars, straps and pad offsets. The proof holds over the options of the model, not over every possible drawing of Metal1. After the solve, every Metal1 island of a signal net is checked against M1.d, and an island under it fails the attempt.
 
-At each width the generator routes the drawn placements at their offsets as section 2.5 gives, and keeps the route with the fewest missing contacts and then the least wire. Each net's parts are required only under an assumed literal of the net, so an unsatisfiable attempt names the nets of z3's unsatisfiable core (minimised by z3), and the report gives them for the attempt and counted for the width. The solve report lists every attempt with its width, placement, offset, result and reason, failing nets, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
+At each width the generator routes the drawn placements at their offsets as section 2.5 gives, and keeps the route with the fewest missing contacts and then the least wire. Each net's parts are required only under an assumed literal of the net, so an unsatisfiable attempt names the nets of z3's unsatisfiable core (minimised by z3), and the report gives them for the attempt and counted for the width. The solve report lists every attempt with its width, placement, offset, result and reason, failing nets, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons, writes no GDS and no LEF, and writes its solve report with every width tried, so that the traps and the failing nets of a miss can be read from it. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
 
 The first router of the project held an integer net variable on every point of a grid of columns and rows and proved connectivity by levels. It routed vi_tie in 83 to 114 s and gave no result for case_latch8 in 25 minutes, because each placement at a narrow width took about a minute to prove unroutable. It was replaced by the model above.
 

@@ -23,6 +23,12 @@ using json = nlohmann::json;
 
 namespace {
 
+// A cell that routes at no width; its solve report is still written
+struct Unrouted : Error {
+    json report;
+    Unrouted(const std::string& message, json r) : Error(message), report(std::move(r)) {}
+};
+
 struct Outputs {
     fs::path gds, lef, report;
     void remove() const {
@@ -234,10 +240,20 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
     for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
     std::string open;
     for (int w : undecided) open += (open.empty() ? "" : ", ") + std::to_string(w);
-    throw Error(netlist.cell + ": the cell does not route at any width from " + std::to_string(placed.optimum_sites) +
-                " up to " + std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
-                " placements and " + std::to_string(tried_offsets) + " offsets tried" + why +
-                (open.empty() ? "" : "; undecided widths: " + open) + ")");
+    report["placement"] = placement_json(placed);
+    report["transistors"] = fold(netlist, tp).size();
+    report["routing"] = {{"routed_sites", nullptr},
+                         {"undecided_widths", undecided},
+                         {"placements_tried", tried_placements},
+                         {"offsets_tried", tried_offsets},
+                         {"widths", widths},
+                         {"attempts", attempts}};
+    report["z3"] = counts_json(counts);
+    throw Unrouted(netlist.cell + ": the cell does not route at any width from " + std::to_string(placed.optimum_sites) +
+                       " up to " + std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
+                       " placements and " + std::to_string(tried_offsets) + " offsets tried" + why +
+                       (open.empty() ? "" : "; undecided widths: " + open) + ")",
+                   report);
 }
 
 }  // namespace
@@ -306,6 +322,16 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         if (!r) throw Error("writing " + out.report.string() + " failed");
         log << options.cell << ": " << report["sites"] << " sites written in " << seconds << " s\n";
         return 0;
+    } catch (const Unrouted& e) {
+        // No layout, but the report of every width tried
+        out.remove();
+        json report = e.report;
+        report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+        fs::create_directories(out.report.parent_path());
+        std::ofstream r(out.report);
+        r << report.dump(2) << "\n";
+        err << "vialatch-gen: error: " << e.what() << "\n";
+        return 1;
     } catch (const Error& e) {
         out.remove();
         std::string message = e.what();

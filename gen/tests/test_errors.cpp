@@ -369,6 +369,32 @@ TEST(RunErrors, TemplateErrorsNameTheCell) {
     }
 }
 
+// A cell that routes at no width leaves no layout, and its report gives each
+// width tried with the nets of the routing cores
+TEST(RunReport, UnroutedCellWritesItsReportOnly) {
+    Scratch scratch;
+    std::string name = "case_split_stacks";
+    plant_old_output(scratch.out(), name);
+    json settings = load_json(real_template);
+    settings["solver"]["max_sites"] = 4;
+    auto result = generate(scratch, root + "/tests/cases/placement/" + name + ".spice", template_copy(scratch, settings), name);
+    EXPECT_EQ(result.status, 1);
+    EXPECT_NE(result.message.find(name + ": the cell does not route at any width from 4 up to 4 sites"), std::string::npos)
+        << result.message;
+    auto files = outputs(scratch.out(), name);
+    EXPECT_FALSE(fs::exists(files[0]));
+    EXPECT_FALSE(fs::exists(files[1]));
+    ASSERT_TRUE(fs::exists(files[2]));
+    json report = load_json(files[2].string());
+    EXPECT_TRUE(report["routing"]["routed_sites"].is_null());
+    ASSERT_EQ(report["routing"]["widths"].size(), 1u);
+    const json& width = report["routing"]["widths"][0];
+    EXPECT_EQ(width["sites"], 4);
+    EXPECT_FALSE(width["routed"].get<bool>());
+    EXPECT_FALSE(width["undecided"].get<bool>());
+    EXPECT_FALSE(width["failing_nets"].empty());
+}
+
 // Drawing counts: one is the least, and a missing or garbled value fails
 TEST(RunErrors, DrawingCounts) {
     for (const char* key : {"placements_per_width", "span_steps"}) {
