@@ -47,7 +47,7 @@ A split column holds two pads at one x, which must stack. It is allowed only whe
 2.3 Wall rule
 ~~~~~~~~~~~~~
 
-A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall. The wall reaches a row where any finger of the wall net could hold a contact on it, judged by the finger's own width. The devices sit on the outer edges of their bands, so row 0.42 um is legal on any NMOS finger of 0.30 um or more and row 2.46 um on any PMOS finger of 0.32 um or more, and no row lies outside the wall of any cell or case. The router has no poly bar yet (section 3.1, Table 2), so a placement in which a net passes a wall in poly cannot route until it has one. The drawing below therefore offers such placements only after every placement without one.
+A signal net with contacts in both rows is a wall net. The model chooses for it a crossing, which is the position of one of its contacts, and the net's Metal1 stands there from its lowest NMOS contact row to its highest PMOS contact row. Every contact of another net and every other crossing keeps M1.a + M1.b (0.34 um) from it. A net with one terminal left of a crossing and one right of it must pass the wall in poly: it needs two gate columns on either side of the crossing with no gate of another net between them. A net could also pass on a template row outside the wall. The wall reaches a row where any finger of the wall net could hold a contact on it, judged by the finger's own width. The devices sit on the outer edges of their bands, so row 0.42 um is legal on any NMOS finger of 0.30 um or more and row 2.46 um on any PMOS finger of 0.32 um or more, and no row lies outside the wall of any cell or case. The router draws such a pass as a poly bar in the gap (section 3.1, Table 2). The drawing below offers placements with a pass only after every placement without one, because each pass costs a bar at a pad height.
 
 2.4 Density rule
 ~~~~~~~~~~~~~~~~
@@ -90,7 +90,7 @@ The geometry of a placement fixes the Activ, the gate stripes and the terminals.
    * - dogleg
      - a second trunk on another row, joined to the first by a stub in one column; their number is ``doglegs`` in the template, now 0
    * - poly bar
-     - not built; a net that the wall rule lets pass a wall only in poly has no route yet
+     - a poly run of gate length at each pad height, from one gate column of the net to another with no gate of another net between them, with necks from half-column stripes; it serves the second column in place of that column's pad, which then needs no stub to a trunk, and the first column's own pad must be drawn
 
 Each option has one Boolean. Each part has exactly one option, an access point at most one, and each pin needs at least two access points, counted as points on a track and row. An option in a column needs its trunk to cover that column. An access point must lie within ``access_reach`` rows (2) of its trunk, because a landing on the row beside its own trunk leaves a notch of 0.115 um that no option fills.
 
@@ -426,7 +426,9 @@ Table 5 gives the size of the routing model of the route that was kept: its part
 
 Every library cell keeps its width, and vi_inv_1 still leaves one legal contact out (the second contact of its PMOS drain), because the access landing of Y would leave a notch against it. It draws all 8 placements at 3 sites in search of a route with every contact, which is why it takes 5.8 s. case_one_column_pin now routes at its placement optimum of 5 sites, the width of sg13g2_or2_1, where the placements of the earlier generator needed 6. case_split_stacks routes at 5 sites with a split column (the NMOS gate of A under the PMOS gate of C), and it is clean in DRC, LVS, LEF and abutment in the CI run of commit 804d61f ("ViaLatch CI Budget"), as are case_nand2, case_one_column_pin and case_inverter_pair. Its one placement at 4 sites does not route. case_inverter_pair still routes at 9 sites, on a placement with a diffusion break between every two of its inverters, so the arrangement [GN, G, VSS, D, DN] of finding R2 has still not been routed (misses:routing_case_inverter_pair_arrangement). Its 4 placements at 7 sites pair each input inverter with its load inverter, and none routes. At 8 sites 8 placements did not route and more were left, so 8 sites is undecided. A second run with a template copy that draws 40 placements per width (``placements_per_width``) routed none of 40 placements at 8 sites either, and 8 sites stayed undecided.
 
-case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. A run that drew 40 placements at 9 sites routed none of them, and every one passed Q behind X's wall in poly. The case stays a miss (misses:routing_case_latch8).
+case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. A run that drew 40 placements at 9 sites routed none of them, and every one passed Q behind X's wall in poly.
+
+The poly bar of Table 2 was built after the run of Tables 4 and 5. With it (runs of the commit that adds the bar, with ``--max-sites 10``, outside CI), case_one_column_pin takes one bar (y 1.10 um, from x 1.48 to 1.95 um) and its wire falls from 10.125 um to 9.695 um at the same 5 sites, and it stays clean in DRC, LVS and LEF in a signoff run of the cases on that build. vi_tie, vi_inv_1, case_nand2 and case_split_stacks keep their widths, wire and missing contacts and take no bar. case_latch8 still does not route from 8 to 10 sites. At 8 sites its core no longer holds Q but GN and X. In that one placement the transmission gate's X contacts stand one above the other at x 0.765 um, so X's stubs there close the gap, and GN's two gates lie at 0.51 and 2.04 um, on either side of them. The wall rule gives each wall net one crossing (X's is at 2.295 um) and does not count a second column where the net's own contacts meet, although the router, with one trunk a net, walls it off as well. That is a finding for the Metal2 walls of the next part of step 3. The case stays a miss (misses:routing_case_latch8).
 
 The failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 

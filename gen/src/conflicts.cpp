@@ -137,7 +137,7 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
         bool any = std::any_of(part.items.begin(), part.items.end(), [&](int i) { return !items[i].dropped; });
         if (any || part.items.empty()) continue;
         const Item& first = items[part.items.front()];
-        std::string what = first.kind == ItemKind::pad ? "a gate pad" : "a diffusion contact";
+        std::string what = first.kind == ItemKind::contact ? "a diffusion contact" : "a gate pad";
         model.failures.push_back("no legal option is left for " + what + " of net " + first.net);
     }
 

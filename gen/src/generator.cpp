@@ -223,6 +223,7 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
                              {"wire_length_proof", route.wire_proof},
                              {"wire_length_scope", "the options of the route model at the placement and offset above"},
                              {"missing_contacts", route.missing_contacts},
+                             {"poly_bars", route.poly_bars},
                              {"contact_proof", route.contact_proof},
                              {"widths", widths},
                              {"attempts", attempts}};

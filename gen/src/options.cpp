@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <map>
 #include <set>
+#include <tuple>
 
 namespace vialatch {
 
@@ -69,6 +70,7 @@ struct Element {
     bool optional = false;     // access point
     int present = -1;          // an option is chosen
     std::vector<int> attach;   // one for each trunk
+    std::vector<bool> free;    // one for each option: needs no stub (poly bar)
 };
 
 struct Trunk {
@@ -100,6 +102,7 @@ class Builder {
     Piece strap(const std::string& net, nm x, nm low, nm high) const;
     void contact_element(const Terminal& t, std::size_t index);
     void pad_element(nm x, const std::string& net, int side);
+    void poly_bars();
     void access_elements(const std::string& pin);
     void route_net(const std::string& net);
     int stub(const std::string& net, const std::string& name, const Rect& shape, nm length,
@@ -112,6 +115,8 @@ class Builder {
     RouteModel m_;
     std::vector<Element> elements_;
     int true_ = -1;
+    std::vector<std::vector<int>> bars_;  // a bar needs its source column's own pad
+    std::vector<std::tuple<std::size_t, nm, int>> pad_halves_;  // element, column, side
     nm m1_, cnt_, endcap_, pad_, via_, via_side_, via_end_, half_gate_;
 };
 
@@ -129,6 +134,7 @@ int Builder::option(Element& e, ItemKind kind, const std::string& name, std::vec
     int index = static_cast<int>(m_.items.size()) - 1;
     e.options.push_back(index);
     e.at.push_back(at);
+    e.free.push_back(false);
     return index;
 }
 
@@ -218,6 +224,62 @@ void Builder::pad_element(nm x, const std::string& net, int side) {
             option(e, ItemKind::pad, name, pieces, Attach{px, y - landing, y + landing, y, y}, length, 0);
         }
     elements_.push_back(e);
+    pad_halves_.emplace_back(elements_.size() - 1, x, side);
+}
+
+// ----------------------------------------------------------------------------
+// Poly bars: a gate column served in poly from a neighbouring column of its
+// net, with no gate of another net between them, instead of by its own pad
+// ----------------------------------------------------------------------------
+
+void Builder::poly_bars() {
+    // Gate column halves in x order: element, net, column, stripe end
+    struct Half {
+        std::size_t element;
+        std::string net;
+        nm x;
+        int side;  // 0 through, 1 NMOS, 2 PMOS
+    };
+    std::vector<Half> halves;
+    for (const auto& [e, x, side] : pad_halves_) halves.push_back({e, elements_[e].net, x, side});
+    std::sort(halves.begin(), halves.end(), [](const Half& a, const Half& b) { return a.x < b.x; });
+
+    nm half = half_gate_;
+    for (std::size_t a = 0; a < halves.size(); ++a)
+        for (std::size_t b = 0; b < halves.size(); ++b) {
+            if (a == b || halves[a].net != halves[b].net || halves[a].x == halves[b].x) continue;
+            nm left = std::min(halves[a].x, halves[b].x), right = std::max(halves[a].x, halves[b].x);
+            const std::string& net = halves[a].net;
+            bool clear = true;
+            for (const auto& [cx, column] : g_.gate_columns)
+                if (cx > left && cx < right && ((!column.nmos.empty() && column.nmos != net) ||
+                                                (!column.pmos.empty() && column.pmos != net)))
+                    clear = false;
+            if (!clear) continue;
+
+            // Column b is served from column a, whose own pad must then be drawn
+            Element& served = elements_[halves[b].element];
+            const Element& source = elements_[halves[a].element];
+            for (nm y : tp_.pad_heights) {
+                std::vector<Piece> pieces;
+                pieces.push_back({Layer::poly, Rect{left - half, y - half, right + half, y + half}, false});
+                for (const Half* h : {&halves[a], &halves[b]}) {
+                    const GateColumn& column = g_.gate_columns.at(h->x);
+                    if (h->side == 1 && y > column.nmos_end)
+                        pieces.push_back({Layer::poly, Rect{h->x - half, column.nmos_end, h->x + half, y}, false});
+                    if (h->side == 2 && y < column.pmos_end)
+                        pieces.push_back({Layer::poly, Rect{h->x - half, y, h->x + half, column.pmos_end}, false});
+                }
+                std::string name = "poly bar of " + served.net + " from x = " + std::to_string(to_um(halves[a].x)) +
+                                   " to x = " + std::to_string(to_um(halves[b].x)) + " y " + std::to_string(to_um(y));
+                int index = option(served, ItemKind::bar, name, pieces, Attach{halves[b].x, y, y, y, y}, right - left, 0);
+                served.free.back() = true;
+                std::vector<int> drawn{neg(m_.items[index].var)};
+                for (std::size_t j = 0; j < source.options.size(); ++j)
+                    if (!source.free[j]) drawn.push_back(pos(m_.items[source.options[j]].var));
+                bars_.push_back(drawn);
+            }
+        }
 }
 
 // ----------------------------------------------------------------------------
@@ -325,7 +387,8 @@ void Builder::route_net(const std::string& net) {
     // Columns that a trunk of this net may reach
     std::vector<nm> xs;
     for (auto e : members)
-        for (const auto& a : elements_[e].at) xs.push_back(a.x);
+        for (std::size_t j = 0; j < elements_[e].at.size(); ++j)
+            if (!elements_[e].free[j]) xs.push_back(elements_[e].at[j].x);
     std::sort(xs.begin(), xs.end());
     xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
     auto index = [&](nm x) { return static_cast<int>(std::lower_bound(xs.begin(), xs.end(), x) - xs.begin()); };
@@ -440,6 +503,7 @@ void Builder::route_net(const std::string& net) {
                 continue;
             }
             for (std::size_t j = 0; j < el.options.size(); ++j) {
+                if (el.free[j]) continue;
                 const Attach& a = el.at[j];
                 int o = m_.items[el.options[j]].var;
                 m_.logic.clauses.push_back({neg(o), neg(el.attach[k]), pos(t.cover[index(a.x)])});
@@ -503,6 +567,7 @@ RouteModel Builder::build() {
         if (!column.nmos.empty()) pad_element(x, column.nmos, 1);
         if (!column.pmos.empty()) pad_element(x, column.pmos, 2);
     }
+    poly_bars();
     for (const auto& pin : g_.pins) access_elements(pin);
 
     // Parts: exactly one option of each element, at most one of an access point
@@ -519,6 +584,8 @@ RouteModel Builder::build() {
             m_.logic.exactly(vars);
         }
     }
+
+    for (const auto& clause : bars_) m_.logic.clauses.push_back(clause);
 
     // Trunks of the signal nets
     for (const auto& net : g_.nets)

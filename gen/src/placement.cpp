@@ -615,8 +615,8 @@ struct Drawer::State {
     bool started = false, done = false;
     long long bound = 0, step = 1;
 
-    // Placements whose nets pass no wall in poly come first, because the
-    // router has no poly bar; blocking clauses outlive that first scope
+    // Placements whose nets pass no wall in poly come first, because a pass
+    // costs a poly bar in the gap; blocking clauses outlive that first scope
     bool poly_first = true;
     std::vector<z3::expr> blocks;
 

@@ -168,6 +168,7 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
     Route route;
     for (const auto& item : model.items) {
         if (item.dropped || !best.eval(var[item.var], true).is_true()) continue;
+        if (item.kind == ItemKind::bar) ++route.poly_bars;
         for (const auto& p : item.pieces) route.shapes.push_back({p.layer, p.rect, item.net});
         if (item.gives_access) route.access.push_back({item.net, item.access_x, item.access_y});
     }

@@ -371,3 +371,56 @@ TEST(RoutingAccess, OneColumnPinTwoPointsOnOneTrack) {
     }
     EXPECT_GE(joined_tracks, 1);
 }
+
+// ----------------------------------------------------------------------------
+// Poly bars
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Through columns of the given nets at a pitch of 1 um
+vialatch::CellGeometry columns(const std::vector<std::string>& nets) {
+    const auto& tp = shared_template();
+    vialatch::CellGeometry geometry = wide_cell();
+    nm half = tp.gate_length() / 2;
+    nm endcap = tp.rules("Gat_c");
+    nm x = 1000;
+    for (const auto& net : nets) {
+        geometry.gate_columns[x].nmos = net;
+        geometry.gate_columns[x].pmos = net;
+        geometry.fixed.push_back(
+            {Layer::poly, Rect{x - half, tp.nmos_bottom - endcap, x + half, tp.pmos_top + endcap}, net});
+        x += 1000;
+    }
+    return geometry;
+}
+
+int bars_of(const vialatch::RouteModel& model, const std::string& net) {
+    int count = 0;
+    for (const auto& item : model.items) count += item.kind == ItemKind::bar && item.net == net;
+    return count;
+}
+
+}  // namespace
+
+TEST(RoutingBars, OnlyBetweenColumnsWithNoOtherGate) {
+    // A, A: a bar each way at every pad height; A, B, A: the B stripe stands
+    // between, so none
+    const auto& tp = shared_template();
+    int heights = static_cast<int>(tp.pad_heights.size());
+    auto open = vialatch::build_options(columns({"A", "A"}), tp);
+    EXPECT_EQ(bars_of(open, "A"), 2 * heights);
+    auto blocked = vialatch::build_options(columns({"A", "B", "A"}), tp);
+    EXPECT_EQ(bars_of(blocked, "A"), 0);
+
+    // A bar is a poly run of gate length from stripe to stripe, at a pad height
+    for (const auto& item : open.items) {
+        if (item.kind != ItemKind::bar) continue;
+        const Rect& run = item.pieces.front().rect;
+        EXPECT_EQ(item.pieces.front().layer, Layer::poly);
+        EXPECT_EQ(run.y2 - run.y1, tp.gate_length());
+        EXPECT_EQ(run.x1, 1000 - tp.gate_length() / 2);
+        EXPECT_EQ(run.x2, 2000 + tp.gate_length() / 2);
+        EXPECT_NE(std::find(tp.pad_heights.begin(), tp.pad_heights.end(), (run.y1 + run.y2) / 2), tp.pad_heights.end());
+    }
+}

@@ -58,7 +58,7 @@ struct Logic {
 // Items: options of parts, and the stubs and segments they fix
 // ----------------------------------------------------------------------------
 
-enum class ItemKind { contact, strap, pad, segment, stub, access, join };
+enum class ItemKind { contact, strap, pad, bar, segment, stub, access, join };
 
 struct Item {
     ItemKind kind = ItemKind::contact;

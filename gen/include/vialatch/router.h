@@ -63,6 +63,7 @@ struct Route {
     std::vector<AccessPoint> access;
     nm wire_length = 0;
     int missing_contacts = 0;
+    int poly_bars = 0;
     std::string wire_proof;
     std::string contact_proof;
 };
