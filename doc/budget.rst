@@ -70,4 +70,6 @@ The generate stage runs the cells in parallel, one process per core. In this run
 
 The routing cases are not a stage of Table 5, and they run after the library's sign-off. In this run case_one_column_pin took 3 s, case_split_stacks 7 s, case_nand2 10 s and case_inverter_pair 57 s. case_latch8 ended without a route from 8 to 10 sites. case_mux12 and case_latch14 stopped at the placement check at 24 sites, and case_icg16 and case_latchr18 at the check one site under their row span bound, each when the count of 2e7 ran out, after about 15 to 25 s each.
 
+A later run of ``.ci/run`` on a clean clone of commit 87fb51d, which adds the poly bar and the solve report of a cell that routes at no width, ended with the same verdicts in 768 s on cores 0 and 1, while another run used two other cores for its first minutes. There the routing cases took 195 s and the fault check 282 s.
+
 The fault check grew from 138 s to 221 s, because ``make prove`` now places 11 cases and the faulted build places them again. It is within its 6 minutes. No stage is over its budget, but the projection of the generate stage for the release's 12 cells does not fit its 7 minutes: proving that no placement of a latch-sized cell passes the wall rule costs 65 s to over 60 minutes for each ("ViaLatch Layout Generator", section 6). The generate budget cannot be set until the placement of latch-sized cells changes.

@@ -428,7 +428,7 @@ Every library cell keeps its width, and vi_inv_1 still leaves one legal contact 
 
 case_latch8 does not route at any width from 8 to 24 sites. One placement exists at 8 sites, and 8 were drawn at each wider width. In every one of the 129 placements, Q passes behind X's wall only in poly, and in some X also passes behind Q's. The drawing offers placements without such a pass first, and there were none at any width, so the cross-coupled pair of the latch core needs a poly bar or a Metal2 wall in this template. The nets of the routing model's unsatisfiable cores are mostly Q, X and the clocks G and GN. Every width above 8 is undecided, because more placements were left. A run that drew 40 placements at 9 sites routed none of them, and every one passed Q behind X's wall in poly.
 
-The poly bar of Table 2 was built after the run of Tables 4 and 5. With it (runs of the commit that adds the bar, with ``--max-sites 10``, outside CI), case_one_column_pin takes one bar (y 1.10 um, from x 1.48 to 1.95 um) and its wire falls from 10.125 um to 9.695 um at the same 5 sites, and it stays clean in DRC, LVS and LEF in a signoff run of the cases on that build. vi_tie, vi_inv_1, case_nand2 and case_split_stacks keep their widths, wire and missing contacts and take no bar. case_latch8 still does not route from 8 to 10 sites. At 8 sites its core no longer holds Q but GN and X. In that one placement the transmission gate's X contacts stand one above the other at x 0.765 um, so X's stubs there close the gap, and GN's two gates lie at 0.51 and 2.04 um, on either side of them. The wall rule gives each wall net one crossing (X's is at 2.295 um) and does not count a second column where the net's own contacts meet, although the router, with one trunk a net, walls it off as well. That is a finding for the Metal2 walls of the next part of step 3. The case stays a miss (misses:routing_case_latch8).
+The poly bar of Table 2 was built after the run of Tables 4 and 5. With it (runs of the commit that adds the bar, with ``--max-sites 10``, outside CI), case_one_column_pin takes one bar (y 1.10 um, from x 1.48 to 1.95 um) and its wire falls from 10.125 um to 9.695 um at the same 5 sites, and it stays clean in DRC, LVS, LEF and abutment in the CI run of that commit (87fb51d), with case_nand2, case_split_stacks and case_inverter_pair. vi_tie, vi_inv_1, case_nand2 and case_split_stacks keep their widths, wire and missing contacts and take no bar. case_latch8 still does not route from 8 to 10 sites. At 8 sites its core no longer holds Q but GN and X. In that one placement the transmission gate's X contacts stand one above the other at x 0.765 um, so X's stubs there close the gap, and GN's two gates lie at 0.51 and 2.04 um, on either side of them. The wall rule gives each wall net one crossing (X's is at 2.295 um) and does not count a second column where the net's own contacts meet, although the router, with one trunk a net, walls it off as well. That is a finding for the Metal2 walls of the next part of step 3. The case stays a miss (misses:routing_case_latch8).
 
 The failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 
