@@ -268,7 +268,7 @@ The three rules widen three cases. case_latch8 goes from 5 to 8 sites. At 7 site
 
 The four cases of 12 to 18 transistors get no answer within the template's count of 2e7 for one check. A scratch program that ran the placement model of this change (before its trap literals were added) at 24 sites with a count of 4e9 (outside CI, one core each, with other runs on the machine) found case_mux12 unsatisfiable in 65 s (count 6.3e7) and case_latch14 in 522 s (count 4.5e8), so neither has a placement at any width. case_icg16 and case_latchr18 gave no answer at 24 sites within 15 minutes there, and ``vialatch-gen --placement-only`` with a template copy whose count is 4e9 gave no answer for either within 60 minutes. In the template's count, both stop at the check one site under their row span bound (10 and 12 sites), which the bound already excludes. A build that made that check with the pitch rules alone still got no answer within the count for either case, so it was not kept. A second version of the model, which added each trap constraint only once a model broke it, took 69 s on case_mux12 and about the same time on case_latch8, so it was not kept. The count stays 2e7, and the cases stay misses (misses:placement_count).
 
-The enumerator, which derives the three rules again in its own code, agreed with every optimum of Table 3 for the cells and cases of 8 transistors or fewer, including the absence of a placement for case_mux2_tg up to 24 sites (``make prove`` on commit 8fe374d). It searches the orders, orientations and column orders, and for each structure under its best width solves the positions exactly as difference constraints on the 5 nm grid, splitting every rule into the ways of keeping it. Each case takes under 1.1 s. A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
+The enumerator, which derives the three rules again in its own code, agreed with every optimum of Table 3 for the cells and cases of 8 transistors or fewer, including the absence of a placement for case_mux2_tg up to 24 sites (``make prove`` on commit 8fe374d). It searches the orders, orientations and column orders, and for each structure under its best width solves the positions exactly as difference constraints on the 5 nm grid, splitting every rule into the ways of keeping it. In the CI run of commit 804d61f, ``make prove`` took 17 s for the 2 cells and 11 cases, with the generator's placement runs ("ViaLatch CI Budget"). A planted fault, ``width_objective_low``, makes the generator report one site less than it proved, and the faults check of signoff shows that ``make prove`` then fails with "report below the enumerated optimum".
 
 5 Routed Cells and Cases
 ------------------------
@@ -430,7 +430,7 @@ case_latch8 does not route at any width from 8 to 24 sites. One placement exists
 
 The poly bar of Table 2 was built after the run of Tables 4 and 5. With it (runs of the commit that adds the bar, with ``--max-sites 10``, outside CI), case_one_column_pin takes one bar (y 1.10 um, from x 1.48 to 1.95 um) and its wire falls from 10.125 um to 9.695 um at the same 5 sites, and it stays clean in DRC, LVS, LEF and abutment in the CI run of that commit (87fb51d), with case_nand2, case_split_stacks and case_inverter_pair. vi_tie, vi_inv_1, case_nand2 and case_split_stacks keep their widths, wire and missing contacts and take no bar. case_latch8 still does not route from 8 to 10 sites. At 8 sites its core no longer holds Q but GN and X. In that one placement the transmission gate's X contacts stand one above the other at x 0.765 um, so X's stubs there close the gap, and GN's two gates lie at 0.51 and 2.04 um, on either side of them. The wall rule gives each wall net one crossing (X's is at 2.295 um) and does not count a second column where the net's own contacts meet, although the router, with one trunk a net, walls it off as well. That is a finding for the Metal2 walls of the next part of step 3. The case stays a miss (misses:routing_case_latch8).
 
-The failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
+In the runs of Tables 4 and 5, the failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 
 6 Generate Stage of the Release
 -------------------------------

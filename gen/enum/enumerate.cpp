@@ -890,6 +890,27 @@ private:
     }
 
     // First broken rule and the ways to keep it
+    // A terminal of the net strictly on each side of a position
+    bool straddles(std::size_t net, const std::vector<nanometres>& values, nanometres at) const {
+        bool below = false, above = false;
+        for (const Term& terminal : terminals_[net]) {
+            below = below || value(values, terminal) < at;
+            above = above || value(values, terminal) > at;
+        }
+        return below && above;
+    }
+
+    // Two branches: every terminal of the net at or left of a point, or at or right of it
+    void one_side(std::size_t net, Term point, std::vector<Branch>& branches) const {
+        Branch left, right;
+        for (const Term& terminal : terminals_[net]) {
+            left.push_back(at_least(terminal, point, 0));
+            right.push_back(at_least(point, terminal, 0));
+        }
+        branches.push_back(left);
+        branches.push_back(right);
+    }
+
     bool broken(const std::vector<nanometres>& values, std::vector<Branch>& branches) const {
         // Separations, nearer side first
         for (const Separation& separation : open_) {
@@ -909,25 +930,14 @@ private:
             const nanometres at = value(values, crossing);
             for (std::size_t net = 0; net < terminals_.size(); ++net) {
                 if (static_cast<int>(net) == walls_[w] || terminals_[net].empty()) continue;
-                bool below = false, above = false;
-                for (const Term& terminal : terminals_[net]) {
-                    below = below || value(values, terminal) < at;
-                    above = above || value(values, terminal) > at;
-                }
-                if (!below || !above) continue;
+                if (!straddles(net, values, at)) continue;
                 const bool passes = std::any_of(passes_[net].begin(), passes_[net].end(), [&](const auto& span) {
                     return value(values, at_column(span.first)) < at && at < value(values, at_column(span.second));
                 });
                 if (passes) continue;
 
                 // All at or left of the crossing, all at or right, or in poly
-                Branch left, right;
-                for (const Term& terminal : terminals_[net]) {
-                    left.push_back(at_least(terminal, crossing, 0));
-                    right.push_back(at_least(crossing, terminal, 0));
-                }
-                branches.push_back(left);
-                branches.push_back(right);
+                one_side(net, crossing, branches);
                 for (const auto& span : passes_[net])
                     branches.push_back({at_least(at_column(span.first), crossing, grid),
                                         at_least(crossing, at_column(span.second), grid)});
@@ -941,28 +951,15 @@ private:
             const Term line = at_column(c);
             const nanometres at = value(values, line);
             std::vector<std::size_t> over;
-            for (std::size_t net = 0; net < terminals_.size(); ++net) {
-                bool left = false, right = false;
-                for (const Term& terminal : terminals_[net]) {
-                    left = left || value(values, terminal) < at;
-                    right = right || value(values, terminal) > at;
-                }
-                if (left && right) over.push_back(net);
-            }
+            for (std::size_t net = 0; net < terminals_.size(); ++net)
+                if (straddles(net, values, at)) over.push_back(net);
             if (over.size() <= cell_.most_over) continue;
             std::vector<std::size_t> movable;
             for (const std::size_t net : over)
                 if (!settled_[static_cast<std::size_t>(c)][net]) movable.push_back(net);
-            movable.resize(cell_.most_over - settled_count_[static_cast<std::size_t>(c)] + 1);
-            for (const std::size_t net : movable) {
-                Branch left, right;
-                for (const Term& terminal : terminals_[net]) {
-                    left.push_back(at_least(terminal, line, 0));
-                    right.push_back(at_least(line, terminal, 0));
-                }
-                branches.push_back(left);
-                branches.push_back(right);
-            }
+            const std::size_t enough = cell_.most_over - settled_count_[static_cast<std::size_t>(c)] + 1;
+            if (movable.size() > enough) movable.resize(enough);
+            for (const std::size_t net : movable) one_side(net, line, branches);
             return true;
         }
         return false;

@@ -15,6 +15,7 @@
 #include <fstream>
 #include <map>
 #include <optional>
+#include <sstream>
 
 namespace vialatch {
 
@@ -81,6 +82,25 @@ json placement_json(const PlacementSolve& placed) {
             {"traps_in_core", placed.traps}};
 }
 
+// Items of a list, comma separated
+template <typename T>
+std::string joined(const std::vector<T>& items) {
+    std::string text;
+    for (const auto& item : items) {
+        std::ostringstream one;
+        one << item;
+        text += (text.empty() ? "" : ", ") + one.str();
+    }
+    return text;
+}
+
+void write_report(const json& report, const fs::path& path) {
+    fs::create_directories(path.parent_path());
+    std::ofstream r(path);
+    r << report.dump(2) << "\n";
+    if (!r) throw Error("writing " + path.string() + " failed");
+}
+
 // Offsets of a placement in its cell: every step, or a spread of at most the
 // template's count from the left edge to the right
 std::vector<nm> offsets(nm slack, const Template& tp) {
@@ -103,8 +123,7 @@ std::vector<nm> offsets(nm slack, const Template& tp) {
 Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log, bool verbose) {
     PlacementSolve placed = solve_placement(netlist, tp, false);
     if (placed.optimum_sites == 0) {
-        std::string traps;
-        for (const auto& t : placed.traps) traps += (traps.empty() ? "" : ", ") + t;
+        std::string traps = joined(placed.traps);
         throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
                     std::to_string(tp.solver.max_sites) + " sites (" + placed.proof +
                     (traps.empty() ? "" : "; traps in the unsatisfiable core: " + traps) + ")");
@@ -230,17 +249,13 @@ Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std:
         report["devices"] = devices;
         report["access_points"] = access;
         report["z3"] = counts_json(counts);
-        if (!undecided.empty()) {
-            std::string list;
-            for (int w : undecided) list += (list.empty() ? "" : ", ") + std::to_string(w);
-            log << netlist.cell << ": undecided widths below the routed width: " << list << " sites\n";
-        }
+        if (!undecided.empty())
+            log << netlist.cell << ": undecided widths below the routed width: " << joined(undecided) << " sites\n";
         return transistor_layout(netlist, chosen->geometry, route, tp);
     }
     std::string why;
     for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
-    std::string open;
-    for (int w : undecided) open += (open.empty() ? "" : ", ") + std::to_string(w);
+    std::string open = joined(undecided);
     report["placement"] = placement_json(placed);
     report["transistors"] = fold(netlist, tp).size();
     report["routing"] = {{"routed_sites", nullptr},
@@ -296,10 +311,7 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
                 report["transistors"] = fold(netlist, tp).size();
                 report["z3"] = counts_json(placed.counts);
                 report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-                fs::create_directories(out.report.parent_path());
-                std::ofstream r(out.report);
-                r << report.dump(2) << "\n";
-                if (!r) throw Error("writing " + out.report.string() + " failed");
+                write_report(report, out.report);
                 if (placed.optimum_sites == 0)
                     log << options.cell << ": no placement at any width (" << placed.proof << "; traps in the core: "
                         << report["placement"]["traps_in_core"].dump() << ")\n";
@@ -318,9 +330,7 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         for (const auto& p : {out.gds, out.lef, out.report}) fs::create_directories(p.parent_path());
         write_gds(layout, tp, out.gds.string());
         write_lef(layout, tp, out.lef.string());
-        std::ofstream r(out.report);
-        r << report.dump(2) << "\n";
-        if (!r) throw Error("writing " + out.report.string() + " failed");
+        write_report(report, out.report);
         log << options.cell << ": " << report["sites"] << " sites written in " << seconds << " s\n";
         return 0;
     } catch (const Unrouted& e) {
@@ -328,10 +338,12 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         out.remove();
         json report = e.report;
         report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-        fs::create_directories(out.report.parent_path());
-        std::ofstream r(out.report);
-        r << report.dump(2) << "\n";
         err << "vialatch-gen: error: " << e.what() << "\n";
+        try {
+            write_report(report, out.report);
+        } catch (const Error& failed) {
+            err << "vialatch-gen: error: " << options.cell << ": " << failed.what() << "\n";
+        }
         return 1;
     } catch (const Error& e) {
         out.remove();

@@ -86,7 +86,7 @@ class Builder {
         m1_ = tp.rules("M1_a") / 2;
         cnt_ = tp.rules("Cnt_a") / 2;
         endcap_ = tp.rules("M1_c1");
-        pad_ = (tp.rules("Cnt_a") + 2 * tp.rules("Cnt_d")) / 2;
+        pad_ = tp.pad_half();
         via_ = tp.rules("V1_a") / 2;
         via_side_ = tp.rules("V1_c");
         via_end_ = tp.rules("V1_c1");
@@ -102,6 +102,7 @@ class Builder {
     Piece strap(const std::string& net, nm x, nm low, nm high) const;
     void contact_element(const Terminal& t, std::size_t index);
     void pad_element(nm x, const std::string& net, int side);
+    void neck(std::vector<Piece>& pieces, nm x, int side, nm y) const;
     void poly_bars();
     void access_elements(const std::string& pin);
     void route_net(const std::string& net);
@@ -152,12 +153,7 @@ void Builder::contact_element(const Terminal& t, std::size_t index) {
     Element e;
     e.net = t.net;
     e.name = "contact " + std::to_string(index) + " of " + t.net;
-    nm enclosure = tp_.rules("Cnt_c");
-    std::vector<nm> legal;
-    for (const auto& row : tp_.rows) {
-        if (row.band != (t.pmos ? Band::pmos : Band::nmos)) continue;
-        if (row.y - cnt_ >= t.activ_bottom + enclosure && row.y + cnt_ <= t.activ_top - enclosure) legal.push_back(row.y);
-    }
+    std::vector<nm> legal = tp_.contact_rows(t.pmos, t.activ_bottom, t.activ_top);
     if (legal.empty()) {
         m_.failures.push_back("the terminal of net " + t.net + " at x = " + std::to_string(to_um(t.x)) +
                               " um has no legal contact row");
@@ -191,11 +187,19 @@ void Builder::contact_element(const Terminal& t, std::size_t index) {
 // from a half column's stripe; side 0 a through column, 1 NMOS, 2 PMOS
 // ----------------------------------------------------------------------------
 
+// Poly from a half column's stripe to a height in the gap; side 1 NMOS, 2 PMOS
+void Builder::neck(std::vector<Piece>& pieces, nm x, int side, nm y) const {
+    const GateColumn& column = g_.gate_columns.at(x);
+    if (side == 1 && y > column.nmos_end)
+        pieces.push_back({Layer::poly, Rect{x - half_gate_, column.nmos_end, x + half_gate_, y}, false});
+    if (side == 2 && y < column.pmos_end)
+        pieces.push_back({Layer::poly, Rect{x - half_gate_, y, x + half_gate_, column.pmos_end}, false});
+}
+
 void Builder::pad_element(nm x, const std::string& net, int side) {
     Element e;
     e.net = net;
     e.name = "pad of " + net + " at x = " + std::to_string(to_um(x));
-    const GateColumn& column = g_.gate_columns.at(x);
     nm landing = cnt_ + endcap_;
     // The template's offsets, and any offset within them that puts the pad on a Metal2 track
     std::vector<nm> offsets = tp_.pad_offsets;
@@ -209,10 +213,7 @@ void Builder::pad_element(nm x, const std::string& net, int side) {
             nm px = x + dx;
             std::vector<Piece> pieces;
             pieces.push_back({Layer::poly, box(px, y, pad_, pad_), false});
-            if (side == 1 && y > column.nmos_end)
-                pieces.push_back({Layer::poly, Rect{x - half_gate_, column.nmos_end, x + half_gate_, y}, false});
-            if (side == 2 && y < column.pmos_end)
-                pieces.push_back({Layer::poly, Rect{x - half_gate_, y, x + half_gate_, column.pmos_end}, false});
+            neck(pieces, x, side, y);
             pieces.push_back({Layer::cont, box(px, y, cnt_, cnt_), true});
             pieces.push_back({Layer::metal1, box(px, y, m1_, landing), false});
             nm length = dx < 0 ? -dx : dx;
@@ -263,13 +264,7 @@ void Builder::poly_bars() {
             for (nm y : tp_.pad_heights) {
                 std::vector<Piece> pieces;
                 pieces.push_back({Layer::poly, Rect{left - half, y - half, right + half, y + half}, false});
-                for (const Half* h : {&halves[a], &halves[b]}) {
-                    const GateColumn& column = g_.gate_columns.at(h->x);
-                    if (h->side == 1 && y > column.nmos_end)
-                        pieces.push_back({Layer::poly, Rect{h->x - half, column.nmos_end, h->x + half, y}, false});
-                    if (h->side == 2 && y < column.pmos_end)
-                        pieces.push_back({Layer::poly, Rect{h->x - half, y, h->x + half, column.pmos_end}, false});
-                }
+                for (const Half* h : {&halves[a], &halves[b]}) neck(pieces, h->x, h->side, y);
                 std::string name = "poly bar of " + served.net + " from x = " + std::to_string(to_um(halves[a].x)) +
                                    " to x = " + std::to_string(to_um(halves[b].x)) + " y " + std::to_string(to_um(y));
                 int index = option(served, ItemKind::bar, name, pieces, Attach{halves[b].x, y, y, y, y}, right - left, 0);

@@ -145,7 +145,7 @@ struct Steps {
         Pitches p = pitches(tp);
         nm most = 0;
         for (nm o : tp.pad_offsets) most = std::max(most, o < 0 ? -o : o);
-        nm pad = tp.rules("Cnt_a") / 2 + tp.rules("Cnt_d");
+        nm pad = tp.pad_half();
         edge = steps(p.edge, "row end");
         contact = steps(tp.contact_offset(), "contact offset");
         plain = steps(p.plain, "plain pitch");
@@ -199,25 +199,18 @@ struct Model {
 
 z3::expr apart(const z3::expr& a, const z3::expr& b, int distance) { return a - b >= distance || b - a >= distance; }
 
-// Lowest and highest template row that a contact on a finger of this width can take
+// Lowest and highest template row that a contact on a finger of this width
+// can take; none gives an empty span
 std::pair<nm, nm> legal_rows(const Template& tp, const Finger& f) {
-    nm half = tp.rules("Cnt_a") / 2, enclosure = tp.rules("Cnt_c");
     nm bottom = f.pmos ? tp.pmos_top - f.width : tp.nmos_bottom;
     nm top = f.pmos ? tp.pmos_top : tp.nmos_bottom + f.width;
-    nm low = 0, high = 0;
-    bool any = false;
-    for (const auto& row : tp.rows)
-        if (row.y - half >= bottom + enclosure && row.y + half <= top - enclosure) {
-            if (!any) low = row.y;
-            high = row.y;
-            any = true;
-        }
-    if (!any) return {tp.height, 0};
-    return {low, high};
+    std::vector<nm> legal = tp.contact_rows(f.pmos, bottom, top);
+    if (legal.empty()) return {tp.height, 0};
+    return {legal.front(), legal.back()};
 }
 
-void build(Model& m, z3::solver& s, const Netlist& netlist, const std::vector<Finger>& fingers, const Template& tp,
-           nm width, const std::set<std::string>& plain) {
+void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Template& tp, nm width,
+           const std::set<std::string>& plain) {
     Pitches p = pitches(tp);
     Steps u(tp);
     z3::context& ctx = m.ctx;
@@ -488,7 +481,6 @@ void build(Model& m, z3::solver& s, const Netlist& netlist, const std::vector<Fi
             crossing_nets = crossing_nets + z3::ite(m.lo.at(net) < m.x[k] && m.hi.at(net) > m.x[k], ctx.int_val(1), ctx.int_val(0));
         s.add(crossing_nets <= rows);
     }
-    (void)netlist;
 }
 
 // Terminal positions of each signal net in a solved placement
@@ -583,7 +575,7 @@ Placement extract(const Model& m, const z3::model& model, const std::vector<Fing
 // ----------------------------------------------------------------------------
 
 bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width) {
-    nm pad = tp.rules("Cnt_a") / 2 + tp.rules("Cnt_d"), cut = tp.rules("Cnt_a") / 2;
+    nm pad = tp.pad_half(), cut = tp.rules("Cnt_a") / 2;
     nm nmos_top = tp.nmos_bottom + nmos_width, pmos_bottom = tp.pmos_top - pmos_width;
     for (nm low : tp.pad_heights)
         for (nm high : tp.pad_heights) {
@@ -625,7 +617,7 @@ struct Drawer::State {
         auto list = plain_nets(netlist, fingers);
         plain.insert(list.begin(), list.end());
         configure(solver, tp.solver.rlimit_placement, tp.solver.seed);
-        build(model, solver, netlist, fingers, tp, sites * tp.site_width, plain);
+        build(model, solver, fingers, tp, sites * tp.site_width, plain);
         stage = "placement drawing at " + std::to_string(sites) + " sites";
         solver.push();
         if (!model.passes.empty()) solver.add(!z3::mk_or(model.passes));
@@ -754,7 +746,7 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
         minimal.set("core.minimize", true);
         s.set(minimal);
         Model m(ctx);
-        build(m, s, netlist, fingers, tp, sites * tp.site_width, plain);
+        build(m, s, fingers, tp, sites * tp.site_width, plain);
         bool sat = m.check(s, netlist.cell, "placement width " + std::to_string(sites) + " sites",
                            tp.solver.rlimit_placement, out.counts) == z3::sat;
         if (!sat) out.traps = m.core(s);

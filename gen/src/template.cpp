@@ -82,6 +82,16 @@ static Layers read_layers(const std::string& path) {
 // Template
 // ----------------------------------------------------------------------------
 
+std::vector<nm> Template::contact_rows(bool pmos, nm bottom, nm top) const {
+    nm half = rules("Cnt_a") / 2, enclosure = rules("Cnt_c");
+    std::vector<nm> legal;
+    for (const auto& row : rows) {
+        if (row.band != (pmos ? Band::pmos : Band::nmos)) continue;
+        if (row.y - half >= bottom + enclosure && row.y + half <= top - enclosure) legal.push_back(row.y);
+    }
+    return legal;
+}
+
 nm Template::contact_offset() const {
     return gate_length() / 2 + rules("Cnt_f") + rules("Cnt_a") / 2;
 }

@@ -83,6 +83,10 @@ struct Template {
     nm activ_keepout() const { return rules("Act_b") / 2; }
     nm metal_keepout() const { return rules("M1_b") / 2; }
     nm poly_keepout() const { return rules("Gat_b") / 2; }
+    nm pad_half() const { return rules("Cnt_a") / 2 + rules("Cnt_d"); }  // half the poly of a gate pad
+
+    // Rows of the band on which a contact keeps Cnt.c inside this diffusion
+    std::vector<nm> contact_rows(bool pmos, nm bottom, nm top) const;
     nm band_limit(bool pmos) const { return pmos ? pmos_top - pmos_bottom : nmos_top - nmos_bottom; }
 };
 
