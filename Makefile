@@ -16,9 +16,26 @@ CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
 SMALL_ROUTED := case_latch8 case_inverter_pair case_one_column_pin
 REPORTS := $(CASES:%=build/cases/solve/%.json) $(SMALL_ROUTED:%=build/cases/solve/%.json)
 ROUTED  := case_nand2 case_split_stacks case_latch8 case_inverter_pair case_one_column_pin \
-           case_mux12 case_latch14 case_icg16 case_latchr18
+           case_wall_inverter case_mux12 case_latch14 case_icg16 case_latchr18
 CASE_SITES := 10
 WIDE    := case_mux12 case_latch14 case_icg16 case_latchr18
+# Kit cells whose widths Metal1 and poly must fail at before Metal2 walls
+KIT_case_nand2          := sg13g2_nand2_1
+KIT_case_one_column_pin := sg13g2_or2_1
+KIT_case_mux12          := sg13g2_mux2_1
+KIT_case_latch14        := sg13g2_dlhq_1
+KIT_case_icg16          := sg13g2_lgcp_1
+KIT_case_latchr18       := sg13g2_dlhrq_1
+# The cases of more than 8 transistors are routed at their kit cell's width
+# alone (sites of the kit's LEF), in Metal1 and poly and then with Metal2
+# walls; the searches from their least widths up to 24 sites are measured
+# outside CI (doc/generator.rst, section 5)
+SITES_case_mux12        := 10
+SITES_case_latch14      := 17
+SITES_case_icg16        := 15
+SITES_case_latchr18     := 15
+# Nets whose walls cross on Metal2 by choice, so that a wall is judged
+WALL_case_wall_inverter := Y
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
 .PHONY: all venv gen cells readback prove placement-reports cases signoff test ctest pytest clean
@@ -99,7 +116,7 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 # ----------------------------------------------------------------------------
 
 # The cases of 8 transistors or fewer are tried up to CASE_SITES and the
-# others up to the template's largest width. A case that does not route
+# others at their kit cell's width. A case that does not route
 # leaves no layout, so signoff
 # fails its items; its rows in signoff/pending hold the measured reason
 cases: $(ROUTED:%=build/routing/gds/%.gds)
@@ -107,7 +124,9 @@ cases: $(ROUTED:%=build/routing/gds/%.gds)
 define route_case
 	@mkdir -p build/routing
 	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing \
-	  $(if $(filter $*,$(WIDE)),,--max-sites $(CASE_SITES)) > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
+	  $(if $(filter $*,$(WIDE)),--min-sites $(SITES_$*) --max-sites $(SITES_$*),--max-sites $(CASE_SITES)) \
+	  $(if $(KIT_$*),--kit-cell $(KIT_$*)) $(if $(WALL_$*),--metal2-wall $(WALL_$*)) \
+	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
 	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
 endef
 

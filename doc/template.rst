@@ -139,6 +139,42 @@ Metal2 tracks run vertically at x = 0.24 + 0.48 k in the cell, at the centre of 
 
 Every signal pin has at least two access points, and two rows on one track count as two. Upright landings of one pin on neighbouring rows of one track are joined into one bar, so that no notch is left between them (landings 0.34 apart leave 0.05, under M1.b). An access point joins its net's trunk by a stub on its track that passes at most two rows (access_reach, section 7). The access landings are part of the routing model, so their spacing to all other Metal1 is checked by the solver. Rails are the only Metal1 that touches a cell edge.
 
+5a Metal2 Walls
+---------------
+
+A wall net (a signal net with diffusion contacts in both rows) may cross the gap on Metal2 in a cell that does not route in Metal1 and poly at its kit cell's width ("ViaLatch Architecture", sections 2.3 and 3.2 to 3.4). The template key ``metal2_wall`` and the kit's rules fix the wall's shapes, given in Table 3a. Rule values are read by name from the kit's rule file, except the Metal2 end enclosure of Via1, M2.c1, which that file leaves out. The template names it in ``kit.deck_rules``, and the generator reads its value from the message of that rule in the kit's full KLayout deck (``kit.deck``). It takes only the rules named there, and it refuses a named rule that the rule file already holds.
+
+.. list-table:: Table 3a. Shapes of a Metal2 wall
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Shape
+     - Size (um)
+     - Rule or derivation
+   * - Track
+     - x = 0.24 + 0.48 k
+     - The cell's Metal2 tracks of section 5; a wall stays on one.
+   * - Via1
+     - 0.19 square
+     - V1.a. Two vias of different nets keep V1.b (0.22).
+   * - Metal1 landing
+     - 0.29 wide, 0.21 tall
+     - V1.c (0.01) above and below, V1.c1 (0.05) left and right. It is drawn flat, because a trunk is horizontal and the flat landing is the least tall.
+   * - Via1 rows
+     - 0.76, 1.10, 1.44, 1.78, 2.12
+     - ``metal2_wall.via_rows``. A Via1 on row 0.42 puts its landing 0.175 from the VSS rail, under M1.b (finding W2), and one on row 2.46 puts its Metal2 end 0.19 from what a via stack leaves on the VDD rail, under Mn.b (finding W3). Contacts on rows 0.42 and 2.46 reach a wall's Via1 through their net's Metal1.
+   * - Via1 shift
+     - 0 or 0.025 up or down
+     - V1.a/2 + V1.c - M1.a/2. The landing is 0.025 taller than a wire at each side. Shifted by that much, it lines up with one edge of its row's wire and reaches only the row on the other side, where a centred landing comes 0.155 from the wires on both neighbouring rows, under M1.b (probe finding 8).
+   * - Metal2
+     - 0.20 wide
+     - Mn.a, which encloses the Via1 by Mn.c (0.005) at its sides; M2.c1 (0.05) past each Via1 at its ends; at least Mn.d (0.144 um2), so at least 0.72 long; Mn.b (0.21) from any other Metal2.
+   * - Rail clearance
+     - ``rail_metal2_reach`` 0.145
+     - The Metal2 that a power grid's via stack can leave on a rail reaches 0.145 from the rail's centre line (a 0.19 Via1 with M2.c1). A wall's Metal2 keeps Mn.b from it, so its Via1 centres lie between 0.50 and 2.44. The template's Via1 rows, shifted, lie between 0.735 and 2.145.
+
+The generator refuses a template whose Via1 row is not a template row, or whose landing or Metal2 at a shifted row would break the M1.b or Mn.b clearance to the rails above. An access point (section 5) is modelled with its Via1 and a Metal2 pad of its pin's net, 0.20 by 0.29, so a wall and an access point never share a track where they meet (finding W1). A wall also takes its track from its own net's access points, because the LEF covers the wall with an obstruction. The access Via1 and Metal2 are part of the model only and are never drawn. Two Metal2 tracks are 0.48 apart, so two walls on neighbouring tracks keep 0.28 between them, and a wall on a cell's first or last track keeps 0.14 from the cell edge, which leaves 0.28 to a wall of the neighbouring cell.
+
 6 Taps
 ------
 

@@ -25,11 +25,14 @@ enum class Clash { none, short_circuit, spacing, notch };
 // Rule values read once for a model
 struct Spacings {
     nm metal, poly, cont, cont_to_poly, poly_to_activ, gate_cont_to_activ, metal_width, poly_width;
-    nm metal_keepout, poly_keepout;
+    nm via, metal2, metal2_width;
+    nm metal_keepout, poly_keepout, via_keepout, metal2_keepout;
     explicit Spacings(const Template& tp)
         : metal(tp.rules("M1_b")), poly(tp.rules("Gat_b")), cont(tp.rules("Cnt_b")), cont_to_poly(tp.rules("Cnt_f")),
           poly_to_activ(tp.rules("Gat_d")), gate_cont_to_activ(tp.rules("Cnt_e")), metal_width(tp.rules("M1_a")),
-          poly_width(tp.rules("Gat_a")), metal_keepout(tp.metal_keepout()), poly_keepout(tp.poly_keepout()) {}
+          poly_width(tp.rules("Gat_a")), via(tp.rules("V1_b")), metal2(tp.rules("Mn_b")), metal2_width(tp.rules("Mn_a")),
+          metal_keepout(tp.metal_keepout()), poly_keepout(tp.poly_keepout()), via_keepout(tp.rules("V1_b") / 2),
+          metal2_keepout(tp.rules("Mn_b") / 2) {}
 };
 
 // Least distance that the kit asks between two pieces, or none
@@ -39,6 +42,8 @@ nm spacing(const Piece& a, const Piece& b, const Spacings& rule) {
             case Layer::metal1: return rule.metal;
             case Layer::poly: return rule.poly;
             case Layer::cont: return rule.cont;
+            case Layer::via1: return rule.via;
+            case Layer::metal2: return rule.metal2;
             default: return -1;
         }
     }
@@ -50,11 +55,16 @@ nm spacing(const Piece& a, const Piece& b, const Spacings& rule) {
     return -1;
 }
 
-// Shapes of one layer and net may meet; every other meeting is a short
+// Shapes of one layer and net may meet; every other meeting is a short.
+// Access points of one pin are places the block's router may choose among,
+// never drawn together, and a wall takes its track even from its own net's
+// access points
 Clash clash(const Piece& a, bool same_net, const Piece& b, const Spacings& rule) {
+    if (a.access && b.access && same_net) return Clash::none;
+    if (a.access != b.access) same_net = false;
     nm space = spacing(a, b, rule);
     if (space < 0) return Clash::none;
-    bool joinable = a.layer == b.layer && (a.layer == Layer::metal1 || a.layer == Layer::poly);
+    bool joinable = a.layer == b.layer && (a.layer == Layer::metal1 || a.layer == Layer::poly || a.layer == Layer::metal2);
     if (touches(a.rect, b.rect)) {
         if (a.layer == Layer::cont && b.layer == Layer::cont && same_net && a.rect.x1 == b.rect.x1 &&
             a.rect.y1 == b.rect.y1 && a.rect.x2 == b.rect.x2 && a.rect.y2 == b.rect.y2)
@@ -66,7 +76,11 @@ Clash clash(const Piece& a, bool same_net, const Piece& b, const Spacings& rule)
 }
 
 bool inside_cell(const Piece& p, nm width, const Spacings& rule) {
-    nm keep = p.layer == Layer::metal1 ? rule.metal_keepout : p.layer == Layer::poly ? rule.poly_keepout : 0;
+    nm keep = p.layer == Layer::metal1   ? rule.metal_keepout
+              : p.layer == Layer::poly   ? rule.poly_keepout
+              : p.layer == Layer::via1   ? rule.via_keepout
+              : p.layer == Layer::metal2 ? rule.metal2_keepout
+                                         : 0;
     return p.rect.x1 >= keep && p.rect.x2 <= width - keep;
 }
 
@@ -142,7 +156,7 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
     }
 
     // Pairs, swept in x over each item's reach
-    nm margin = std::max({rule.metal, rule.poly, rule.cont, rule.cont_to_poly});
+    nm margin = std::max({rule.metal, rule.poly, rule.cont, rule.cont_to_poly, rule.via, rule.metal2});
     std::vector<std::size_t> order;
     std::vector<Rect> reaches(items.size());
     for (std::size_t i = 0; i < items.size(); ++i) {
@@ -226,7 +240,7 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
         // the net must fill the gap between them
         for (const auto& [p, q] : notches) {
             Rect gap = gap_box(p->rect, q->rect);
-            nm least = p->layer == Layer::metal1 ? rule.metal_width : rule.poly_width;
+            nm least = p->layer == Layer::metal1 ? rule.metal_width : p->layer == Layer::metal2 ? rule.metal2_width : rule.poly_width;
             std::vector<int> clause{neg(a.var), neg(b.var)};
             const auto& net_items = by_net[a.net];
             for (auto k : net_items) {

@@ -93,6 +93,8 @@ std::string layer_name(Layer layer) {
         case Layer::poly: return "GatPoly.drawing";
         case Layer::cont: return "Cont.drawing";
         case Layer::metal1: return "Metal1.drawing";
+        case Layer::via1: return "Via1.drawing";
+        case Layer::metal2: return "Metal2.drawing";
         case Layer::psd: return "pSD.drawing";
         case Layer::nwell: return "NWell.drawing";
     }

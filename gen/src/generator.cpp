@@ -16,6 +16,7 @@
 #include <map>
 #include <optional>
 #include <sstream>
+#include <tuple>
 
 namespace vialatch {
 
@@ -43,7 +44,7 @@ json counts_json(const std::vector<StageCount>& counts) {
     for (const auto& c : counts) {
         std::string kind = c.stage.substr(0, c.stage.find(" at "));
         auto& j = by_stage[kind];
-        if (j.is_null()) j = {{"calls", 0}, {"sat", 0}, {"unsat", 0}, {"largest_rlimit_count", 0}};
+        if (j.is_null()) j = {{"calls", 0}, {"sat", 0}, {"unsat", 0}, {"unknown", 0}, {"largest_rlimit_count", 0}};
         j["calls"] = j["calls"].get<int>() + 1;
         j[c.result] = j[c.result].get<int>() + 1;
         j["largest_rlimit_count"] = std::max(j["largest_rlimit_count"].get<unsigned long long>(), c.rlimit);
@@ -120,156 +121,290 @@ std::vector<nm> offsets(nm slack, const Template& tp) {
 // Transistor cells
 // ----------------------------------------------------------------------------
 
-Layout solve_cell(const Netlist& netlist, const Template& tp, json& report, std::ostream& log, bool verbose) {
-    PlacementSolve placed = solve_placement(netlist, tp, false);
-    if (placed.optimum_sites == 0) {
-        std::string traps = joined(placed.traps);
-        throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
-                    std::to_string(tp.solver.max_sites) + " sites (" + placed.proof +
-                    (traps.empty() ? "" : "; traps in the unsatisfiable core: " + traps) + ")");
-    }
-    std::vector<StageCount> counts = placed.counts;
-    log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
+struct Chosen {
+    RouteAttempt attempt;
+    Placement placement;
+    CellGeometry geometry;
+    nm offset;
+    int index;
+};
 
+// Placements tried at every width of one stage, and the first that routes
+struct Stage {
+    bool walls = false;
+    std::vector<std::string> forced;
     int tried_placements = 0, tried_offsets = 0;
     json attempts = json::array(), widths = json::array();
-    std::vector<int> undecided;
+    std::vector<int> undecided, tried;
     std::map<std::string, int> reasons;
-    struct Chosen {
-        RouteAttempt attempt;
-        Placement placement;
-        CellGeometry geometry;
-        nm offset;
-        int index;
-    };
-    for (int sites = placed.optimum_sites; sites <= tp.solver.max_sites; ++sites) {
+    std::vector<StageCount> counts;
+};
+
+std::string listed(const std::map<std::string, int>& counted) {
+    std::string text;
+    for (const auto& [name, count] : counted) text += (text.empty() ? "" : ", ") + name + " (" + std::to_string(count) + ")";
+    return text.empty() ? std::string("none") : text;
+}
+
+// Routes the widths from one to another; a route with fewer Metal2 walls,
+// then fewer missing contacts, then less wire is better
+std::optional<std::pair<int, Chosen>> route_widths(const Netlist& netlist, const Template& tp, int from, int to,
+                                                   Stage& st, std::ostream& log, bool verbose) {
+    std::string tag = st.walls ? " with Metal2 walls" : " in Metal1 and poly";
+    for (int sites = from; sites <= to; ++sites) {
+        st.tried.push_back(sites);
         std::optional<Chosen> chosen;
-        Drawer drawer(netlist, tp, sites);
+        Drawer drawer(netlist, tp, sites, st.walls);
         json drawn = json::array();
         std::map<std::string, int> failing, traps;
         int index = 0;
+        std::string out_of_count;
         while (index < tp.solver.placements_per_width) {
-            std::optional<Placement> candidate = drawer.next();
+            std::optional<Placement> candidate;
+            try {
+                candidate = drawer.next();
+            } catch (const OutOfCount& e) {
+                out_of_count = e.what();
+                break;
+            }
             if (!candidate) break;
-            ++tried_placements;
+            ++st.tried_placements;
             ++index;
             drawn.push_back({{"placement", index},
                              {"span_um", to_um(candidate->span)},
-                             {"poly_passes", candidate->poly_passes}});
+                             {"poly_passes", candidate->poly_passes},
+                             {"walls_released", candidate->released}});
             for (const auto& pass : candidate->poly_passes) ++traps[pass];
             nm slack = candidate->width - tp.activ_keepout() - candidate->extent_right;
             for (nm offset : offsets(slack, tp)) {
-                ++tried_offsets;
+                ++st.tried_offsets;
                 CellGeometry geometry = derive_geometry(netlist, *candidate, offset, tp);
+                geometry.metal2_walls = st.walls;
+                geometry.forced_walls = st.forced;
                 auto begin = std::chrono::steady_clock::now();
                 RouteAttempt best = route_cell(geometry, tp);
-                counts.insert(counts.end(), best.counts.begin(), best.counts.end());
-                attempts.push_back(attempt_json(best, sites, index, offset));
-                attempts.back()["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-                if (verbose) log << netlist.cell << ": " << attempts.back().dump() << "\n" << std::flush;
+                st.counts.insert(st.counts.end(), best.counts.begin(), best.counts.end());
+                st.attempts.push_back(attempt_json(best, sites, index, offset));
+                st.attempts.back()["metal2_walls_allowed"] = st.walls;
+                if (best.routed) st.attempts.back()["metal2_walls"] = best.route.walls.size();
+                st.attempts.back()["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+                if (verbose) log << netlist.cell << ": " << st.attempts.back().dump() << "\n" << std::flush;
                 if (!best.routed) {
-                    ++reasons[best.reason];
+                    ++st.reasons[best.reason];
                     for (const auto& net : best.failing_nets) ++failing[net];
                     continue;
                 }
-
-                // The fewest missing contacts, then the least wire, of the
-                // placements drawn at this width
-                bool better = !chosen || best.route.missing_contacts < chosen->attempt.route.missing_contacts ||
-                              (best.route.missing_contacts == chosen->attempt.route.missing_contacts &&
-                               best.route.wire_length < chosen->attempt.route.wire_length);
-                if (better) chosen = Chosen{best, *candidate, geometry, offset, index};
+                auto key = [](const Route& r) {
+                    return std::make_tuple(r.walls.size(), r.missing_contacts, r.wire_length);
+                };
+                if (!chosen || key(best.route) < key(chosen->attempt.route))
+                    chosen = Chosen{best, *candidate, geometry, offset, index};
             }
             if (chosen && chosen->attempt.route.missing_contacts == 0) break;
         }
 
-        // A width whose count ran out with placements left is undecided
-        bool left = false;
-        if (!chosen && !drawer.exhausted()) left = drawer.next().has_value();
-        const auto& drawing = drawer.counts();
-        counts.insert(counts.end(), drawing.begin(), drawing.end());
-        widths.push_back({{"sites", sites},
-                          {"placements_drawn", index},
-                          {"routed", chosen.has_value()},
-                          {"undecided", left},
-                          {"failing_nets", failing},
-                          {"poly_passes", traps},
-                          {"placements", drawn}});
-        if (left) undecided.push_back(sites);
-        if (!chosen) {
-            auto listed = [](const std::map<std::string, int>& counted) {
-                std::string text;
-                for (const auto& [name, count] : counted)
-                    text += (text.empty() ? "" : ", ") + name + " (" + std::to_string(count) + ")";
-                return text.empty() ? std::string("none") : text;
-            };
-            log << netlist.cell << ": no route at " << sites << " sites (" << index << " placements"
-                << (left ? ", width undecided" : ", none left") << "; nets in unsatisfiable cores: " << listed(failing)
-                << "; nets passing a wall only in poly: " << listed(traps) << ")\n";
-            continue;
+        // A width whose count ran out with placements left is undecided, and
+        // so is one where the placement model ran out of its z3 count
+        bool left = !out_of_count.empty();
+        if (!chosen && !left && !drawer.exhausted()) {
+            try {
+                left = drawer.next().has_value();
+            } catch (const OutOfCount& e) {
+                out_of_count = e.what();
+                left = true;
+            }
         }
+        const auto& drawing = drawer.counts();
+        st.counts.insert(st.counts.end(), drawing.begin(), drawing.end());
+        st.widths.push_back({{"sites", sites},
+                             {"metal2_walls_allowed", st.walls},
+                             {"placements_drawn", index},
+                             {"routed", chosen.has_value()},
+                             {"undecided", left},
+                             {"no_placement", index == 0 && !left},
+                             {"placement_out_of_count", out_of_count},
+                             {"failing_nets", failing},
+                             {"poly_passes", traps},
+                             {"placements", drawn}});
+        if (left) st.undecided.push_back(sites);
+        if (chosen) return std::make_pair(sites, *chosen);
+        log << netlist.cell << ": no route" << tag << " at " << sites << " sites (" << index << " placements"
+            << (out_of_count.empty() ? "" : ", the placement model ran out of its count")
+            << (left ? ", width undecided" : ", none left") << "; nets in unsatisfiable cores: " << listed(failing)
+            << "; nets passing a wall only in poly: " << listed(traps) << ")\n";
+    }
+    return std::nullopt;
+}
 
-        const Route& route = chosen->attempt.route;
-        const Placement& candidate = chosen->placement;
-        log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length) << " um\n";
-        json devices = json::array();
-        for (const auto& f : candidate.fingers)
-            devices.push_back({{"name", f.name},
-                               {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
-                               {"w_um", to_um(f.width)},
-                               {"band_limit_um", to_um(tp.band_limit(f.pmos))},
-                               {"position", f.pos},
-                               {"flipped", f.flip},
-                               {"gate_x_um", to_um(f.x + chosen->offset)}});
-        json access = json::object();
-        for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
-        report["placement"] = placement_json(placed);
-        report["transistors"] = candidate.fingers.size();
-        std::string because;
-        if (sites > placed.optimum_sites)
-            because = undecided.empty() ? "no placement routed at " + std::to_string(sites - 1) +
-                                              " sites or below, and none was left undrawn there"
-                                        : "no drawn placement routed at " + std::to_string(sites - 1) +
-                                              " sites or below, and the undecided widths were not finished";
-        report["routing"] = {{"routed_sites", sites},
-                             {"wider_than_placement_because", because},
+json stage_json(const Stage& st) {
+    return {{"metal2_walls_allowed", st.walls},
+            {"widths_tried", st.tried},
+            {"undecided_widths", st.undecided},
+            {"placements_tried", st.tried_placements},
+            {"offsets_tried", st.tried_offsets}};
+}
+
+Layout solve_cell(const Netlist& netlist, const Template& tp, int kit, int least, const std::vector<std::string>& forced,
+                  json& report, std::ostream& log, bool verbose) {
+    // Metal1 and poly first, up to the kit cell's width or the largest width
+    int reference = kit > 0 ? std::min(kit, tp.solver.max_sites) : tp.solver.max_sites;
+    PlacementSolve placed;
+    std::string undecided_placement;
+    try {
+        placed = solve_placement(netlist, tp, false, PlacementScope{reference, false});
+    } catch (const OutOfCount& e) {
+        // Metal1 and poly are undecided, not failed, at these widths
+        undecided_placement = e.what();
+        placed.counts.push_back({"placement width", "unknown", tp.solver.rlimit_placement});
+    }
+    report["placement"] = placement_json(placed);
+    report["placement"]["out_of_count"] = undecided_placement;
+    report["transistors"] = fold(netlist, tp).size();
+    if (!undecided_placement.empty())
+        log << netlist.cell << ": the placement model in Metal1 and poly gave no answer within its count: "
+            << undecided_placement << "\n";
+    else if (placed.optimum_sites > 0)
+        log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
+    else
+        log << netlist.cell << ": no placement in Metal1 and poly up to " << reference << " sites (" << placed.proof
+            << (placed.traps.empty() ? "" : "; traps in the core: " + joined(placed.traps)) << ")\n";
+
+    Stage plain, walled;
+    walled.walls = true;
+    walled.forced = forced;
+    std::optional<std::pair<int, Chosen>> found;
+    if (placed.optimum_sites > 0 && forced.empty())
+        found = route_widths(netlist, tp, std::max(placed.optimum_sites, least), reference, plain, log, verbose);
+
+    // Metal2 walls, only once Metal1 and poly have failed at the reference
+    // width or their placement model gave no answer within its count. The
+    // widths rise from the row span bound, and the first check at each is
+    // the placement model's own: no placement, undecided, or one drawn
+    std::string because;
+    int walled_from = 0;
+    if (!found) {
+        because = !forced.empty() ? "the designer named nets whose walls cross on Metal2 (--metal2-wall)"
+                  : (!undecided_placement.empty()
+                         ? "the placement model in Metal1 and poly gave no answer within its count up to "
+                         : "no placement routed in Metal1 and poly at ") +
+                        std::to_string(reference) + " sites" +
+                        (kit > 0 ? ", the kit cell's width" : ", the largest width tried, with no kit cell named");
+        log << netlist.cell << ": Metal2 walls allowed: " << because << "\n";
+        walled_from = span_bound_sites(netlist, tp);
+        found = route_widths(netlist, tp, std::max(walled_from, least), tp.solver.max_sites, walled, log, verbose);
+        json drawn_at = nullptr;
+        std::vector<int> none, open;
+        for (const auto& w : walled.widths) {
+            if (w["no_placement"].get<bool>()) none.push_back(w["sites"].get<int>());
+            if (w["placements_drawn"].get<int>() > 0 && drawn_at.is_null()) drawn_at = w["sites"];
+            if (w["undecided"].get<bool>() && w["placements_drawn"].get<int>() == 0) open.push_back(w["sites"].get<int>());
+        }
+        report["placement"]["with_metal2_walls"] = {{"row_span_bound_sites", walled_from},
+                                                    {"least_width_drawn", drawn_at},
+                                                    {"widths_without_placement", none},
+                                                    {"widths_undecided_before_a_placement", open}};
+    }
+
+    if (!found && placed.optimum_sites == 0 && undecided_placement.empty() && walled.tried_placements == 0 &&
+        walled.undecided.empty())
+        throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
+                    std::to_string(tp.solver.max_sites) + " sites, even with Metal2 walls (" + placed.proof +
+                    (placed.traps.empty() ? "" : "; traps in the unsatisfiable core: " + joined(placed.traps)) + ")");
+
+    std::vector<StageCount> counts = placed.counts;
+    for (const Stage* st : {&plain, &walled}) counts.insert(counts.end(), st->counts.begin(), st->counts.end());
+    json attempts = plain.attempts, widths = plain.widths;
+    for (const auto& a : walled.attempts) attempts.push_back(a);
+    for (const auto& w : walled.widths) widths.push_back(w);
+    std::vector<int> undecided = plain.undecided;
+    undecided.insert(undecided.end(), walled.undecided.begin(), walled.undecided.end());
+    json stages = json::array({stage_json(plain)});
+    if (!because.empty()) stages.push_back(stage_json(walled));
+
+    if (!found) {
+        std::map<std::string, int> reasons = plain.reasons;
+        for (const auto& [reason, count] : walled.reasons) reasons[reason] += count;
+        std::string why;
+        for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
+        std::string open = joined(undecided);
+        report["routing"] = {{"routed_sites", nullptr},
+                             {"least_width_tried", least > 0 ? json(least) : json(nullptr)},
                              {"undecided_widths", undecided},
-                             {"placements_tried", tried_placements},
-                             {"offsets_tried", tried_offsets},
-                             {"chosen_placement", chosen->index},
-                             {"offset_um", to_um(chosen->offset)},
-                             {"wire_length_um", to_um(route.wire_length)},
-                             {"wire_length_proof", route.wire_proof},
-                             {"wire_length_scope", "the options of the route model at the placement and offset above"},
-                             {"missing_contacts", route.missing_contacts},
-                             {"poly_bars", route.poly_bars},
-                             {"contact_proof", route.contact_proof},
+                             {"stages", stages},
+                             {"metal2_walls_allowed_because", because},
+                             {"placements_tried", plain.tried_placements + walled.tried_placements},
+                             {"offsets_tried", plain.tried_offsets + walled.tried_offsets},
                              {"widths", widths},
                              {"attempts", attempts}};
-        report["devices"] = devices;
-        report["access_points"] = access;
         report["z3"] = counts_json(counts);
-        if (!undecided.empty())
-            log << netlist.cell << ": undecided widths below the routed width: " << joined(undecided) << " sites\n";
-        return transistor_layout(netlist, chosen->geometry, route, tp);
+        throw Unrouted(netlist.cell + ": the cell does not route at any width up to " +
+                           std::to_string(tp.solver.max_sites) + " sites, in Metal1 and poly or with Metal2 walls (" +
+                           std::to_string(plain.tried_placements + walled.tried_placements) + " placements tried" + why +
+                           (open.empty() ? "" : "; undecided widths: " + open) + ")",
+                       report);
     }
-    std::string why;
-    for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
-    std::string open = joined(undecided);
-    report["placement"] = placement_json(placed);
-    report["transistors"] = fold(netlist, tp).size();
-    report["routing"] = {{"routed_sites", nullptr},
+
+    const auto& [sites, chosen] = *found;
+    const Route& route = chosen.attempt.route;
+    const Placement& candidate = chosen.placement;
+    int optimum = placed.optimum_sites;
+    if (!because.empty())
+        for (const auto& w : walled.widths)
+            if (w["placements_drawn"].get<int>() > 0) {
+                optimum = w["sites"].get<int>();
+                break;
+            }
+    log << netlist.cell << ": routed at " << sites << " sites with " << route.walls.size() << " Metal2 walls, wire length "
+        << to_um(route.wire_length) << " um\n";
+    json devices = json::array();
+    for (const auto& f : candidate.fingers)
+        devices.push_back({{"name", f.name},
+                           {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
+                           {"w_um", to_um(f.width)},
+                           {"band_limit_um", to_um(tp.band_limit(f.pmos))},
+                           {"position", f.pos},
+                           {"flipped", f.flip},
+                           {"gate_x_um", to_um(f.x + chosen.offset)}});
+    json access = json::object();
+    for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
+    json walls = json::array();
+    for (const auto& w : route.walls)
+        walls.push_back({{"net", w.net}, {"track_um", to_um(w.x)}, {"via_rows_um", {to_um(w.low), to_um(w.high)}}});
+    std::string wider;
+    if (least > optimum && sites == least)
+        wider = "no width under " + std::to_string(least) + " sites was tried (--min-sites)";
+    else if (sites > optimum)
+        wider = undecided.empty() ? "no placement routed at " + std::to_string(sites - 1) +
+                                        " sites or below, and none was left undrawn there"
+                                  : "no drawn placement routed at " + std::to_string(sites - 1) +
+                                        " sites or below, and the undecided widths were not finished";
+    report["routing"] = {{"routed_sites", sites},
+                         {"least_width_tried", least > 0 ? json(least) : json(nullptr)},
+                         {"wider_than_placement_because", wider},
                          {"undecided_widths", undecided},
-                         {"placements_tried", tried_placements},
-                         {"offsets_tried", tried_offsets},
+                         {"stages", stages},
+                         {"metal2_walls_allowed_because", because},
+                         {"metal2_walls", walls.size()},
+                         {"metal2_wall_proof", route.wall_proof},
+                         {"walls", walls},
+                         {"placements_tried", plain.tried_placements + walled.tried_placements},
+                         {"offsets_tried", plain.tried_offsets + walled.tried_offsets},
+                         {"chosen_placement", chosen.index},
+                         {"offset_um", to_um(chosen.offset)},
+                         {"wire_length_um", to_um(route.wire_length)},
+                         {"wire_length_proof", route.wire_proof},
+                         {"wire_length_scope", "the options of the route model at the placement and offset above"},
+                         {"missing_contacts", route.missing_contacts},
+                         {"poly_bars", route.poly_bars},
+                         {"contact_proof", route.contact_proof},
                          {"widths", widths},
                          {"attempts", attempts}};
+    report["devices"] = devices;
+    report["access_points"] = access;
     report["z3"] = counts_json(counts);
-    throw Unrouted(netlist.cell + ": the cell does not route at any width from " + std::to_string(placed.optimum_sites) +
-                       " up to " + std::to_string(tp.solver.max_sites) + " sites (" + std::to_string(tried_placements) +
-                       " placements and " + std::to_string(tried_offsets) + " offsets tried" + why +
-                       (open.empty() ? "" : "; undecided widths: " + open) + ")",
-                   report);
+    if (!undecided.empty())
+        log << netlist.cell << ": undecided widths below the routed width: " << joined(undecided) << " sites\n";
+    return transistor_layout(netlist, chosen.geometry, route, tp);
 }
 
 }  // namespace
@@ -319,7 +454,21 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
                     log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
                 return 0;
             }
-            layout = solve_cell(netlist, tp, report, log, options.verbose);
+            int kit = 0;
+            if (!options.kit_cell.empty()) {
+                kit = kit_sites(tp, options.kit_cell);
+                report["kit_cell"] = {{"name", options.kit_cell}, {"sites", kit}};
+            }
+            for (const auto& net : options.forced_walls) {
+                bool nmos = false, pmos = false;
+                for (const auto& d : netlist.devices)
+                    if (d.drain == net || d.source == net) (d.pmos ? pmos : nmos) = true;
+                if (!nmos || !pmos || net == tp.kinds.power || net == tp.kinds.ground)
+                    throw Error(options.cell + ": --metal2-wall " + net +
+                                " names no wall net (a signal net with diffusion in both rows)");
+            }
+            if (!options.forced_walls.empty()) report["forced_metal2_walls"] = options.forced_walls;
+            layout = solve_cell(netlist, tp, kit, options.min_sites, options.forced_walls, report, log, options.verbose);
         }
         report["sites"] = layout.width / tp.site_width;
         report["width_um"] = to_um(layout.width);

@@ -45,7 +45,16 @@ void write_lef(const Layout& layout, const Template& tp, const std::string& path
     std::string obs;
     for (const auto& r : layout.rects)
         if (r.layer == Layer::metal1 && !ports.count(r.net)) obs += rect_line(r.rect, "      ");
-    if (!obs.empty()) text += "  OBS\n    LAYER Metal1 ;\n" + obs + "  END\n";
+    // A Metal2 wall is covered on its track by its own Metal2 and no more
+    std::string walls;
+    for (const auto& r : layout.rects)
+        if (r.layer == Layer::metal2) walls += rect_line(r.rect, "      ");
+    if (!obs.empty() || !walls.empty()) {
+        text += "  OBS\n";
+        if (!obs.empty()) text += "    LAYER Metal1 ;\n" + obs;
+        if (!walls.empty()) text += "    LAYER Metal2 ;\n" + walls;
+        text += "  END\n";
+    }
     text += "END " + layout.cell + "\n\nEND LIBRARY\n";
 
     std::ofstream out(path);

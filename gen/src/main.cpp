@@ -27,18 +27,20 @@ int main(int argc, char** argv) {
         else if (arg == "--out") options.out_dir = value();
         else if (arg == "--placement-only") options.placement_only = true;
         else if (arg == "--verbose") options.verbose = true;
-        else if (arg == "--max-sites") {
+        else if (arg == "--kit-cell") options.kit_cell = value();
+        else if (arg == "--metal2-wall") options.forced_walls.push_back(value());
+        else if (arg == "--max-sites" || arg == "--min-sites") {
             std::string text = value();
             char* end = nullptr;
             long sites = std::strtol(text.c_str(), &end, 10);
             if (text.empty() || *end != '\0' || sites < 1) {
-                std::cerr << "vialatch-gen: error: --max-sites needs a whole number of sites, not '" << text << "'\n";
+                std::cerr << "vialatch-gen: error: " << arg << " needs a whole number of sites, not '" << text << "'\n";
                 return 2;
             }
-            options.max_sites = static_cast<int>(sites);
+            (arg == "--max-sites" ? options.max_sites : options.min_sites) = static_cast<int>(sites);
         }
         else {
-            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR] [--placement-only] [--verbose] [--max-sites N]\n";
+            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR] [--placement-only] [--verbose] [--max-sites N] [--min-sites N] [--kit-cell NAME] [--metal2-wall NET]\n";
             return 2;
         }
     }

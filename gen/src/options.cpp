@@ -91,6 +91,9 @@ class Builder {
         via_side_ = tp.rules("V1_c");
         via_end_ = tp.rules("V1_c1");
         half_gate_ = tp.gate_length() / 2;
+        metal2_ = tp.rules("Mn_a") / 2;
+        metal2_end_ = tp.metal2_end();
+        metal2_area_ = to_nm(tp.rules.raw("Mn_d") / tp.rules.raw("Mn_a"));
     }
 
     RouteModel build();
@@ -106,6 +109,8 @@ class Builder {
     void poly_bars();
     void access_elements(const std::string& pin);
     void route_net(const std::string& net);
+    bool wall_net(const std::string& net) const;
+    void metal2_wall(const std::string& net, const std::vector<nm>& xs, const Trunk& low, const Trunk& high);
     int stub(const std::string& net, const std::string& name, const Rect& shape, nm length,
              const std::vector<int>& condition, ItemKind kind);
     void stub_pieces(const std::string& net, const std::string& name, const Attach& a, const Trunk& t,
@@ -119,6 +124,7 @@ class Builder {
     std::vector<std::vector<int>> bars_;  // a bar needs its source column's own pad
     std::vector<std::tuple<std::size_t, nm, int>> pad_halves_;  // element, column, side
     nm m1_, cnt_, endcap_, pad_, via_, via_side_, via_end_, half_gate_;
+    nm metal2_, metal2_end_, metal2_area_;  // half width, Via1 centre to end, least length
 };
 
 int Builder::option(Element& e, ItemKind kind, const std::string& name, std::vector<Piece> pieces, Attach at,
@@ -294,7 +300,12 @@ void Builder::access_elements(const std::string& pin) {
             e.name = "access of " + pin + " at " + std::to_string(to_um(x)) + ", " + std::to_string(to_um(y));
             // Upright, so that landings on neighbouring rows of one track can merge
             Rect upright = box(x, y, via_ + via_side_, via_ + via_end_);
-            int k = option(e, ItemKind::access, e.name, {{Layer::metal1, upright, false}}, Attach{x, upright.y1, upright.y2, y, y}, 0, 0);
+            // The Via1 and its Metal2 that the block's router would draw, so
+            // that a Metal2 wall never takes the track (finding W1)
+            std::vector<Piece> pieces{{Layer::metal1, upright, false},
+                                      {Layer::via1, box(x, y, via_, via_), false, true},
+                                      {Layer::metal2, box(x, y, metal2_, metal2_end_), false, true}};
+            int k = option(e, ItemKind::access, e.name, pieces, Attach{x, upright.y1, upright.y2, y, y}, 0, 0);
             m_.items[k].gives_access = true;
             m_.items[k].access_x = x;
             m_.items[k].access_y = y;
@@ -384,11 +395,15 @@ void Builder::route_net(const std::string& net) {
     for (auto e : members)
         for (std::size_t j = 0; j < elements_[e].at.size(); ++j)
             if (!elements_[e].free[j]) xs.push_back(elements_[e].at[j].x);
+    // A wall net may also reach the Metal2 tracks, for a wall's Via1
+    bool wall = g_.metal2_walls && wall_net(net);
+    if (wall)
+        for (nm t = tp_.track_offset; t < g_.width; t += tp_.track_pitch) xs.push_back(t);
     std::sort(xs.begin(), xs.end());
     xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
     auto index = [&](nm x) { return static_cast<int>(std::lower_bound(xs.begin(), xs.end(), x) - xs.begin()); };
     int n = static_cast<int>(xs.size());
-    int count = 1 + tp_.solver.doglegs;
+    int count = 1 + tp_.solver.doglegs + (wall ? 1 : 0);
     const auto& rows = tp_.rows;
     int levels = static_cast<int>(rows.size());
 
@@ -512,7 +527,7 @@ void Builder::route_net(const std::string& net) {
     // A dogleg joins trunk 0 by a stub in one column that both cover; the
     // stub passes between rows m and m + 1 where one trunk is above m and
     // the other is not
-    for (int k = 1; k < count; ++k) {
+    for (int k = 1; k <= tp_.solver.doglegs; ++k) {
         std::vector<int> between;
         for (int m = 0; m + 1 < levels; ++m) {
             int a = trunks[0].at_least[m + 1], b = trunks[k].at_least[m + 1];
@@ -540,6 +555,109 @@ void Builder::route_net(const std::string& net) {
         m_.logic.at_most(joins);
         for (int j : joins) m_.logic.implies(j, trunks[k].used);
     }
+
+    // The last trunk of a wall net joins trunk 0 only through a Metal2 wall
+    if (wall) metal2_wall(net, xs, trunks[0], trunks[count - 1]);
+}
+
+// A signal net with diffusion terminals in both rows
+bool Builder::wall_net(const std::string& net) const {
+    bool nmos = false, pmos = false;
+    for (const auto& t : g_.terminals)
+        if (t.net == net) (t.pmos ? pmos : nmos) = true;
+    return nmos && pmos && !supply(net);
+}
+
+// ----------------------------------------------------------------------------
+// Metal2 walls: a vertical Metal2 segment on one track, from a Via1 on the
+// lower trunk's row to a Via1 on the upper trunk's row, each Via1 on a wall
+// row of the template and landed on its trunk by Metal1 drawn flat, so that
+// it reaches the rows beside it as little as the enclosures allow
+// ----------------------------------------------------------------------------
+
+void Builder::metal2_wall(const std::string& net, const std::vector<nm>& xs, const Trunk& low, const Trunk& high) {
+    const auto& rows = tp_.rows;
+    int levels = static_cast<int>(rows.size());
+    std::vector<int> via_rows;
+    for (int r = 0; r < levels; ++r)
+        if (std::find(tp_.wall_via_rows.begin(), tp_.wall_via_rows.end(), rows[r].y) != tp_.wall_via_rows.end())
+            via_rows.push_back(r);
+    auto column = [&](nm x) { return static_cast<int>(std::lower_bound(xs.begin(), xs.end(), x) - xs.begin()); };
+
+    // The upper trunk lies above the lower one
+    for (int r = 0; r < levels; ++r) m_.logic.clauses.push_back({neg(high.row[r]), neg(low.at_least[r])});
+
+    // Each Via1 on its row or shifted by the template's step either way
+    nm step = tp_.wall_via_shift();
+    std::vector<nm> shifts{0, step, -step};
+    std::vector<std::vector<int>> shift(2);
+    for (std::size_t end = 0; end < 2; ++end) {
+        for (nm s : shifts)
+            shift[end].push_back(m_.logic.add(net + (end == 0 ? " lower" : " upper") + " Via1 shifted " + std::to_string(to_um(s))));
+        m_.logic.exactly(shift[end]);
+    }
+
+    std::vector<int> tracks;
+    for (nm t = tp_.track_offset; t < g_.width; t += tp_.track_pitch) {
+        int i = column(t);
+        std::string tag = net + " Metal2 wall on track " + std::to_string(to_um(t));
+        int w = m_.logic.add(tag);
+        tracks.push_back(w);
+        m_.logic.implies(w, low.cover[i]);
+        m_.logic.implies(w, high.cover[i]);
+        for (std::size_t end = 0; end < 2; ++end) {
+            const Trunk* trunk = end == 0 ? &low : &high;
+            std::vector<int> on_row{neg(w)};
+            for (int r : via_rows) {
+                on_row.push_back(pos(trunk->row[r]));
+                for (std::size_t k = 0; k < shifts.size(); ++k) {
+                    nm y = rows[r].y + shifts[k];
+                    Item landing;
+                    landing.kind = ItemKind::wall;
+                    landing.net = net;
+                    landing.name = tag + (end == 0 ? " lower" : " upper") + " Via1 on row " + std::to_string(to_um(rows[r].y)) +
+                                   " shifted " + std::to_string(to_um(shifts[k]));
+                    landing.pieces.push_back({Layer::metal1, box(t, y, via_ + via_end_, via_ + via_side_), false});
+                    landing.pieces.push_back({Layer::via1, box(t, y, via_, via_), false});
+                    landing.pieces.push_back({Layer::metal2, box(t, y, metal2_, metal2_end_), false});
+                    landing.var = m_.logic.add(landing.name);
+                    landing.condition = {pos(w), pos(trunk->row[r]), pos(shift[end][k])};
+                    m_.logic.define_and(landing.var, landing.condition);
+                    m_.items.push_back(landing);
+                }
+            }
+            m_.logic.clauses.push_back(on_row);
+        }
+        // The Metal2 between the Via1 rows; the ends around the vias come
+        // with the landings, and a short wall is lengthened to Mn.d
+        for (int a : via_rows)
+            for (int b : via_rows) {
+                if (rows[b].y <= rows[a].y) continue;
+                nm bottom = rows[a].y, top = rows[b].y;
+                nm short_by = metal2_area_ - (top - bottom);
+                if (short_by > 0) {
+                    nm grid = to_nm(tp_.rules.raw("grid"));
+                    nm each = (short_by / 2 + grid - 1) / grid * grid;
+                    bottom -= each;
+                    top += each;
+                }
+                Item segment;
+                segment.kind = ItemKind::wall;
+                segment.net = net;
+                segment.name = tag + " Metal2 from " + std::to_string(to_um(rows[a].y)) + " to " + std::to_string(to_um(rows[b].y));
+                segment.pieces.push_back({Layer::metal2, Rect{t - metal2_, bottom, t + metal2_, top}, false});
+                segment.length = rows[b].y - rows[a].y;
+                segment.var = m_.logic.add(segment.name);
+                segment.condition = {pos(w), pos(low.row[a]), pos(high.row[b])};
+                m_.logic.define_and(segment.var, segment.condition);
+                m_.items.push_back(segment);
+            }
+    }
+    m_.logic.at_most(tracks);
+    m_.logic.define_or(high.used, tracks);
+    m_.walls.push_back({net, high.used});
+    if (std::find(g_.forced_walls.begin(), g_.forced_walls.end(), net) != g_.forced_walls.end())
+        m_.logic.clauses.push_back({pos(high.used)});
 }
 
 RouteModel Builder::build() {

@@ -173,7 +173,8 @@ struct Model {
     std::vector<z3::expr> pos, x, flip, pad, left, right, absent_left, absent_right;
     std::vector<std::string> nets, walls;
     std::map<std::string, z3::expr> lo, hi, crossing;
-    z3::expr span;
+    std::map<std::string, z3::expr> released;  // the wall moves to Metal2
+    z3::expr span, released_count;
 
     // One assumed literal for each net and wall, so that an unsatisfiable
     // check names the traps of its core
@@ -181,7 +182,7 @@ struct Model {
     std::vector<std::string> traps;
     z3::expr_vector passes;  // a net passes a wall in poly
 
-    explicit Model(z3::context& c) : ctx(c), span(c.int_val(0)), guards(c), passes(c) {}
+    explicit Model(z3::context& c) : ctx(c), span(c.int_val(0)), released_count(c.int_val(0)), guards(c), passes(c) {}
 
     z3::check_result check(z3::solver& s, const std::string& cell, const std::string& stage, unsigned rlimit,
                            std::vector<StageCount>& counts) const {
@@ -210,7 +211,7 @@ std::pair<nm, nm> legal_rows(const Template& tp, const Finger& f) {
 }
 
 void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Template& tp, nm width,
-           const std::set<std::string>& plain) {
+           const std::set<std::string>& plain, bool walls) {
     Pitches p = pitches(tp);
     Steps u(tp);
     z3::context& ctx = m.ctx;
@@ -289,14 +290,20 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         m.absent_right.push_back(absent_right[i].empty() ? ctx.bool_val(false) : z3::mk_or(absent_right[i]));
     }
 
-    // Chain bound on each row's span, implied by the pitches above
+    // Chain bound on each row's span, implied by the pitches above; some
+    // finger is last, which the orders imply too but which spares z3 a
+    // pigeonhole proof where no finger can be last
     for (bool row : {false, true}) {
         nm span = row_span_bound(fingers, row, p, plain);
         int count = 0;
         for (const auto& f : fingers) count += f.pmos == row;
+        z3::expr_vector last(ctx);
         for (std::size_t i = 0; i < n; ++i)
-            if (fingers[i].pmos == row)
+            if (fingers[i].pmos == row) {
                 s.add(z3::implies(m.pos[i] == count - 1, m.x[i] >= u.steps(p.edge + span, "row span")));
+                last.push_back(m.pos[i] == count - 1);
+            }
+        if (count > 0) s.add(z3::mk_or(last));
     }
 
     // Mirror image: one order of two fingers that have no twin; every rule
@@ -381,8 +388,15 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
     for (const auto& net : m.nets)
         if (diffusion_rows[net].size() == 2) m.walls.push_back(net);
 
+    // A wall released to Metal2 keeps none of the rules below
+    for (const auto& wall : m.walls) {
+        z3::expr moved = walls ? ctx.bool_const(("metal2_" + wall).c_str()) : ctx.bool_val(false);
+        m.released.emplace(wall, moved);
+        m.released_count = m.released_count + z3::ite(moved, ctx.int_val(1), ctx.int_val(0));
+    }
     for (const auto& wall : m.walls) {
         z3::expr crossing = ctx.int_const(("crossing_" + wall).c_str());
+        z3::expr kept = !m.released.at(wall);
         bounded(crossing);
         z3::expr_vector at(ctx);
         for (std::size_t i = 0; i < n; ++i)
@@ -391,18 +405,19 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
                 if (mine.is_false()) continue;
                 at.push_back(mine && present(i, right) && crossing == contact_at(i, right));
             }
-        s.add(z3::mk_or(at));
+        s.add(z3::implies(kept, z3::mk_or(at)));
 
         // Contacts of other nets stay clear of the wall's Metal1
         for (std::size_t i = 0; i < n; ++i)
             for (bool right : {false, true})
-                s.add(z3::implies(present(i, right) && !is_net(i, right, wall),
+                s.add(z3::implies(kept && present(i, right) && !is_net(i, right, wall),
                                   apart(contact_at(i, right), crossing, u.wall)));
         m.crossing.emplace(wall, crossing);
     }
     for (std::size_t a = 0; a < m.walls.size(); ++a)
         for (std::size_t b = a + 1; b < m.walls.size(); ++b)
-            s.add(apart(m.crossing.at(m.walls[a]), m.crossing.at(m.walls[b]), u.wall));
+            s.add(z3::implies(!m.released.at(m.walls[a]) && !m.released.at(m.walls[b]),
+                              apart(m.crossing.at(m.walls[a]), m.crossing.at(m.walls[b]), u.wall)));
 
     // A net with terminals on both sides of a wall passes it in poly, between
     // two of its gates with no gate of another net between them
@@ -432,7 +447,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
                         if (fingers[k].gate != net) clear.push_back(!(m.x[i] < m.x[k] && m.x[k] < m.x[j]));
                     passes.push_back(z3::mk_and(clear));
                 }
-            z3::expr trapped = m.lo.at(net) < c && m.hi.at(net) > c;
+            z3::expr trapped = !m.released.at(wall) && m.lo.at(net) < c && m.hi.at(net) > c;
             m.passes.push_back(trapped);
             z3::expr guard = ctx.bool_const(("trap " + net + " behind " + wall).c_str());
             m.guards.push_back(guard);
@@ -468,7 +483,8 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         }
     for (std::size_t i = 0; i < n; ++i)
         for (const auto& wall : m.walls)
-            if (fingers[i].gate != wall) s.add(apart(m.pad[i], m.crossing.at(wall), u.wall));
+            if (fingers[i].gate != wall)
+                s.add(z3::implies(!m.released.at(wall), apart(m.pad[i], m.crossing.at(wall), u.wall)));
 
     // ------------------------------------------------------------------------
     // Density rule
@@ -533,7 +549,10 @@ Placement extract(const Model& m, const z3::model& model, const std::vector<Fing
             if (f.pmos == h.pmos && h.pos == f.pos + 1 && f.right() == h.left() && !plain.count(f.right()))
                 f.shared_contact = value(m.right[i]);
         }
-    for (const auto& [wall, c] : m.crossing) out.crossings[wall] = value(c);
+    for (const auto& [wall, c] : m.crossing) {
+        if (model.eval(m.released.at(wall), true).is_true()) out.released.push_back(wall);
+        else out.crossings[wall] = value(c);
+    }
 
     // Shift to the left edge; every rule is kept under a shift
     Pitches p = pitches(tp);
@@ -612,13 +631,14 @@ struct Drawer::State {
     bool poly_first = true;
     std::vector<z3::expr> blocks;
 
-    State(const Netlist& n, const Template& t, int s)
+    State(const Netlist& n, const Template& t, int s, bool walls)
         : netlist(n), tp(t), sites(s), fingers(fold(n, t)), solver(ctx), model(ctx) {
         auto list = plain_nets(netlist, fingers);
         plain.insert(list.begin(), list.end());
         configure(solver, tp.solver.rlimit_placement, tp.solver.seed);
-        build(model, solver, fingers, tp, sites * tp.site_width, plain);
-        stage = "placement drawing at " + std::to_string(sites) + " sites";
+        build(model, solver, fingers, tp, sites * tp.site_width, plain, walls);
+        stage = std::string(walls ? "placement drawing with Metal2 walls" : "placement drawing") + " at " +
+                std::to_string(sites) + " sites";
         solver.push();
         if (!model.passes.empty()) solver.add(!z3::mk_or(model.passes));
     }
@@ -637,8 +657,8 @@ struct Drawer::State {
     long long steps(nm value) const { return value / to_nm(tp.rules.raw("grid")); }
 };
 
-Drawer::Drawer(const Netlist& netlist, const Template& tp, int sites)
-    : state_(std::make_unique<State>(netlist, tp, sites)) {}
+Drawer::Drawer(const Netlist& netlist, const Template& tp, int sites, bool walls)
+    : state_(std::make_unique<State>(netlist, tp, sites, walls)) {}
 Drawer::~Drawer() = default;
 bool Drawer::exhausted() const { return state_->done; }
 const std::vector<StageCount>& Drawer::counts() const { return state_->counts; }
@@ -710,9 +730,9 @@ std::optional<Placement> Drawer::next() {
 // Solving
 // ----------------------------------------------------------------------------
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites) {
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites, bool walls) {
     PlacementSolve out;
-    Drawer drawer(netlist, tp, sites);
+    Drawer drawer(netlist, tp, sites, walls);
     while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
         auto placed = drawer.next();
         if (!placed) break;
@@ -723,21 +743,32 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int s
     return out;
 }
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate) {
+int span_bound_sites(const Netlist& netlist, const Template& tp) {
     auto fingers = fold(netlist, tp);
     auto plain_list = plain_nets(netlist, fingers);
     std::set<std::string> plain(plain_list.begin(), plain_list.end());
     Pitches p = pitches(tp);
-
     nm longest = 0;
     for (bool row : {false, true}) {
         nm count = 0;
         for (const auto& f : fingers) count += f.pmos == row;
         if (count) longest = std::max(longest, 2 * p.edge + row_span_bound(fingers, row, p, plain));
     }
-    int lower = static_cast<int>((longest + tp.site_width - 1) / tp.site_width);
+    return static_cast<int>((longest + tp.site_width - 1) / tp.site_width);
+}
+
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate, PlacementScope scope) {
+    auto fingers = fold(netlist, tp);
+    auto plain_list = plain_nets(netlist, fingers);
+    std::set<std::string> plain(plain_list.begin(), plain_list.end());
+    int largest = scope.largest > 0 ? std::min(scope.largest, tp.solver.max_sites) : tp.solver.max_sites;
+    std::string where = largest == tp.solver.max_sites ? " sites, the template's largest width" : " sites, the largest width tried";
+    std::string with = scope.walls ? " with Metal2 walls" : "";
+
+    int lower = span_bound_sites(netlist, tp);
 
     PlacementSolve out;
+    out.largest = largest;
     auto feasible = [&](int sites) {
         z3::context ctx;
         z3::solver s(ctx);
@@ -746,14 +777,14 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
         minimal.set("core.minimize", true);
         s.set(minimal);
         Model m(ctx);
-        build(m, s, fingers, tp, sites * tp.site_width, plain);
-        bool sat = m.check(s, netlist.cell, "placement width " + std::to_string(sites) + " sites",
-                           tp.solver.rlimit_placement, out.counts) == z3::sat;
+        build(m, s, fingers, tp, sites * tp.site_width, plain, scope.walls);
+        std::string stage = "placement width" + with + " " + std::to_string(sites) + " sites";
+        bool sat = m.check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) == z3::sat;
         if (!sat) out.traps = m.core(s);
         return sat;
     };
 
-    if (lower > tp.solver.max_sites) {
+    if (lower > largest) {
         out.proof = "the row span bound alone needs " + std::to_string(lower) + " sites";
         return out;
     }
@@ -761,22 +792,23 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
         throw Error(netlist.cell + ": the placement model found a width below its own lower bound");
 
     // A wall can trap a net at every width, so the largest width is tried first
-    if (!feasible(tp.solver.max_sites)) {
-        out.proof = "unsat at " + std::to_string(tp.solver.max_sites) + " sites, the template's largest width";
+    if (!feasible(largest)) {
+        out.proof = "unsat at " + std::to_string(largest) + where;
         return out;
     }
-    for (int sites = lower; sites <= tp.solver.max_sites; ++sites) {
+    for (int sites = lower; sites <= largest; ++sites) {
         if (!feasible(sites)) continue;
         out.optimum_sites = sites;
         out.proof = sites > 1 ? "unsat at " + std::to_string(sites - 1) + " sites" : "one site is the least width";
+
         if (!enumerate) return out;
-        auto drawn = solve_placement(netlist, tp, sites);
+        auto drawn = solve_placement(netlist, tp, sites, scope.walls);
         out.candidates = drawn.candidates;
         out.exhausted = drawn.exhausted;
         out.counts.insert(out.counts.end(), drawn.counts.begin(), drawn.counts.end());
         return out;
     }
-    throw Error(netlist.cell + ": the placement model is unsatisfiable below the template's largest width but "
+    throw Error(netlist.cell + ": the placement model is unsatisfiable below its largest width but "
                 "satisfiable at it, with no width found between");
 }
 

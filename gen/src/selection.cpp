@@ -120,7 +120,15 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
     for (const auto& [net, g] : guards) s.add(g);
     z3::model best = s.get_model();
 
-    // Objective terms: contacts left out, then wire length
+    // Objective terms: Metal2 walls, then contacts left out, then wire length
+    auto wall_terms = [&](std::vector<int>& coeffs) {
+        z3::expr_vector es(ctx);
+        for (const auto& [net, v] : model.walls) {
+            es.push_back(var[v]);
+            coeffs.push_back(1);
+        }
+        return es;
+    };
     auto terms = [&](bool contacts, std::vector<int>& coeffs) {
         z3::expr_vector es(ctx);
         for (const auto& item : model.items) {
@@ -158,9 +166,11 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
         return high;
     };
 
-    std::vector<int> missing_coeffs, wire_coeffs;
+    std::vector<int> wall_coeffs, missing_coeffs, wire_coeffs;
+    z3::expr_vector walls_used = wall_terms(wall_coeffs);
     z3::expr_vector missing_terms = terms(true, missing_coeffs);
     z3::expr_vector wire_terms = terms(false, wire_coeffs);
+    long long walls = minimise("Metal2 walls", walls_used, wall_coeffs);
     long long missing = minimise("contacts", missing_terms, missing_coeffs);
     long long wire = minimise("wire length", wire_terms, wire_coeffs);
 
@@ -169,9 +179,50 @@ RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry,
     for (const auto& item : model.items) {
         if (item.dropped || !best.eval(var[item.var], true).is_true()) continue;
         if (item.kind == ItemKind::bar) ++route.poly_bars;
-        for (const auto& p : item.pieces) route.shapes.push_back({p.layer, p.rect, item.net});
+        for (const auto& p : item.pieces)
+            if (!p.access) route.shapes.push_back({p.layer, p.rect, item.net});
         if (item.gives_access) route.access.push_back({item.net, item.access_x, item.access_y});
     }
+    // A wall's Metal2 pieces, all on its track, drawn as one rectangle
+    std::map<std::string, Rect> metal2;
+    std::vector<NetRect> kept;
+    for (const auto& s : route.shapes) {
+        if (s.layer != Layer::metal2) {
+            kept.push_back(s);
+            continue;
+        }
+        auto found = metal2.find(s.net);
+        if (found == metal2.end()) {
+            metal2[s.net] = s.rect;
+            continue;
+        }
+        Rect& r = found->second;
+        if (r.x1 != s.rect.x1 || r.x2 != s.rect.x2)
+            throw Error(geometry.cell + ": the Metal2 of net " + s.net + " lies on more than one track");
+        r.y1 = std::min(r.y1, s.rect.y1);
+        r.y2 = std::max(r.y2, s.rect.y2);
+    }
+    for (const auto& [net, r] : metal2) {
+        kept.push_back({Layer::metal2, r, net});
+        Metal2Wall w;
+        w.net = net;
+        w.x = (r.x1 + r.x2) / 2;
+        w.low = r.y2;
+        for (const auto& v : kept)
+            if (v.layer == Layer::via1 && v.net == net) {
+                nm y = (v.rect.y1 + v.rect.y2) / 2;
+                w.low = std::min(w.low, y);
+                w.high = std::max(w.high, y);
+            }
+        route.walls.push_back(w);
+    }
+    route.shapes = kept;
+    if (static_cast<long long>(route.walls.size()) != walls)
+        throw Error(geometry.cell + ": the route holds " + std::to_string(route.walls.size()) +
+                    " Metal2 segments for " + std::to_string(walls) + " Metal2 walls");
+    route.wall_proof = model.walls.empty() ? "no net may take a Metal2 wall"
+                       : walls == 0        ? "no Metal2 wall"
+                                           : "unsat at " + std::to_string(walls - 1) + " Metal2 walls";
     route.wire_length = wire;
     route.missing_contacts = static_cast<int>(missing);
     route.contact_proof = missing == 0 ? "no contact is missing" : "unsat at " + std::to_string(missing - 1) + " missing contacts";

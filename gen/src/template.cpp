@@ -8,6 +8,7 @@
 
 #include <cstdlib>
 #include <fstream>
+#include <algorithm>
 #include <regex>
 #include <sstream>
 
@@ -61,6 +62,29 @@ static Rules read_rules(const std::string& path) {
     for (const auto& [key, value] : data["drc_rules"].items())
         if (value.is_number()) rules.values[key] = value.get<double>();
     return rules;
+}
+
+// Rules that the rule file leaves out but the kit's full deck names in its
+// messages, such as "M2.c1 ... = 0.05"; only the rules the template names
+// are taken, and a rule of the file is never replaced
+static void read_deck(Rules& rules, const std::string& path, const std::vector<std::string>& wanted) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read the kit rule deck " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    std::string body = text.str();
+    static const std::regex entry(R"re(\.output\("([A-Za-z0-9]+)\.([A-Za-z0-9_]+)",\s*"[^"]*=\s*([0-9]+(?:\.[0-9]+)?)[^"0-9]*"\))re");
+    std::map<std::string, double> found;
+    for (auto it = std::sregex_iterator(body.begin(), body.end(), entry); it != std::sregex_iterator(); ++it)
+        found[(*it)[1].str() + "." + (*it)[2].str()] = std::stod((*it)[3]);
+    for (const auto& name : wanted) {
+        auto it = found.find(name);
+        if (it == found.end()) throw Error("the kit rule deck " + path + " gives no value for rule " + name);
+        std::string key = name;
+        std::replace(key.begin(), key.end(), '.', '_');
+        if (rules.values.count(key)) throw Error("the kit rule " + name + " is in the rule file already; the template need not take it from the deck");
+        rules.values[key] = it->second;
+    }
 }
 
 static Layers read_layers(const std::string& path) {
@@ -131,7 +155,10 @@ Template read_template(const std::string& path) {
     try {
         const auto& kit = need(t, "kit", "");
         tp.rules = read_rules(expand_path(need(kit, "rules", "kit.")));
+        read_deck(tp.rules, expand_path(need(kit, "deck", "kit.")),
+                  need(kit, "deck_rules", "kit.").get<std::vector<std::string>>());
         tp.layers = read_layers(expand_path(need(kit, "layers", "kit.")));
+        tp.kit_lef = expand_path(need(kit, "cell_lef", "kit."));
         tp.kinds.nmos = need(kit, "nmos", "kit.");
         tp.kinds.pmos = need(kit, "pmos", "kit.");
         tp.kinds.nmos_length = tp.rules(need(kit, "nmos_length_rule", "kit."));
@@ -185,6 +212,11 @@ Template read_template(const std::string& path) {
         const auto& tracks = need(t, "tracks", "");
         tp.track_offset = um(tracks, "offset", "tracks.");
         tp.track_pitch = um(tracks, "pitch", "tracks.");
+        if (tp.track_pitch <= 0) throw Error("the template's tracks.pitch is not positive");
+
+        const auto& wall = need(t, "metal2_wall", "");
+        for (const auto& y : need(wall, "via_rows", "metal2_wall.")) tp.wall_via_rows.push_back(to_nm(y.get<double>()));
+        tp.rail_metal2_reach = um(wall, "rail_metal2_reach", "metal2_wall.");
 
         const auto& tap = need(t, "tap", "");
         tp.tap_cell = need(tap, "cell", "tap.");
@@ -217,7 +249,7 @@ Template read_template(const std::string& path) {
     // Rules the generator needs, so that a missing one fails before any solve
     for (const char* name : {"Act_b", "Act_d", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e", "Cnt_a", "Cnt_b",
                              "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a",
-                             "V1_c", "V1_c1", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
+                             "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c", "M2_c1", "Mn_d", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
         tp.rules.raw(name);
     // Split gates: two cut ends of Gat.a poly, Gat.b apart, each Gat.d from
     // its band, and each stripe still Gat.c past its diffusion
@@ -228,10 +260,61 @@ Template read_template(const std::string& path) {
     tp.split_gates = high_top + tp.rules("Gat_d") <= tp.pmos_bottom && low_top >= tp.nmos_top + tp.rules("Gat_c") &&
                      high_bottom <= tp.pmos_bottom - tp.rules("Gat_c");
 
+    // A wall's Via1 rows: each a template row, its Metal1 landing M1.b from
+    // the rails (finding W2) and its Metal2 Mn.b from what a rail's via
+    // stack leaves (finding W3)
+    for (nm y : tp.wall_via_rows) {
+        bool row = std::any_of(tp.rows.begin(), tp.rows.end(), [&](const Row& r) { return r.y == y; });
+        std::string at = "the template's Metal2 wall Via1 row " + std::to_string(to_um(y));
+        if (!row) throw Error(at + " is not a template row");
+        nm landing = tp.rules("V1_a") / 2 + tp.rules("V1_c") + tp.wall_via_shift();
+        nm rail = tp.rail_width / 2;
+        if (y - landing - rail < tp.rules("M1_b") || tp.height - rail - (y + landing) < tp.rules("M1_b"))
+            throw Error(at + " brings its Metal1 landing within M1.b of a rail");
+        nm metal2 = tp.metal2_end() + tp.wall_via_shift();
+        if (y - metal2 - tp.rail_metal2_reach < tp.rules("Mn_b") ||
+            tp.height - tp.rail_metal2_reach - (y + metal2) < tp.rules("Mn_b"))
+            throw Error(at + " brings its Metal2 within Mn.b of the Metal2 of a rail's via stack");
+    }
+    if (tp.rules("Mn_a") < tp.rules("V1_a") + 2 * tp.rules("Mn_c"))
+        throw Error("a Metal2 wall of width Mn.a does not enclose its Via1 by Mn.c");
+
     for (const char* name : {"Activ.drawing", "GatPoly.drawing", "Cont.drawing", "Metal1.drawing", "Metal1.pin",
-                             "Metal1.text", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"})
+                             "Metal1.text", "Via1.drawing", "Metal2.drawing", "pSD.drawing", "NWell.drawing", "prBoundary.boundary"})
         tp.layers(name);
     return tp;
+}
+
+// ----------------------------------------------------------------------------
+// Kit cell widths
+// ----------------------------------------------------------------------------
+
+int kit_sites(const Template& tp, const std::string& cell) {
+    std::ifstream in(tp.kit_lef);
+    if (!in) throw Error("cannot read the kit cell LEF " + tp.kit_lef);
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        std::string first, name;
+        words >> first;
+        if (first == "MACRO") {
+            words >> name;
+            inside = name == cell;
+            continue;
+        }
+        if (!inside || first != "SIZE") continue;
+        double width = 0, height = 0;
+        std::string by;
+        if (!(words >> width >> by >> height) || by != "BY")
+            throw Error("the kit cell LEF " + tp.kit_lef + " gives no readable SIZE for " + cell);
+        nm w = to_nm(width);
+        if (w <= 0 || w % tp.site_width != 0)
+            throw Error("the kit cell " + cell + " is " + std::to_string(width) + " um wide, not a whole number of " +
+                        std::to_string(to_um(tp.site_width)) + " um sites");
+        return static_cast<int>(w / tp.site_width);
+    }
+    throw Error("the kit cell LEF " + tp.kit_lef + " has no cell " + cell);
 }
 
 }  // namespace vialatch

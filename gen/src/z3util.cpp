@@ -50,7 +50,7 @@ static z3::check_result checked(Checker& checker, const std::string& cell, const
     std::string word = result == z3::sat ? "sat" : result == z3::unsat ? "unsat" : "unknown";
     counts.push_back({stage, word, used});
     if (result == z3::unknown)
-        throw Error(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
+        throw OutOfCount(cell + ": z3 gave no answer in stage " + stage + " within rlimit " + std::to_string(rlimit) +
                     " (count " + std::to_string(used) + ", reason: " + reason(checker) + ")");
     return result;
 }

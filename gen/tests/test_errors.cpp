@@ -370,7 +370,9 @@ TEST(RunErrors, TemplateErrorsNameTheCell) {
 }
 
 // A cell that routes at no width leaves no layout, and its report gives each
-// width tried with the nets of the routing cores
+// width tried with the nets of the routing cores: first in Metal1 and poly,
+// then with Metal2 walls, whose placement optimum is lower here because
+// moved walls trap no net
 TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     Scratch scratch;
     std::string name = "case_split_stacks";
@@ -379,7 +381,8 @@ TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     settings["solver"]["max_sites"] = 4;
     auto result = generate(scratch, root + "/tests/cases/placement/" + name + ".spice", template_copy(scratch, settings), name);
     EXPECT_EQ(result.status, 1);
-    EXPECT_NE(result.message.find(name + ": the cell does not route at any width from 4 up to 4 sites"), std::string::npos)
+    EXPECT_NE(result.message.find(name + ": the cell does not route at any width up to 4 sites, in Metal1 and poly or "
+                                          "with Metal2 walls"), std::string::npos)
         << result.message;
     auto files = outputs(scratch.out(), name);
     EXPECT_FALSE(fs::exists(files[0]));
@@ -387,12 +390,24 @@ TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     ASSERT_TRUE(fs::exists(files[2]));
     json report = load_json(files[2].string());
     EXPECT_TRUE(report["routing"]["routed_sites"].is_null());
-    ASSERT_EQ(report["routing"]["widths"].size(), 1u);
+    ASSERT_EQ(report["routing"]["widths"].size(), 3u);
     const json& width = report["routing"]["widths"][0];
     EXPECT_EQ(width["sites"], 4);
+    EXPECT_FALSE(width["metal2_walls_allowed"].get<bool>());
     EXPECT_FALSE(width["routed"].get<bool>());
     EXPECT_FALSE(width["undecided"].get<bool>());
     EXPECT_FALSE(width["failing_nets"].empty());
+    EXPECT_EQ(report["placement"]["optimum_sites"], 4);
+    EXPECT_EQ(report["placement"]["with_metal2_walls"]["row_span_bound_sites"], 3);
+    EXPECT_EQ(report["placement"]["with_metal2_walls"]["least_width_drawn"], 3);
+    for (int k : {1, 2}) {
+        const json& walled = report["routing"]["widths"][k];
+        EXPECT_EQ(walled["sites"], 2 + k);
+        EXPECT_TRUE(walled["metal2_walls_allowed"].get<bool>());
+        EXPECT_FALSE(walled["routed"].get<bool>());
+    }
+    EXPECT_NE(report["routing"]["metal2_walls_allowed_because"].get<std::string>().find("largest width tried"),
+              std::string::npos);
 }
 
 // Drawing counts: one is the least, and a missing or garbled value fails

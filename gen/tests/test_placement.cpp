@@ -457,11 +457,13 @@ TEST(PlacementRules, DensityRuleWidensWithTwoRows) {
     auto three = edited_template(scratch, [](json& t) {
         t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 1.44}, {"band", "gap"}},
                                  json{{"y", 2.46}, {"band", "pmos"}}});
+        t["metal2_wall"]["via_rows"] = json::array({1.44});
     });
     EXPECT_EQ(vialatch::solve_placement(aoi, three, false).optimum_sites, 6);
 
     auto two = edited_template(scratch, [](json& t) {
         t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 2.46}, {"band", "pmos"}}});
+        t["metal2_wall"]["via_rows"] = json::array();
     });
     EXPECT_EQ(vialatch::solve_placement(aoi, two, false).optimum_sites, 7);
 }

@@ -30,6 +30,11 @@ struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// z3 gave no answer within its count
+struct OutOfCount : Error {
+    using Error::Error;
+};
+
 // ----------------------------------------------------------------------------
 // Rectangles
 // ----------------------------------------------------------------------------

@@ -40,6 +40,7 @@ struct Placement {
     nm span = 0;                           // total net span
     std::map<std::string, nm> crossings;   // wall net to its crossing column
     std::vector<std::string> poly_passes;  // nets that pass a wall only in poly
+    std::vector<std::string> released;     // wall nets whose walls the rules let go to Metal2
 };
 
 // Figures of one z3 stage
@@ -49,8 +50,15 @@ struct StageCount {
     unsigned long long rlimit = 0;
 };
 
+// Widths and walls a placement solve may use
+struct PlacementScope {
+    int largest = 0;      // widest width tried; the template's largest when 0
+    bool walls = false;   // wall nets may move their walls to Metal2
+};
+
 struct PlacementSolve {
     int optimum_sites = 0;              // 0 when no width up to the largest holds a placement
+    int largest = 0;                    // widest width tried
     std::string proof;
     std::vector<Placement> candidates;  // drawn at one width
     bool exhausted = false;             // no placement is left at that width
@@ -59,6 +67,9 @@ struct PlacementSolve {
 };
 
 std::vector<Finger> fold(const Netlist& netlist, const Template& tp);
+
+// Least width that the row span bound allows
+int span_bound_sites(const Netlist& netlist, const Template& tp);
 
 // Pitch rules between neighbouring gates of one row
 struct Pitches {
@@ -76,7 +87,7 @@ bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width);
 // net span, each blocked before the next
 class Drawer {
   public:
-    Drawer(const Netlist& netlist, const Template& tp, int sites);
+    Drawer(const Netlist& netlist, const Template& tp, int sites, bool walls = false);
     ~Drawer();
     std::optional<Placement> next();
     bool exhausted() const;
@@ -87,7 +98,8 @@ class Drawer {
     std::unique_ptr<State> state_;
 };
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites);
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true);
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites, bool walls = false);
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true,
+                               PlacementScope scope = {});
 
 }  // namespace vialatch

@@ -18,6 +18,7 @@ struct Piece {
     Layer layer = Layer::metal1;
     Rect rect;
     bool on_poly = false;  // a contact on a gate pad rather than on Activ
+    bool access = false;   // the Via1 and Metal2 of an access point: modelled, never drawn
 };
 
 // Two shapes of different nets that touch are a short
@@ -58,7 +59,7 @@ struct Logic {
 // Items: options of parts, and the stubs and segments they fix
 // ----------------------------------------------------------------------------
 
-enum class ItemKind { contact, strap, pad, bar, segment, stub, access, join };
+enum class ItemKind { contact, strap, pad, bar, segment, stub, access, join, wall };
 
 struct Item {
     ItemKind kind = ItemKind::contact;
@@ -89,6 +90,7 @@ struct RouteModel {
     std::vector<NetRect> fixed;  // rails, Activ and stripes
     ModelCounts counts;
     std::vector<std::string> failures;  // parts left with no legal option
+    std::vector<std::pair<std::string, int>> walls;  // wall net and the variable of its Metal2 wall
 };
 
 // Option building: parts, options, stubs, segments and their structure

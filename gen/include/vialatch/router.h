@@ -13,7 +13,7 @@
 
 namespace vialatch {
 
-enum class Layer { activ, poly, cont, metal1, psd, nwell };
+enum class Layer { activ, poly, cont, metal1, via1, metal2, psd, nwell };
 
 struct NetRect {
     Layer layer = Layer::metal1;
@@ -49,6 +49,8 @@ struct CellGeometry {
     std::vector<Terminal> terminals;
     std::map<nm, GateColumn> gate_columns;
     std::vector<std::string> nets, pins;
+    bool metal2_walls = false;  // wall nets may cross the gap on Metal2
+    std::vector<std::string> forced_walls;  // wall nets that must cross on Metal2
 };
 
 CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement, nm offset, const Template& tp);
@@ -58,12 +60,20 @@ struct AccessPoint {
     nm x = 0, y = 0;
 };
 
+// A wall net's crossing of the gap on a Metal2 track
+struct Metal2Wall {
+    std::string net;
+    nm x = 0, low = 0, high = 0;  // track and the two Via1 centres
+};
+
 struct Route {
-    std::vector<NetRect> shapes;  // Metal1, poly and contacts chosen by the model
+    std::vector<NetRect> shapes;  // Metal1, poly, contacts, Via1 and Metal2 chosen by the model
     std::vector<AccessPoint> access;
     nm wire_length = 0;
     int missing_contacts = 0;
     int poly_bars = 0;
+    std::vector<Metal2Wall> walls;
+    std::string wall_proof;
     std::string wire_proof;
     std::string contact_proof;
 };

@@ -69,6 +69,14 @@ struct Template {
     bool split_gates = false;
     nm track_offset = 0, track_pitch = 0;
 
+    // Metal2 walls: rows that a wall's Via1 may take, and how far the Metal2
+    // of a power grid's via stack can reach from a rail's centre line
+    std::vector<nm> wall_via_rows;
+    nm rail_metal2_reach = 0;
+
+    // The kit's standard-cell LEF, for the width of a cell's kit counterpart
+    std::string kit_lef;
+
     std::string tap_cell;
     int tap_sites = 0;
     Rect ntie, ptie;
@@ -84,6 +92,11 @@ struct Template {
     nm metal_keepout() const { return rules("M1_b") / 2; }
     nm poly_keepout() const { return rules("Gat_b") / 2; }
     nm pad_half() const { return rules("Cnt_a") / 2 + rules("Cnt_d"); }  // half the poly of a gate pad
+    nm metal2_end() const { return rules("V1_a") / 2 + rules("M2_c1"); }  // Via1 centre to a wall's Metal2 end
+    // A wall's Via1 may sit this far above or below its row, so that its
+    // Metal1 landing lines up with one edge of the row's wire and reaches
+    // only the row on the other side
+    nm wall_via_shift() const { return rules("V1_a") / 2 + rules("V1_c") - rules("M1_a") / 2; }
 
     // Rows of the band on which a contact keeps Cnt.c inside this diffusion
     std::vector<nm> contact_rows(bool pmos, nm bottom, nm top) const;
@@ -92,5 +105,8 @@ struct Template {
 
 std::string expand_path(const std::string& text);
 Template read_template(const std::string& path);
+
+// Width in sites of a cell in the kit's standard-cell LEF
+int kit_sites(const Template& tp, const std::string& cell);
 
 }  // namespace vialatch

@@ -4,7 +4,7 @@
 
 ViaLatch is a standard-cell library for the clock network of a low-power block in IHP SG13G2. It is built on a 7-track template of its own: cells are 2.94 um high, which is 7 Metal1 pitches of 0.42 um, and sit on `vialatch_site`, 0.48 um wide. The template does not abut sg13g2_stdcell. Cells carry no well ties, and `vi_tap` ties the wells in every row.
 
-Every transistor layout is generated from the cell's hand-written schematic (`cells/NAME.spice`) by `vialatch-gen`, a C++17 program that places the devices with the z3 SMT solver under pad, wall and density rules that keep nets from being trapped, routes them by letting z3 choose one option for each route part of each net (trunks, stubs, contacts, gate pads with offsets, access points), and writes GDS, a LEF abstract and a solve report. Rule values are read by name from the kit's rule file at run time, so no rule value is retyped. A second program, `vialatch-enum`, which shares no source with the generator, confirms the placement optimum of every cell of 8 transistors or fewer by enumerating every order and orientation. The layouts are judged by the kit's DRC and LVS decks through `signoff`.
+Every transistor layout is generated from the cell's hand-written schematic (`cells/NAME.spice`) by `vialatch-gen`, a C++17 program that places the devices with the z3 SMT solver under pad, wall and density rules that keep nets from being trapped, routes them by letting z3 choose one option for each route part of each net (trunks, stubs, contacts, gate pads with offsets, poly bars, access points), and writes GDS, a LEF abstract and a solve report. A cell that does not route in Metal1 and poly at the width of the kit cell named by `--kit-cell` (or, with none named, at its largest width) may carry a wall net's crossing of the gap on a vertical Metal2 segment (a Metal2 wall), which its LEF covers with an obstruction on that track. Rule values are read by name from the kit's rule file at run time, and the one rule that file leaves out (M2.c1) from the kit's full DRC deck, so no rule value is retyped. A second program, `vialatch-enum`, which shares no source with the generator, confirms the placement optimum of every cell of 8 transistors or fewer by enumerating every order and orientation. The layouts are judged by the kit's DRC and LVS decks through `signoff`.
 
 The cells of the current build are listed in the table below. Widths are those of the generated layouts.
 
