@@ -24,8 +24,10 @@ revision of the plan and its Metal2 walls were reviewed once each (R and W
 findings, sections 3 and 4 of "Design Review of the ViaLatch Architecture").
 
 Build steps are numbered as in "ViaLatch Architecture", section 13. Steps 1
-and 2 are built. Step 3 is built in three parts, and its first part, the
-route-parts router with seven rows and offset pads, is built now. Every item
+and 2 are built. Step 3 is built in three parts: the route-parts router with
+seven rows and offset pads, the placement rules and drawn placements, and
+the Metal2 walls. All three are built; the latch-class routing cases still
+do not route (misses rows in ``signoff/pending``). Every item
 that is not met yet stays on the pending list of sign-off
 (``signoff/pending``) until its part is built ("ViaLatch Architecture",
 section 8).
@@ -380,8 +382,8 @@ R5 were closed by the placement for routing, the second part of step 3.
 =====================================
 
 Table 4 lists the four findings of the review of the Metal2 walls. Metal2
-walls are the third part of step 3. The router of this step models access
-points as Metal1 landings only.
+walls are the third part of step 3, and they are built now ("ViaLatch Layout
+Generator", section 3.4).
 
 .. list-table:: Table 4. Findings of the Metal2 walls review
    :header-rows: 1
@@ -398,24 +400,38 @@ points as Metal1 landings only.
        points.
      - Access points are modelled as a Via1 with a Metal2 pad of the pin's
        net, and only access points on tracks without a wall count.
-     - Not built yet. It comes with the Metal2 walls and stays on the
-       pending list under plan:generator_routing.
+     - Built. An access point carries its Via1 and a Metal2 pad of its pin
+       in the route model, and a wall's Metal2 conflicts with any access pad
+       on its track that it reaches, of its own net too. The ctest cases
+       WallConflicts.WallOnAnAccessTrackRefused (vi_inv_1: with A's points
+       held to one track, a wall of Y on it leaves no route) and
+       WallConflicts.Metal2AtMnBAndOneStepCloser test it. No routed case
+       has a wall beside a pin yet, so the lef check of a latch-class cell
+       has not seen it.
    * - W2
      - high
      - A Via1 on row 0.42 brings Metal1 0.175 um from the VSS rail.
      - Wall Via1 centres lie on rows 0.76 to 2.12, joined to contacts on
        rows 0.42 and 2.46 by Metal1 stubs.
-     - Not built yet for walls. For access points the same rule holds
-       already, because the conflict computation drops every access landing
-       on row 0.42 as too close to the VSS rail ("ViaLatch Cell Template",
-       section 5).
+     - Built. The template's wall Via1 rows are 0.76 to 2.12, and the
+       generator refuses a row whose landing, shifted by its 0.025 um step,
+       comes within M1.b of a rail (ctest case
+       WallTemplate.ViaRowNextToTheRailRefused). WallRoutes.NarrowNmosLandsItsViaOnRow076
+       routes an inverter of 0.40 um NMOS with its lower Via1 on row 0.76,
+       joined by Metal1 to its contact on row 0.42. case_wall_inverter,
+       which takes a wall by the designer's choice, is clean in the kit's
+       DRC (see "ViaLatch Layout Generator", section 5).
    * - W3
      - high
      - Wall Metal2 comes within Mn.b of the Metal2 that the power grid's via
        stacks leave on the rails.
      - Wall Via1 centres lie between y 0.50 and 2.44 um.
-     - Not built yet. It comes with the Metal2 walls and stays on the
-       pending list under plan:generator_routing.
+     - Built in the cell: the template gives the Metal2 that a via stack
+       can leave on a rail (0.145 um from its centre line), and the
+       generator refuses a wall row whose Metal2 comes within Mn.b of it
+       (ctest case WallTemplate.RailReachJustPastTheLimit, with reaches of
+       0.38 and 0.385 um). The check of the fix in a routed block waits for
+       the block of step 6 (plan:block_regfile).
    * - W4
      - medium
      - Pads on rows 1.10 and 1.44 are only 0.04 um apart in poly, so a

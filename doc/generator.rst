@@ -82,7 +82,7 @@ The geometry of a placement fixes the Activ, the gate stripes and the terminals.
    * - gate pad
      - each pad height of the template with each pad offset, and each offset within the largest one that puts the pad on a Metal2 track; the option draws the poly square, a poly neck from a half column's stripe, the contact and the upright landing
    * - access point
-     - an upright Via1 landing on a Metal2 track and a routing row, at most one of each; upright landings of one pin on neighbouring rows of a track are joined by a bar
+     - an upright Via1 landing on a Metal2 track and a routing row, at most one of each; upright landings of one pin on neighbouring rows of a track are joined by a bar; the option also holds the Via1 and a Metal2 pad of the pin (0.20 by 0.29 um) for the conflict test only, which are never drawn (finding W1)
    * - trunk
      - one row for each trunk of a net and an extent over the net's columns, held as order variables (the left end at or left of a column, the right end at or right of it) with one segment item for each pair of neighbouring columns on each row
    * - stub
@@ -91,6 +91,8 @@ The geometry of a placement fixes the Activ, the gate stripes and the terminals.
      - a second trunk on another row, joined to the first by a stub in one column; their number is ``doglegs`` in the template, now 0
    * - poly bar
      - a poly run of gate length at each pad height, from one gate column of the net to another with no gate of another net between them, with necks from half-column stripes; it serves the second column in place of that column's pad, which then needs no stub to a trunk, and the first column's own pad must be drawn
+   * - Metal2 wall
+     - in the Metal2 stage only (section 3.4), for a wall net: a second trunk above the first, joined to it by a vertical Metal2 segment on one of the cell's tracks; each end is a Via1 with its flat Metal1 landing and Metal2 end on a wall row of the template, on the row or 0.025 um above or below it, and each trunk must cover the track
 
 Each option has one Boolean. Each part has exactly one option, an access point at most one, and each pin needs at least two access points, counted as points on a track and row. An option in a column needs its trunk to cover that column. An access point must lie within ``access_reach`` rows (2) of its trunk, because a landing on the row beside its own trunk leaves a notch of 0.115 um that no option fills.
 
@@ -104,11 +106,22 @@ An option that meets a fixed shape (rails, Activ, stripes) or leaves the cell's 
 3.3 Selection
 ~~~~~~~~~~~~~
 
-z3 solves the Boolean model with its finite-domain solver (``QF_FD``), with the exactly-one, at-most-one and at-least-two groups as cardinality constraints. An attempt first checks that any choice routes. The contacts left out of their legal rows and then the wire length are each minimised by a binary search over pseudo-Boolean bounds, and each search ends with an unsatisfiable check one unit below the optimum, which is the proof written in the report. The wire length is the sum of the chosen options' centre-line lengths: trunk segments, stub pieces, contact bars, straps and pad offsets. The proof holds over the options of the model, not over every possible drawing of Metal1. After the solve, every Metal1 island of a signal net is checked against M1.d, and an island under it fails the attempt.
+z3 solves the Boolean model with its finite-domain solver (``QF_FD``), with the exactly-one, at-most-one and at-least-two groups as cardinality constraints. An attempt first checks that any choice routes. The Metal2 walls (where the stage allows them), then the contacts left out of their legal rows and then the wire length are each minimised by a binary search over pseudo-Boolean bounds, and each search ends with an unsatisfiable check one unit below the optimum, which is the proof written in the report. The wire length is the sum of the chosen options' centre-line lengths: trunk segments, stub pieces, contact bars, straps and pad offsets. The proof holds over the options of the model, not over every possible drawing of Metal1. After the solve, every Metal1 island of a signal net is checked against M1.d, and an island under it fails the attempt.
 
-At each width the generator routes the drawn placements at their offsets as section 2.5 gives, and keeps the route with the fewest missing contacts and then the least wire. Each net's parts are required only under an assumed literal of the net, so an unsatisfiable attempt names the nets of z3's unsatisfiable core (minimised by z3), and the report gives them for the attempt and counted for the width. The solve report lists every attempt with its width, placement, offset, result and reason, failing nets, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons, writes no GDS and no LEF, and writes its solve report with every width tried, so that the traps and the failing nets of a miss can be read from it. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
+At each width the generator routes the drawn placements at their offsets as section 2.5 gives, and keeps the route with the fewest Metal2 walls, then the fewest missing contacts and then the least wire. Each net's parts are required only under an assumed literal of the net, so an unsatisfiable attempt names the nets of z3's unsatisfiable core (minimised by z3), and the report gives them for the attempt and counted for the width. The solve report lists every attempt with its width, placement, offset, result and reason, failing nets, parts, options, items, variables, dropped options, structure, short, spacing and notch clauses, z3 checks and largest resource count, and seconds. A cell that does not route up to the largest width ends with a message that counts the attempts and their reasons, writes no GDS and no LEF, and writes its solve report with every width tried, so that the traps and the failing nets of a miss can be read from it. ``--max-sites N`` lowers the largest width for one run, and ``--verbose`` prints each attempt as it ends.
 
 The first router of the project held an integer net variable on every point of a grid of columns and rows and proved connectivity by levels. It routed vi_tie in 83 to 114 s and gave no result for case_latch8 in 25 minutes, because each placement at a narrow width took about a minute to prove unroutable. It was replaced by the model above.
+
+3.4 Metal2 Walls
+~~~~~~~~~~~~~~~~
+
+A cell is first routed in Metal1 and poly, from its placement optimum up to a reference width: the width of the kit cell named by ``--kit-cell`` (read from the kit's standard-cell LEF), or, with none named, the largest width of the run. Only where no placement routes up to that width does a second stage allow Metal2 walls ("ViaLatch Architecture", sections 2.3 and 3.4). The solve report gives both stages with the widths each tried, and the reason the second stage ran.
+
+In the second stage the placement model may release the wall of any wall net: a released wall keeps none of the wall rule's constraints (its crossing, the 0.34 um that other contacts, crossings and pads keep from it, and the traps behind it). The stage draws placements at each width from the row span bound up, and the first check at each width is the placement model's own, so a width with no placement is proved so by that check. The route model then holds, for each wall net, a second trunk and a Metal2 wall as Table 2 gives, with conflicts on Metal1, Via1 (V1.b) and Metal2 (Mn.b) like every other option, and the Metal2 walls are minimised before the missing contacts and the wire, each closed by an unsatisfiable check one below. A Via1 may sit on its row or be shifted by 0.025 um (V1.a/2 + V1.c - M1.a/2) up or down, so that its flat landing lines up with one edge of the row's wire and reaches only the row on the other side; a centred landing reaches both ("Routing Probes of the 7-Track Template", finding 8). The template's wall rows and the clearances to the rails are given in "ViaLatch Cell Template", section 5a.
+
+Where the placement model runs out of its count (``rlimit_placement``) in either stage, the widths concerned are undecided, which the report says, and the run goes on: in the first stage the cell moves to the Metal2 stage, and in the second the width is left and the next one drawn. An undecided width stays a miss in ``signoff/pending``, as one whose drawing count ran out. This differs from the plan's section 3.4, under which an exhausted count ends the run; without it, none of the four latch-class cases would ever reach the Metal2 stage, because the Metal1 and poly placement model gives no answer within its count at any of their kit widths (section 5).
+
+``--metal2-wall NET`` makes a wall net cross on Metal2 by the designer's choice, with the first stage left out. It is used by case_wall_inverter, so that the kit's DRC, LVS and LEF checks and the abutment check judge a wall. ``--min-sites N`` leaves out every width under N in both stages; CI uses it to route the latch-class cases at their kit widths alone. The GDS holds the wall's Via1 and its Metal2 as one rectangle on its track, and the LEF covers that rectangle with an obstruction on Metal2 and nothing more.
 
 4 Placement Cases
 -----------------

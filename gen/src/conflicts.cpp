@@ -134,6 +134,17 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
             for (const auto& f : model.fixed) {
                 Clash c = clash(p, f.net == item.net, fixed_piece(f), rule);
                 if (c == Clash::none) continue;
+                // A notch to a fixed shape of the net that another piece of
+                // the option fills, such as a pad drawn on to its stripe
+                if (c == Clash::notch) {
+                    Rect gap = gap_box(p.rect, f.rect);
+                    nm least = p.layer == Layer::metal1 ? rule.metal_width : rule.poly_width;
+                    bool filled = std::any_of(item.pieces.begin(), item.pieces.end(), [&](const Piece& r) {
+                        return r.layer == p.layer && r.rect.contains(gap) && joined(r.rect, p.rect, least) &&
+                               joined(r.rect, f.rect, least);
+                    });
+                    if (filled) continue;
+                }
                 item.dropped = true;
                 item.dropped_because = std::string(c == Clash::short_circuit ? "touches" : "too close to") + " a fixed shape of " +
                                        (f.net.empty() ? std::string("no net") : f.net);

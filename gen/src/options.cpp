@@ -106,6 +106,7 @@ class Builder {
     void contact_element(const Terminal& t, std::size_t index);
     void pad_element(nm x, const std::string& net, int side);
     void neck(std::vector<Piece>& pieces, nm x, int side, nm y) const;
+    void pad_to_stripe(std::vector<Piece>& pieces, nm x, int side, nm px, nm y) const;
     void poly_bars();
     void access_elements(const std::string& pin);
     void route_net(const std::string& net);
@@ -202,6 +203,22 @@ void Builder::neck(std::vector<Piece>& pieces, nm x, int side, nm y) const {
         pieces.push_back({Layer::poly, Rect{x - half_gate_, y, x + half_gate_, column.pmos_end}, false});
 }
 
+// A pad square that would end closer to its own half column's stripe than
+// Gat.b, without meeting it, leaves a notch beside the neck; the pad is then
+// drawn on down (or up) to the stripe's end instead
+void Builder::pad_to_stripe(std::vector<Piece>& pieces, nm x, int side, nm px, nm y) const {
+    const GateColumn& column = g_.gate_columns.at(x);
+    nm space = tp_.rules("Gat_b");
+    if (side == 1) {
+        nm gap = y - pad_ - column.nmos_end;
+        if (gap > 0 && gap < space) pieces.push_back({Layer::poly, Rect{px - pad_, column.nmos_end, px + pad_, y}, false});
+    }
+    if (side == 2) {
+        nm gap = column.pmos_end - (y + pad_);
+        if (gap > 0 && gap < space) pieces.push_back({Layer::poly, Rect{px - pad_, y, px + pad_, column.pmos_end}, false});
+    }
+}
+
 void Builder::pad_element(nm x, const std::string& net, int side) {
     Element e;
     e.net = net;
@@ -214,21 +231,29 @@ void Builder::pad_element(nm x, const std::string& net, int side) {
     for (nm t = tp_.track_offset; t < g_.width; t += tp_.track_pitch)
         if (t - x >= -most && t - x <= most && std::find(offsets.begin(), offsets.end(), t - x) == offsets.end())
             offsets.push_back(t - x);
+    // The landing is upright, or flat where the pad lies on a template row,
+    // so that it takes that row alone and leaves the rows beside it free
     for (nm y : tp_.pad_heights)
-        for (nm dx : offsets) {
-            nm px = x + dx;
-            std::vector<Piece> pieces;
-            pieces.push_back({Layer::poly, box(px, y, pad_, pad_), false});
-            neck(pieces, x, side, y);
-            pieces.push_back({Layer::cont, box(px, y, cnt_, cnt_), true});
-            pieces.push_back({Layer::metal1, box(px, y, m1_, landing), false});
-            nm length = dx < 0 ? -dx : dx;
-            if (supply(net)) {
-                pieces.push_back(strap(net, px, y - landing, y + landing));
-                length += net == tp_.kinds.ground ? y : tp_.height - y;
+        for (bool flat : {false, true}) {
+            if (flat && std::none_of(tp_.rows.begin(), tp_.rows.end(), [&](const Row& r) { return r.y == y; })) continue;
+            nm half_w = flat ? landing : m1_, half_h = flat ? m1_ : landing;
+            for (nm dx : offsets) {
+                nm px = x + dx;
+                std::vector<Piece> pieces;
+                pieces.push_back({Layer::poly, box(px, y, pad_, pad_), false});
+                neck(pieces, x, side, y);
+                pad_to_stripe(pieces, x, side, px, y);
+                pieces.push_back({Layer::cont, box(px, y, cnt_, cnt_), true});
+                pieces.push_back({Layer::metal1, box(px, y, half_w, half_h), false});
+                nm length = dx < 0 ? -dx : dx;
+                if (supply(net)) {
+                    pieces.push_back(strap(net, px, y - half_h, y + half_h));
+                    length += net == tp_.kinds.ground ? y : tp_.height - y;
+                }
+                std::string name = e.name + " y " + std::to_string(to_um(y)) + " dx " + std::to_string(to_um(dx)) +
+                                   (flat ? " flat" : "");
+                option(e, ItemKind::pad, name, pieces, Attach{px, y - half_h, y + half_h, y, y}, length, 0);
             }
-            std::string name = e.name + " y " + std::to_string(to_um(y)) + " dx " + std::to_string(to_um(dx));
-            option(e, ItemKind::pad, name, pieces, Attach{px, y - landing, y + landing, y, y}, length, 0);
         }
     elements_.push_back(e);
     pad_halves_.emplace_back(elements_.size() - 1, x, side);
@@ -587,14 +612,24 @@ void Builder::metal2_wall(const std::string& net, const std::vector<nm>& xs, con
     // The upper trunk lies above the lower one
     for (int r = 0; r < levels; ++r) m_.logic.clauses.push_back({neg(high.row[r]), neg(low.at_least[r])});
 
-    // Each Via1 on its row or shifted by the template's step either way
+    // Each end's Via1 row, on its trunk's row or beyond it away from the
+    // gap's middle (a lower trunk on row 0.42 takes its Via1 on row 0.76 or
+    // higher), and its shift by the template's step either way
     nm step = tp_.wall_via_shift();
     std::vector<nm> shifts{0, step, -step};
-    std::vector<std::vector<int>> shift(2);
+    std::vector<std::vector<int>> shift(2), via(2);
+    const Trunk* trunks[2] = {&low, &high};
     for (std::size_t end = 0; end < 2; ++end) {
-        for (nm s : shifts)
-            shift[end].push_back(m_.logic.add(net + (end == 0 ? " lower" : " upper") + " Via1 shifted " + std::to_string(to_um(s))));
+        std::string tag = net + (end == 0 ? " lower" : " upper") + " Via1";
+        for (nm s : shifts) shift[end].push_back(m_.logic.add(tag + " shifted " + std::to_string(to_um(s))));
         m_.logic.exactly(shift[end]);
+        for (int v : via_rows) via[end].push_back(m_.logic.add(tag + " on row " + std::to_string(to_um(rows[v].y))));
+        m_.logic.exactly(via[end]);
+        for (std::size_t k = 0; k < via_rows.size(); ++k)
+            for (int r = 0; r < levels; ++r) {
+                bool reach = end == 0 ? r <= via_rows[k] : r >= via_rows[k];
+                if (!reach) m_.logic.clauses.push_back({neg(high.used), neg(via[end][k]), neg(trunks[end]->row[r])});
+            }
     }
 
     std::vector<int> tracks;
@@ -606,34 +641,43 @@ void Builder::metal2_wall(const std::string& net, const std::vector<nm>& xs, con
         m_.logic.implies(w, low.cover[i]);
         m_.logic.implies(w, high.cover[i]);
         for (std::size_t end = 0; end < 2; ++end) {
-            const Trunk* trunk = end == 0 ? &low : &high;
-            std::vector<int> on_row{neg(w)};
-            for (int r : via_rows) {
-                on_row.push_back(pos(trunk->row[r]));
+            const Trunk* trunk = trunks[end];
+            std::string side = end == 0 ? " lower" : " upper";
+            for (std::size_t v = 0; v < via_rows.size(); ++v) {
+                nm vy = rows[via_rows[v]].y;
                 for (std::size_t k = 0; k < shifts.size(); ++k) {
-                    nm y = rows[r].y + shifts[k];
+                    nm y = vy + shifts[k];
                     Item landing;
                     landing.kind = ItemKind::wall;
                     landing.net = net;
-                    landing.name = tag + (end == 0 ? " lower" : " upper") + " Via1 on row " + std::to_string(to_um(rows[r].y)) +
-                                   " shifted " + std::to_string(to_um(shifts[k]));
+                    landing.name = tag + side + " Via1 on row " + std::to_string(to_um(vy)) + " shifted " +
+                                   std::to_string(to_um(shifts[k]));
                     landing.pieces.push_back({Layer::metal1, box(t, y, via_ + via_end_, via_ + via_side_), false});
                     landing.pieces.push_back({Layer::via1, box(t, y, via_, via_), false});
                     landing.pieces.push_back({Layer::metal2, box(t, y, metal2_, metal2_end_), false});
                     landing.var = m_.logic.add(landing.name);
-                    landing.condition = {pos(w), pos(trunk->row[r]), pos(shift[end][k])};
+                    landing.condition = {pos(w), pos(via[end][v]), pos(shift[end][k])};
                     m_.logic.define_and(landing.var, landing.condition);
                     m_.items.push_back(landing);
                 }
+                // Metal1 on the track from the trunk's row to the Via1's row
+                for (int r = 0; r < levels; ++r) {
+                    bool beyond = end == 0 ? rows[r].y < vy : rows[r].y > vy;
+                    if (!beyond) continue;
+                    nm a = std::min(rows[r].y, vy), b = std::max(rows[r].y, vy);
+                    stub(net, tag + side + " riser from row " + std::to_string(to_um(rows[r].y)) + " to " + std::to_string(to_um(vy)),
+                         Rect{t - m1_, a - m1_, t + m1_, b + m1_}, b - a, {pos(w), pos(via[end][v]), pos(trunk->row[r])},
+                         ItemKind::wall);
+                }
             }
-            m_.logic.clauses.push_back(on_row);
         }
         // The Metal2 between the Via1 rows; the ends around the vias come
         // with the landings, and a short wall is lengthened to Mn.d
-        for (int a : via_rows)
-            for (int b : via_rows) {
-                if (rows[b].y <= rows[a].y) continue;
-                nm bottom = rows[a].y, top = rows[b].y;
+        for (std::size_t a = 0; a < via_rows.size(); ++a)
+            for (std::size_t b = 0; b < via_rows.size(); ++b) {
+                nm ya = rows[via_rows[a]].y, yb = rows[via_rows[b]].y;
+                if (yb <= ya) continue;
+                nm bottom = ya, top = yb;
                 nm short_by = metal2_area_ - (top - bottom);
                 if (short_by > 0) {
                     nm grid = to_nm(tp_.rules.raw("grid"));
@@ -644,15 +688,18 @@ void Builder::metal2_wall(const std::string& net, const std::vector<nm>& xs, con
                 Item segment;
                 segment.kind = ItemKind::wall;
                 segment.net = net;
-                segment.name = tag + " Metal2 from " + std::to_string(to_um(rows[a].y)) + " to " + std::to_string(to_um(rows[b].y));
+                segment.name = tag + " Metal2 from " + std::to_string(to_um(ya)) + " to " + std::to_string(to_um(yb));
                 segment.pieces.push_back({Layer::metal2, Rect{t - metal2_, bottom, t + metal2_, top}, false});
-                segment.length = rows[b].y - rows[a].y;
+                segment.length = yb - ya;
                 segment.var = m_.logic.add(segment.name);
-                segment.condition = {pos(w), pos(low.row[a]), pos(high.row[b])};
+                segment.condition = {pos(w), pos(via[0][a]), pos(via[1][b])};
                 m_.logic.define_and(segment.var, segment.condition);
                 m_.items.push_back(segment);
             }
     }
+    // The upper Via1 lies above the lower one
+    for (std::size_t a = 0; a < via_rows.size(); ++a)
+        for (std::size_t b = 0; b <= a; ++b) m_.logic.clauses.push_back({neg(high.used), neg(via[0][a]), neg(via[1][b])});
     m_.logic.at_most(tracks);
     m_.logic.define_or(high.used, tracks);
     m_.walls.push_back({net, high.used});

@@ -330,7 +330,7 @@ TEST(WallRoutes, NarrowNmosLandsItsViaOnRow076) {
     EXPECT_EQ(shift, 25);
     for (const auto& item : r.model.items)
         if (item.kind == ItemKind::wall) {
-            EXPECT_EQ(item.name.find("row 0.420000"), std::string::npos) << item.name;
+            EXPECT_EQ(item.name.find("Via1 on row 0.420000"), std::string::npos) << item.name;
             for (const auto& p : item.pieces)
                 if (p.layer == Layer::via1) {
                     // Between 0.50 and 2.44 um, as the plan's section on pins and access asks
@@ -339,8 +339,8 @@ TEST(WallRoutes, NarrowNmosLandsItsViaOnRow076) {
                 }
         }
 
-    // Hold the lower trunk on row 0.76
-    int low = variable(r.model, "Y trunk 0 row 0.760000");
+    // Hold the lower Via1 on row 0.76
+    int low = variable(r.model, "Y lower Via1 on row 0.760000");
     ASSERT_GE(low, 0);
     r.model.logic.clauses.push_back({vialatch::pos(low)});
     auto attempt = forced_wall(r);
@@ -516,4 +516,30 @@ TEST(WallRuns, NamedWallIsDrawnAndABadNameFails) {
             << failed.err;
         EXPECT_FALSE(fs::exists(other.out() / "gds" / "case_wall_inverter.gds"));
     }
+}
+
+// With a kit cell named, Metal1 and poly are tried up to its width alone
+// (sg13g2_nand2_1, 4 sites, for case_split_stacks, which needs 5 in Metal1
+// and poly), and the Metal2 stage then starts at the row span bound (3)
+TEST(WallRuns, FirstStageStopsAtTheKitWidth) {
+    Scratch scratch;
+    json t = template_json();
+    t["solver"]["placements_per_width"] = 1;  // one placement a width keeps the test short
+    std::string copy = scratch.write("template.json", t.dump(2));
+    auto run = generate(scratch, root + "/tests/cases/placement/case_split_stacks.spice", "case_split_stacks",
+                        [&](vialatch::Options& o) {
+                            o.template_path = copy;
+                            o.max_sites = 4;
+                            o.kit_cell = "sg13g2_nand2_1";
+                        });
+    ASSERT_FALSE(run.report.is_null()) << run.err;
+    const json& stages = run.report["routing"]["stages"];
+    ASSERT_EQ(stages.size(), 2u);
+    EXPECT_EQ(stages[0]["widths_tried"], json::array({4}));
+    EXPECT_FALSE(stages[0]["metal2_walls_allowed"].get<bool>());
+    EXPECT_TRUE(stages[1]["metal2_walls_allowed"].get<bool>());
+    ASSERT_FALSE(stages[1]["widths_tried"].empty());
+    EXPECT_EQ(stages[1]["widths_tried"][0], run.report["placement"]["with_metal2_walls"]["row_span_bound_sites"]);
+    EXPECT_NE(run.report["routing"]["metal2_walls_allowed_because"].get<std::string>().find("the kit cell's width"),
+              std::string::npos);
 }
