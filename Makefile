@@ -29,11 +29,15 @@ KIT_case_latchr18       := sg13g2_dlhrq_1
 # The cases of more than 8 transistors are routed at their kit cell's width
 # alone (sites of the kit's LEF), in Metal1 and poly and then with Metal2
 # walls; the searches from their least widths up to 24 sites are measured
-# outside CI (doc/generator.rst, section 5)
+# outside CI (doc/generator.rst, section 5a)
 SITES_case_mux12        := 10
 SITES_case_latch14      := 17
 SITES_case_icg16        := 15
 SITES_case_latchr18     := 15
+# The latch-sized cases draw 2 placements a width here, and the template's
+# 8 in the measured runs outside CI (doc/generator.rst, section 5a)
+SHORT   := case_latch8 $(WIDE)
+CASE_PLACEMENTS := 2
 # Nets whose walls cross on Metal2 by choice, so that a wall is judged
 WALL_case_wall_inverter := Y
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
@@ -126,6 +130,7 @@ define route_case
 	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing \
 	  $(if $(filter $*,$(WIDE)),--min-sites $(SITES_$*) --max-sites $(SITES_$*),--max-sites $(CASE_SITES)) \
 	  $(if $(KIT_$*),--kit-cell $(KIT_$*)) $(if $(WALL_$*),--metal2-wall $(WALL_$*)) \
+	  $(if $(filter $*,$(SHORT)),--placements $(CASE_PLACEMENTS)) \
 	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
 	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
 endef

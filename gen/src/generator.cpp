@@ -423,9 +423,13 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
         out.remove();
         Template tp = read_template(options.template_path);
         if (options.max_sites > 0) tp.solver.max_sites = std::min(tp.solver.max_sites, options.max_sites);
+        if (options.placements > 0) tp.solver.placements_per_width = options.placements;
         Netlist netlist = read_spice(options.schematic, options.cell, tp.kinds);
 
-        json report = {{"cell", options.cell}, {"generator", "vialatch-gen"}, {"seed", tp.solver.seed}};
+        json report = {{"cell", options.cell},
+                       {"generator", "vialatch-gen"},
+                       {"seed", tp.solver.seed},
+                       {"placements_per_width", tp.solver.placements_per_width}};
         Layout layout;
         auto fill = tp.fills.find(options.cell);
         if (options.cell == tp.tap_cell || fill != tp.fills.end()) {

@@ -424,3 +424,93 @@ TEST(RoutingBars, OnlyBetweenColumnsWithNoOtherGate) {
         EXPECT_NE(std::find(tp.pad_heights.begin(), tp.pad_heights.end(), (run.y1 + run.y2) / 2), tp.pad_heights.end());
     }
 }
+
+// ----------------------------------------------------------------------------
+// Pads of split columns and flat landings
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// One split column: NMOS gate of net A with its stripe ending Gat.c past an
+// NMOS of the given width, PMOS gate of net B likewise
+vialatch::CellGeometry split_column(nm x, nm nmos_width, nm pmos_width) {
+    const auto& tp = shared_template();
+    vialatch::CellGeometry geometry = wide_cell();
+    nm half = tp.gate_length() / 2, endcap = tp.rules("Gat_c");
+    auto& column = geometry.gate_columns[x];
+    column.nmos = "A";
+    column.pmos = "B";
+    column.nmos_end = tp.nmos_bottom + nmos_width + endcap;
+    column.pmos_end = tp.pmos_top - pmos_width - endcap;
+    geometry.fixed.push_back({Layer::poly, Rect{x - half, tp.nmos_bottom - endcap, x + half, column.nmos_end}, "A"});
+    geometry.fixed.push_back({Layer::poly, Rect{x - half, column.pmos_end, x + half, tp.pmos_top + endcap}, "B"});
+    return geometry;
+}
+
+const vialatch::Item* pad_option(const vialatch::RouteModel& model, const std::string& net, nm y, nm dx, bool flat) {
+    std::string tail = " y " + std::to_string(vialatch::to_um(y)) + " dx " + std::to_string(vialatch::to_um(dx)) +
+                       (flat ? " flat" : "");
+    for (const auto& item : model.items)
+        if (item.kind == ItemKind::pad && item.net == net && item.name.size() >= tail.size() &&
+            item.name.compare(item.name.size() - tail.size(), tail.size(), tail) == 0)
+            return &item;
+    return nullptr;
+}
+
+}  // namespace
+
+// A split column of a 0.40 um NMOS and a 0.50 um PMOS: the NMOS stripe ends
+// at 0.85 and the PMOS stripe starts at 1.95, so a pad square at 1.10 (from
+// 0.95) or at 1.78 (up to 1.93) would leave a notch under Gat.b beside its
+// neck. The pad is drawn on to the stripe's end instead and kept; at 1.25
+// the NMOS half's pad is 0.25 clear of its stripe and needs no more poly
+TEST(RoutingPads, SplitPadDrawnOnToItsStripe) {
+    const auto& tp = shared_template();
+    nm x = 2000;
+    auto geometry = split_column(x, 400, 500);
+    auto model = vialatch::build_options(geometry, tp);
+    vialatch::compute_conflicts(model, geometry, tp);
+    nm pad = tp.pad_half();
+    for (bool flat : {false, true}) {
+        const auto* low = pad_option(model, "A", 1100, 0, flat);
+        const auto* high = pad_option(model, "B", 1780, 0, flat);
+        ASSERT_NE(low, nullptr);
+        ASSERT_NE(high, nullptr);
+        EXPECT_FALSE(low->dropped) << low->dropped_because;
+        EXPECT_FALSE(high->dropped) << high->dropped_because;
+        bool low_filled = false, high_filled = false;
+        for (const auto& p : low->pieces)
+            low_filled = low_filled || (p.layer == Layer::poly && p.rect.y1 == 850 && p.rect.x2 - p.rect.x1 == 2 * pad);
+        for (const auto& p : high->pieces)
+            high_filled = high_filled || (p.layer == Layer::poly && p.rect.y2 == 1950 && p.rect.x2 - p.rect.x1 == 2 * pad);
+        EXPECT_TRUE(low_filled);
+        EXPECT_TRUE(high_filled);
+    }
+    const auto* clear = pad_option(model, "A", 1250, 0, false);
+    ASSERT_NE(clear, nullptr);
+    EXPECT_FALSE(clear->dropped) << clear->dropped_because;
+    for (const auto& p : clear->pieces) {
+        bool wide = p.layer == Layer::poly && p.rect.x2 - p.rect.x1 == 2 * pad;
+        if (wide) {
+            EXPECT_EQ(p.rect.y1, 1250 - pad);  // the pad square alone, no poly drawn on below it
+        }
+    }
+}
+
+// A pad on a template row has a flat landing (M1.c1 at its sides), which
+// takes that row alone; a pad between rows has the upright landing only
+TEST(RoutingPads, FlatLandingOnlyOnARow) {
+    const auto& tp = shared_template();
+    auto geometry = two_columns(2000, 1000);
+    auto model = vialatch::build_options(geometry, tp);
+    nm wire = tp.rules("M1_a") / 2, landing = tp.rules("Cnt_a") / 2 + tp.rules("M1_c1");
+    const auto* flat = pad_option(model, "A", 1100, 0, true);
+    ASSERT_NE(flat, nullptr);
+    bool drawn = false;
+    for (const auto& p : flat->pieces)
+        if (p.layer == Layer::metal1)
+            drawn = p.rect.x2 - p.rect.x1 == 2 * landing && p.rect.y2 - p.rect.y1 == 2 * wire;
+    EXPECT_TRUE(drawn);
+    EXPECT_EQ(pad_option(model, "A", 1250, 0, true), nullptr);
+    EXPECT_NE(pad_option(model, "A", 1250, 0, false), nullptr);
+}

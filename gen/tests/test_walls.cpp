@@ -543,3 +543,19 @@ TEST(WallRuns, FirstStageStopsAtTheKitWidth) {
     EXPECT_NE(run.report["routing"]["metal2_walls_allowed_because"].get<std::string>().find("the kit cell's width"),
               std::string::npos);
 }
+
+// --placements N stands for the template's count in one run: with one
+// placement a width, case_one_column_pin is written at 6 sites with 5 sites
+// undecided, as with a template whose count is one
+TEST(WallRuns, PlacementsOptionStandsForTheCount) {
+    Scratch scratch;
+    auto run = generate(scratch, root + "/tests/cases/routing/case_one_column_pin.spice", "case_one_column_pin",
+                        [](vialatch::Options& o) {
+                            o.max_sites = 6;
+                            o.placements = 1;
+                        });
+    ASSERT_EQ(run.status, 0) << run.err;
+    EXPECT_EQ(run.report["placements_per_width"], 1);
+    EXPECT_EQ(run.report["sites"], 6);
+    EXPECT_EQ(run.report["routing"]["undecided_widths"], json::array({5}));
+}

@@ -18,6 +18,7 @@ struct Options {
     bool verbose = false;         // one log line for each routing attempt
     int max_sites = 0;            // below the template's largest width when set
     int min_sites = 0;            // no width below it is routed, in either stage, when set
+    int placements = 0;           // placements drawn at each width, in place of the template's count, when set
     std::string kit_cell;         // the kit cell whose width Metal1 and poly must fail at before Metal2 walls
     std::vector<std::string> forced_walls;  // wall nets that cross on Metal2 by the designer's choice
 };
