@@ -4,7 +4,7 @@ ViaLatch CI Budget
 1 Measured Stages
 -----------------
 
-CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", section 11, Table 5). ``.ci/run`` prints the elapsed time of each of its stages. The times in Table 1 come from one run of ``.ci/run`` on a clean clone of commit 804d61f on 2026-12-20, held to 2 cores with ``taskset -c 2,3`` and run with an empty HOME. The run ended in ``SIGNOFF OPEN`` for the library and ``SIGNOFF PARTIAL`` for the routing cases, and took 641 s in all.
+CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", section 11, Table 5). ``.ci/run`` prints the elapsed time of each of its stages. The times in Table 1 come from one run of ``.ci/run`` on a clean clone of commit 18dccf1 on 2026-12-20, held to 2 cores with ``taskset -c 0,1`` and run with an empty HOME, while measurement runs of the generator used the machine's other cores. The run ended in ``SIGNOFF OPEN`` for the library and ``SIGNOFF PARTIAL`` for the routing cases, and took 1326 s in all. The previous table, of commit 804d61f, gave 641 s.
 
 .. list-table:: Table 1. Budget and measured time of each stage
    :header-rows: 1
@@ -16,19 +16,19 @@ CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", 
      - Stages of ``.ci/run`` in the run
    * - packages and virtual environment
      - 3
-     - 22
-     - packages 5 s, virtual environment 17 s
+     - 17
+     - packages 5 s, virtual environment 12 s
    * - generator build and unit tests
      - 3
-     - 118
-     - generator build 118 s, generator and enumerator with their tests (the tests run in the test stage)
+     - 135
+     - generator build 135 s, generator and enumerator with their tests (the tests run in the test stage)
    * - generate and prove 12 cells
      - 7
-     - 24
-     - generate cells 7 s (5 of 12 cells), prove placements 17 s (2 cells and 11 cases)
+     - 21
+     - generate cells 8 s (5 of 12 cells), prove placements 13 s (2 cells and 11 cases)
    * - read back and extract
      - 2
-     - 0
+     - 1
      - read back; extraction runs inside the signoff run
    * - characterise 12 cells at 2 corners, 3 with the block
      - 8
@@ -40,15 +40,15 @@ CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", 
      - no block is built yet
    * - pytest
      - 3
-     - 30
+     - 141
      - unit and pytest tests (ctest and pytest together)
    * - signoff run of the library, without faults
      - 8
-     - 42
+     - 35
      - the signoff run less its faults check
    * - fault rebuilds and re-checks
      - 6
-     - 221
+     - 238
      - the faults check of the signoff run, fault width_objective_low
    * - signoff run of the block
      - 8
@@ -56,20 +56,21 @@ CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", 
      - no block is built yet
    * - routing cases (not in Table 5)
      - none
-     - 184
-     - routing cases 152 s (9 cases, two at a time), signoff run of the cases 32 s
+     - 738
+     - routing cases 706 s (10 cases, two at a time), signoff run of the cases 32 s
    * - total
      - 56
-     - 641
+     - 1326
      -
 
 2 Generation
 ------------
 
-The generate stage runs the cells in parallel, one process per core. In this run vi_tie took 1.2 s and vi_inv_1 6.5 s, and the tap and fills under 0.02 s each. vi_inv_1 draws all 8 of its placements at 3 sites in search of a route without a missing contact, which is why it takes longer than before. Each cell's solve report (``build/solve/NAME.json``) gives its time, every width tried with its placements, every routing attempt with its model size and seconds, and, for each z3 stage, the calls and the largest resource count.
+The generate stage runs the cells in parallel, one process per core. In this run vi_tie took 1.8 s and vi_inv_1 8.2 s, and the tap and fills under 0.03 s each. Flat pad landings, which shorten the wire, about double the time of a cell ("ViaLatch Layout Generator", section 5a). Each cell's solve report (``build/solve/NAME.json``) gives its time, every width tried with its placements, every routing attempt with its model size and seconds, and, for each z3 stage, the calls and the largest resource count.
 
-The routing cases are not a stage of Table 5, and they run after the library's sign-off. In this run case_one_column_pin took 3 s, case_split_stacks 7 s, case_nand2 10 s and case_inverter_pair 57 s. case_latch8 ended without a route from 8 to 10 sites. case_mux12 and case_latch14 stopped at the placement check at 24 sites, and case_icg16 and case_latchr18 at the check one site under their row span bound, each when the count of 2e7 ran out, after about 15 to 25 s each.
+The routing cases are not a stage of Table 5, and they run after the library's sign-off. In this run case_wall_inverter took 8 s, case_split_stacks 11 s, case_one_column_pin 12 s, case_nand2 17 s and case_inverter_pair 77 s. The latch-sized cases draw 2 placements a width in CI, where the measured runs draw the template's 8: case_latch8 took 595 s from 8 to 10 sites in Metal1 and poly and from 5 to 10 sites with Metal2 walls, case_mux12 207 s and case_latch14 322 s at their kit widths, and case_icg16 57 s and case_latchr18 62 s, where the placement model gives no answer within its count at their kit widths in either stage. None of them routes. The unit tests grew from 30 to 141 s, 110 s of it in RunReport.UnroutedCellWritesItsReportOnly, which runs the Metal2 stage of case_split_stacks at 3 and 4 sites; the commit after this run draws 2 placements a width in that test. The fault check grew from 221 to 238 s.
 
-A later run of ``.ci/run`` on a clean clone of commit 87fb51d, which adds the poly bar and the solve report of a cell that routes at no width, ended with the same verdicts in 768 s on cores 0 and 1, while another run used two other cores for its first minutes. There the routing cases took 195 s and the fault check 282 s.
+3 Projection of the Generate Stage
+----------------------------------
 
-The fault check grew from 138 s to 221 s, because ``make prove`` now places 11 cases and the faulted build places them again. It is within its 6 minutes. No stage is over its budget, but the projection of the generate stage for the release's 12 cells does not fit its 7 minutes: proving that no placement of a latch-sized cell passes the wall rule costs 65 s to over 60 minutes for each ("ViaLatch Layout Generator", section 6). The generate budget cannot be set until the placement of latch-sized cells changes.
+"ViaLatch Layout Generator", section 6, Table 6, projects the generate stage of the release's 12 cells from the measured runs of commit 46ca88c at the kit cells' widths with the template's 8 placements a width: about 4,000 s on one core, 34 minutes on 2 cores, against the 7 minutes of Table 5, and without one latch-sized cell written. The time of a latch-sized cell is now set by its routing attempts, about 30 to 60 s each, and no longer by a proof that no placement exists. No stage of CI is over its budget, but the generate budget cannot be met or set until a latch-sized cell routes.

@@ -420,7 +420,7 @@ Generator", section 3.4).
        routes an inverter of 0.40 um NMOS with its lower Via1 on row 0.76,
        joined by Metal1 to its contact on row 0.42. case_wall_inverter,
        which takes a wall by the designer's choice, is clean in the kit's
-       DRC (see "ViaLatch Layout Generator", section 5).
+       DRC, LVS, LEF and abutment ("ViaLatch Layout Generator", section 5a).
    * - W3
      - high
      - Wall Metal2 comes within Mn.b of the Metal2 that the power grid's via

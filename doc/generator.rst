@@ -4,7 +4,7 @@ ViaLatch Layout Generator
 1 Design
 --------
 
-``vialatch-gen`` turns a cell's schematic (``cells/NAME.spice``) into its GDS, its LEF abstract and a solve report, using the template of "ViaLatch Cell Template" and the kit's rule values, which it reads by name. Placement is solved in z3 through its C++ interface. Routing is track assignment over route parts: the generator builds every option of every part of every net in C++, computes the conflicts between options from the kit's rules, and lets z3 choose one option for each part. Width in sites is minimised first, then the contacts left out of their legal rows, then wire length, and each optimum is closed by an unsatisfiable check one step below it. Every z3 check runs under a resource count (``rlimit``) and a fixed seed from the template, and a check that gives no answer within its count ends the run with the cell, the stage and the count in the message.
+``vialatch-gen`` turns a cell's schematic (``cells/NAME.spice``) into its GDS, its LEF abstract and a solve report, using the template of "ViaLatch Cell Template" and the kit's rule values, which it reads by name. Placement is solved in z3 through its C++ interface. Routing is track assignment over route parts: the generator builds every option of every part of every net in C++, computes the conflicts between options from the kit's rules, and lets z3 choose one option for each part. Width in sites is minimised first, then the Metal2 walls where they are allowed (section 3.4), then the contacts left out of their legal rows, then wire length, and each optimum is closed by an unsatisfiable check one step below it. Every z3 check runs under a resource count (``rlimit``) and a fixed seed from the template. A routing check that gives no answer within its count ends the run with the cell, the stage and the count in the message; a placement check that gives none makes its width undecided (section 3.4).
 
 ``vialatch-enum`` is a second program that shares no source with the generator. For every cell of 8 transistors or fewer it enumerates every order and orientation of the devices in both rows and compares the least width with the placement optimum in the solve report.
 
@@ -57,7 +57,7 @@ At every gate column, the signal nets with a terminal left of it and a terminal 
 2.5 Width and drawn placements
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rules can trap a net at every width, so the generator first checks the template's largest width (24 sites). Where that is unsatisfiable, no placement exists, the report gives the optimum as null, and ``vialatch-gen`` stops with an error that names the traps of z3's unsatisfiable core (each trap is a net and the wall it cannot pass). Otherwise the least width is searched upward from the floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report, with the traps of its core.
+The rules can trap a net at every width, so the generator first checks the largest width it will route in Metal1 and poly: the template's largest width (24 sites) for ``--placement-only`` and for a cell with no kit cell named, or the kit cell's width (section 3.4). Where that is unsatisfiable, no placement exists there, the report gives the optimum as null with the traps of z3's unsatisfiable core (each trap is a net and the wall it cannot pass), and a full run goes on to the Metal2 stage; it stops with an error only where no placement exists with Metal2 walls either. Otherwise the least width is searched upward from the floor, and the first width at which z3 finds a placement is the placement optimum. The check at one site less is unsatisfiable, which is the proof written in the report, with the traps of its core.
 
 At each width from the optimum up, placements are drawn by plain satisfiable checks. Each drawn placement is blocked before the next by its orders, orientations, shared columns and the order of its NMOS and PMOS gates. The first placement sets a scale: a bound on the total net span (the sum over signal nets of the distance between a net's outermost terminals) starts at half its span and rises in steps of an eighth of it (``span_steps`` is 4), so that short placements come first without any order being proved. When nothing is left under the bound, an unbounded check either finds that nothing is left at all or gives the next bound. The generator routes each drawn placement at 2 offsets (``offsets_per_placement``), at the left edge and at the right end of the room left in the cell, and the first width at which a placement routes is the routed width. There the drawing stops at the first route that leaves no contact out, or after 8 placements (``placements_per_width``), and the route with the fewest missing contacts, then the least wire, is kept.
 
@@ -445,10 +445,187 @@ The poly bar of Table 2 was built after the run of Tables 4 and 5. With it (runs
 
 In the runs of Tables 4 and 5, the failed attempts of the 8-transistor cases took 1 to 2 s each. An unsatisfiable attempt costs about as much as one that routes, so the time of a case is set by the number of placements and offsets tried before one routes.
 
+5a Routing with Metal2 Walls
+----------------------------
+
+Tables 4 and 5 were measured before the Metal2 walls. Table 7 gives every cell and case again with the generator of commit 46ca88c, which holds the walls (section 3.4), flat pad landings on rows, split-column pads drawn on to their stripes, and wall Via1 rows apart from their trunks' rows. Each run was made on 2026-12-20 outside CI, one process each, with about ten runs at a time on the machine's 8 cores, so the times are those of a loaded machine. The cells were run as ``make cells`` runs them, and the cases of 8 transistors or fewer with ``--max-sites 10``. The four latch-sized cases were run twice: at their kit cell's width alone (``--min-sites`` and ``--max-sites`` at that width, as CI runs them but with the template's 8 placements a width) and over every width up to 24 sites. The run of case_latch14 over every width is that of commit 3bfa565, which holds the walls without the last three changes, because the run of commit 46ca88c had not ended when this document was written; the run of case_mux12 over every width had not ended for either commit (over 50 minutes), so it has no row.
+
+.. list-table:: Table 7. Cells and cases with Metal2 walls allowed
+   :header-rows: 1
+   :widths: 17 12 10 12 9 14 10 8 8
+
+   * - Cell or case
+     - Placement optimum in Metal1 and poly (sites)
+     - Routed (sites)
+     - Kit cell (sites)
+     - Metal2 walls
+     - Undecided widths
+     - Placements, attempts
+     - Time (s)
+     - Commit
+   * - vi_tie
+     - 4
+     - 4
+     - sg13g2_tiehi, 4
+     - 0
+     - none
+     - 1, 2
+     - 2.2
+     - 46ca88c
+   * - vi_inv_1
+     - 3
+     - 3
+     - sg13g2_inv_1, 3
+     - 0
+     - none
+     - 8, 16
+     - 19.1
+     - 46ca88c
+   * - case_nand2
+     - 4
+     - 4
+     - sg13g2_nand2_1, 4
+     - 0
+     - none
+     - 6, 12
+     - 20.0
+     - 46ca88c
+   * - case_one_column_pin
+     - 5
+     - 5
+     - sg13g2_or2_1, 5
+     - 0
+     - none
+     - 3, 6
+     - 13.3
+     - 46ca88c
+   * - case_split_stacks
+     - 4
+     - 5
+     - none
+     - 0
+     - none
+     - 2, 4
+     - 12.4
+     - 46ca88c
+   * - case_wall_inverter
+     - 4
+     - 4
+     - none
+     - 1, by choice
+     - none
+     - 1, 2
+     - 8.0
+     - 46ca88c
+   * - case_inverter_pair
+     - 7
+     - 9
+     - two sg13g2_buf_1, 8
+     - 0
+     - 8
+     - 13, 26
+     - 79.7
+     - 46ca88c
+   * - case_latch8
+     - 8
+     - none up to 10
+     - none
+     - none
+     - 9 and 10 in Metal1 and poly, 6 to 10 with walls
+     - 58, 115
+     - 2458.5
+     - 46ca88c
+   * - case_mux2_tg
+     - none up to 10
+     - none up to 10
+     - none
+     - none
+     - 6 to 10
+     - 40, 80
+     - 2429.3
+     - 46ca88c
+   * - case_mux12, kit width
+     - no answer within the count
+     - none at 10
+     - sg13g2_mux2_1, 10
+     - none
+     - 10
+     - 8, 16
+     - 949.9
+     - 46ca88c
+   * - case_latch14, kit width
+     - no answer within the count
+     - none at 17
+     - sg13g2_dlhq_1, 17
+     - none
+     - 17
+     - 8, 16
+     - 1423.0
+     - 46ca88c
+   * - case_icg16, kit width
+     - no answer within the count
+     - none at 15
+     - sg13g2_lgcp_1, 15
+     - none
+     - 15
+     - 0, 0
+     - 68.5
+     - 46ca88c
+   * - case_latchr18, kit width
+     - no answer within the count
+     - none at 15
+     - sg13g2_dlhrq_1, 15
+     - none
+     - 15
+     - 0, 0
+     - 92.2
+     - 46ca88c
+   * - case_latch14, up to 24
+     - no answer within the count
+     - none up to 24
+     - sg13g2_dlhq_1, 17
+     - none
+     - 10 to 24
+     - 75, 150
+     - 4341.7
+     - 3bfa565
+   * - case_icg16, up to 24
+     - no answer within the count
+     - none up to 24
+     - sg13g2_lgcp_1, 15
+     - none
+     - 11 to 24
+     - 5, 10
+     - 1681.2
+     - 46ca88c
+   * - case_latchr18, up to 24
+     - no answer within the count
+     - none up to 24
+     - sg13g2_dlhrq_1, 15
+     - none
+     - 13 to 24
+     - 8, 16
+     - 2595.0
+     - 46ca88c
+
+No case routes with Metal2 walls, so no latch-sized case reaches its kit cell's width, and every one stays a miss. The cells and small cases keep their widths. Flat pad landings shorten their wire (case_nand2 from 8.35 to 6.905 um, case_split_stacks from 7.575 to 7.275 um, vi_tie from 5.72 to 5.095 um) and about double their time: on one core (``taskset``) vi_inv_1 took 5.1 s with commit 3bfa565 and 12.0 s with commit 46ca88c, and case_nand2 7.6 s and 13.4 s. vi_inv_1 still leaves its one contact out. case_wall_inverter takes its wall on the cell's last track (x 1.68 um of 4 sites), from a Via1 at 1.10 um to one at 1.755 um (row 1.78 shifted down), and it is clean in the kit's DRC, LVS and LEF checks and in the abutment check, where it meets itself mirrored, so that two walls stand on neighbouring tracks 0.48 um apart across the cell edge (signoff run of the cases on commit 46ca88c outside CI, and the CI run of commit 18dccf1, whose abutment check found no violation on 78 junctions in 13 rows).
+
+The Metal1 and poly stage of the four latch-sized cases ends at its first check: the placement model gives no answer within its count of 2e7 at the kit cell's width, so Metal1 and poly are undecided there, not failed, and the cases move to the Metal2 stage (section 3.4). With walls released, case_mux12 has placements at 10 sites and case_latch14 at every width from 12 sites, but none routes. case_icg16 and case_latchr18 are worse placed: the drawing's first check runs out of its count at most widths (case_icg16 drew placements only at 17 and 20 sites, case_latchr18 only at 22), because their models are large and the released walls leave the pad and density rules alone to prune them. At their kit widths of 15 sites both end at that first check, so CI draws no placement of them.
+
+The unsatisfiable cores of the failed attempts name few nets, and most often the gate nets of the clock and select phases with a wall net: S and SN in case_mux12, G and GN or G and Q in case_latch8, G, X and XB in case_latch14, CN, X, CLK and EL in case_icg16, and X, XB, GN and n2 in case_latchr18. Scratch programs outside the project (not committed) took the drawn placements of case_latch8 at 8 and 10 sites, case_mux12 at 10 sites and case_mux2_tg at 8 sites and relaxed one thing at a time, on commit 3bfa565 and on the changes after it:
+
+* Without any access point (no pin needs one), every placement still failed with the same nets in its core. Pin access is not what blocks these cases.
+* With one dogleg a net (``doglegs`` 1), the cores of case_mux12 grew from 2 to 3 or 4 nets, and case_latch8 at 8 and 10 sites still failed on G with GN or Q.
+* With a Via1 landing of wire height (0.16 um, not legal), case_latch8 at 8 sites still failed on G and Q, so for this case the landing is not the blocker that the fourth probe found for case_mux12 ("Routing Probes of the 7-Track Template", section 4).
+* In every drawn placement of case_latch8 and case_mux12, the two clock or select phases cross between two split columns: at one column the NMOS half holds one phase and the PMOS half the other, and at the next column the other way round. With one trunk a net and stubs in their pad's column, that is a cycle of vertical constraints, which a router of this kind cannot route without a dogleg between the columns. Before commit 46ca88c the router also dropped the pads that such split columns need: a pad at 1.10 um over a 0.40 um NMOS, or at 1.78 um under a 0.50 um PMOS, ended 0.02 to 0.10 um from its own stripe and was dropped as a notch, so both halves had only 1.25 and 1.44 um, 0.04 um apart in poly, and no split column of these widths could route at all. The split-column rule of the placement model (section 2.2) had allowed them with pads at 1.25 and 1.78 um. Commit 46ca88c draws such a pad on to its stripe, and the cores then grew to 3 or 4 nets. With that commit and one dogleg a net together, the first placements of case_latch8 and case_mux12 at 10 sites and of case_mux2_tg at 8 sites still failed, on 4 nets each.
+* In the first placement of case_mux2_tg at 8 sites, every two and every three of its five nets route alone (the others' parts left free), and A0, A1, SN and Y together do not. With A0, A1 and Y held on Metal2 walls on tracks 1.20, 1.68 and 2.16 um, the three fail together, and A0 and Y alone fail once A0's lower trunk is held on row 0.42: A0's track lies 0.37 um from Y's contact column, and a wall's Metal1 on rows 0.42 to 0.76 there comes 0.16 um from Y's contact landing, under M1.b. The tracks lie at fixed places, 0.48 um apart, so in a placement packed to its least span a wall's Via1 often lands next to another net's contact.
+
+The Metal2 walls as built therefore do not lift the latch-sized cases to their kit widths. What blocks them is the number of Metal1 rows where the phases cross between split columns, and the fixed track positions against packed contact columns, more than the Via1 landing. The placements are drawn by least total net span, which packs the columns; none of the relaxations above spread them, and a spreading constraint tried on case_mux2_tg (gate columns at least 0.96 um apart) did not route it either. The cases stay misses with their widths (misses:routing_case_*), and misses:routing_metal2_walls records the finding for the plan.
+
 6 Generate Stage of the Release
 -------------------------------
 
-Table 6 projects the generate stage of the release's 12 cells ("ViaLatch Architecture", section 4.1) from the runs above, one core each, against the 7 minutes of the architecture's Table 5 on 2 cores. A latch-sized cell is taken at the cost of the routing case of its size, which is the least it costs, since its placement must be decided before any routing starts.
+Table 6 projects the generate stage of the release's 12 cells ("ViaLatch Architecture", section 4.1) from the runs of Table 7, against the 7 minutes of the architecture's Table 5 on 2 cores. A latch-sized cell is taken at the cost of the routing case of its size, run at its kit cell's width alone with the template's 8 placements a width, which is the least it costs under the plan's rule that Metal2 walls come only after Metal1 and poly fail at that width. The times are those of Table 7, on a loaded machine.
 
 .. list-table:: Table 6. Projected generate time of the release's cells
    :header-rows: 1
@@ -462,21 +639,21 @@ Table 6 projects the generate stage of the release's 12 cells ("ViaLatch Archite
      - under 0.1 s
    * - vi_tie, vi_inv_1
      - the cells themselves
-     - 7 s
+     - 21 s
    * - vi_inv_4, vi_buf_2
-     - case_inv_folded and case_nand2 placed; case_nand2 routed
-     - about 20 s
+     - case_nand2 routed
+     - about 40 s
    * - vi_ckmux2_1
-     - case_mux12
-     - 65 s to prove that no placement exists
+     - case_mux12 at 10 sites
+     - 950 s, no layout
    * - vi_dlhq_1, vi_dllq_1
-     - case_latch14
-     - 522 s each to prove that no placement exists
+     - case_latch14 at 17 sites
+     - 1423 s each, no layout
    * - vi_icg_1, vi_dlhrq_1
-     - case_icg16, case_latchr18
-     - over 60 minutes each, undecided
+     - case_icg16 and case_latchr18 at 15 sites
+     - 69 s and 92 s, no layout (the drawing's first check runs out of its count)
    * - total
      -
-     - over 2 hours, over 1 hour on 2 cores, without one latch-sized cell written
+     - about 4,000 s, 34 minutes on 2 cores, without one latch-sized cell written
 
-The projection does not fit. With the template's count of 2e7 the stage ends in about a minute, but every latch-sized cell ends in an error without a layout. Two versions of the placement model were measured, the one committed and one that adds each trap constraint only when a model breaks it, and both spend about the same time on case_mux12 and case_latch8. The time goes into proving that the wall rule leaves no placement at all, so the change of model that can make the stage fit is the Metal2 wall of the next part of step 3, under which these cells have placements. The limit stays as it is.
+The projection does not fit, and no latch-sized cell would be written. The time of a latch-sized case is now set by its routing attempts (about 30 to 60 s each at these sizes) and no longer by a proof that no placement exists, but none of the attempts routes (section 5a). The budget of the generate stage cannot be set until a latch-sized cell routes; "ViaLatch CI Budget" gives the stage as CI runs it.

@@ -173,7 +173,7 @@ A wall net (a signal net with diffusion contacts in both rows) may cross the gap
      - ``rail_metal2_reach`` 0.145
      - The Metal2 that a power grid's via stack can leave on a rail reaches 0.145 from the rail's centre line (a 0.19 Via1 with M2.c1). A wall's Metal2 keeps Mn.b from it, so its Via1 centres lie between 0.50 and 2.44. The template's Via1 rows, shifted, lie between 0.735 and 2.145.
 
-The generator refuses a template whose Via1 row is not a template row, or whose landing or Metal2 at a shifted row would break the M1.b or Mn.b clearance to the rails above. An access point (section 5) is modelled with its Via1 and a Metal2 pad of its pin's net, 0.20 by 0.29, so a wall and an access point never share a track where they meet (finding W1). A wall also takes its track from its own net's access points, because the LEF covers the wall with an obstruction. The access Via1 and Metal2 are part of the model only and are never drawn. Two Metal2 tracks are 0.48 apart, so two walls on neighbouring tracks keep 0.28 between them, and a wall on a cell's first or last track keeps 0.14 from the cell edge, which leaves 0.28 to a wall of the neighbouring cell.
+The kit's standard-cell LEF (``kit.cell_lef``) gives the width of the kit cell that ``--kit-cell`` names, at which Metal1 and poly must fail before a wall is allowed. The generator refuses a template whose Via1 row is not a template row, or whose landing or Metal2 at a shifted row would break the M1.b or Mn.b clearance to the rails above. An access point (section 5) is modelled with its Via1 and a Metal2 pad of its pin's net, 0.20 by 0.29, so a wall and an access point never share a track where they meet (finding W1). A wall also takes its track from its own net's access points, because the LEF covers the wall with an obstruction. The access Via1 and Metal2 are part of the model only and are never drawn. Two Metal2 tracks are 0.48 apart, so two walls on neighbouring tracks keep 0.28 between them, and a wall on a cell's first or last track keeps 0.14 from the cell edge, which leaves 0.28 to a wall of the neighbouring cell.
 
 6 Taps
 ------

@@ -379,6 +379,7 @@ TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     plant_old_output(scratch.out(), name);
     json settings = load_json(real_template);
     settings["solver"]["max_sites"] = 4;
+    settings["solver"]["placements_per_width"] = 2;  // keeps the Metal2 stage short
     auto result = generate(scratch, root + "/tests/cases/placement/" + name + ".spice", template_copy(scratch, settings), name);
     EXPECT_EQ(result.status, 1);
     EXPECT_NE(result.message.find(name + ": the cell does not route at any width up to 4 sites, in Metal1 and poly or "

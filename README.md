@@ -25,7 +25,7 @@ Two commands are used on a fresh machine.
     make        # virtual environment, generator, cells, placement proof, read-back and signoff run
     make test   # ctest (generator unit tests) and pytest
 
-`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `make cases` generates the layouts of the generator's routing cases, trying the cases of 8 transistors or fewer up to 10 sites and the larger ones up to the template's largest width, and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` judges them. A case that does not route leaves no layout, and its rows in `signoff/pending` give the measured reason. `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
+`PDK_ROOT` must point at the folder that holds `ihp-sg13g2` (`/opt/pdk` on the project's machines). `make cases` generates the layouts of the generator's routing cases, trying the cases of 8 transistors or fewer up to 10 sites and the larger ones at their kit cell's width alone, with 2 placements a width for case_latch8 and the larger ones, and case_wall_inverter with a Metal2 wall by choice (`--metal2-wall`), and `signoff run signoff/cases.toml --only drc,lvs,lef,abutment` judges them. A case that does not route leaves no layout, and its rows in `signoff/pending` give the measured reason. `.ci/run` installs the Debian packages, runs the stages above one by one, prints the elapsed time of each and prints the pending list.
 
 ## 3 Required tools
 
