@@ -617,7 +617,7 @@ The unsatisfiable cores of the failed attempts name few nets, and most often the
 * Without any access point (no pin needs one), every placement still failed with the same nets in its core. Pin access is not what blocks these cases.
 * With one dogleg a net (``doglegs`` 1), the cores of case_mux12 grew from 2 to 3 or 4 nets, and case_latch8 at 8 and 10 sites still failed on G with GN or Q.
 * With a Via1 landing of wire height (0.16 um, not legal), case_latch8 at 8 sites still failed on G and Q, so for this case the landing is not the blocker that the fourth probe found for case_mux12 ("Routing Probes of the 7-Track Template", section 4).
-* In every drawn placement of case_latch8 and case_mux12, the two clock or select phases cross between two split columns: at one column the NMOS half holds one phase and the PMOS half the other, and at the next column the other way round. With one trunk a net and stubs in their pad's column, that is a cycle of vertical constraints, which a router of this kind cannot route without a dogleg between the columns. Before commit 46ca88c the router also dropped the pads that such split columns need: a pad at 1.10 um over a 0.40 um NMOS, or at 1.78 um under a 0.50 um PMOS, ended 0.02 to 0.10 um from its own stripe and was dropped as a notch, so both halves had only 1.25 and 1.44 um, 0.04 um apart in poly, and no split column of these widths could route at all. The split-column rule of the placement model (section 2.2) had allowed them with pads at 1.25 and 1.78 um. Commit 46ca88c draws such a pad on to its stripe, and the cores then grew to 3 or 4 nets. With that commit and one dogleg a net together, the first placements of case_latch8 and case_mux12 at 10 sites and of case_mux2_tg at 8 sites still failed, on 4 nets each.
+* In every drawn placement of case_latch8 and case_mux12, the two clock or select phases cross between two split columns: at one column the NMOS half holds one phase and the PMOS half the other, and at the next column the other way round. With one trunk a net and stubs in their pad's column, that is a cycle of vertical constraints, which a router of this kind cannot route without a dogleg between the columns. Before commit 46ca88c the router also dropped the pads that such split columns need: a pad at 1.10 um over a 0.40 um NMOS, or at 1.78 um under a 0.50 um PMOS, ended 0.02 to 0.10 um from its own stripe and was dropped as a notch, so both halves had only 1.25 and 1.44 um, 0.04 um apart in poly, and no split column of these widths could route at all. The split-column rule of the placement model (section 2.2) had allowed them with pads at 1.25 and 1.78 um. Commit 46ca88c draws such a pad on to its stripe, and the cores then grew to 3 or 4 nets. With that commit and one dogleg a net together, the first placements of case_latch8 and case_mux12 at 10 sites and of case_mux2_tg at 8 sites still failed, on 4 nets each. A placement rule that forbids two split columns whose phases cross (tried in a scratch build, not committed) gave case_latch8 a through column for each of G and GN at 8 sites, the usual arrangement of a latch, but its first three placements at 8 and at 10 sites still failed on two or three nets (G and X, or G and GN), and at 10 sites the cores of case_mux12 grew to 4 to 6 nets without a route.
 * In the first placement of case_mux2_tg at 8 sites, every two and every three of its five nets route alone (the others' parts left free), and A0, A1, SN and Y together do not. With A0, A1 and Y held on Metal2 walls on tracks 1.20, 1.68 and 2.16 um, the three fail together, and A0 and Y alone fail once A0's lower trunk is held on row 0.42: A0's track lies 0.37 um from Y's contact column, and a wall's Metal1 on rows 0.42 to 0.76 there comes 0.16 um from Y's contact landing, under M1.b. The tracks lie at fixed places, 0.48 um apart, so in a placement packed to its least span a wall's Via1 often lands next to another net's contact.
 
 The Metal2 walls as built therefore do not lift the latch-sized cases to their kit widths. What blocks them is the number of Metal1 rows where the phases cross between split columns, and the fixed track positions against packed contact columns, more than the Via1 landing. The placements are drawn by least total net span, which packs the columns; none of the relaxations above spread them, and a spreading constraint tried on case_mux2_tg (gate columns at least 0.96 um apart) did not route it either. The cases stay misses with their widths (misses:routing_case_*), and misses:routing_metal2_walls records the finding for the plan.
