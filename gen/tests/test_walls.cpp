@@ -559,3 +559,26 @@ TEST(WallRuns, PlacementsOptionStandsForTheCount) {
     EXPECT_EQ(run.report["sites"], 6);
     EXPECT_EQ(run.report["routing"]["undecided_widths"], json::array({5}));
 }
+
+// ----------------------------------------------------------------------------
+// Placement with walls released
+// ----------------------------------------------------------------------------
+
+// A released wall keeps none of the wall rule: case_latch8 needs 8 sites in
+// Metal1 and poly and 5 with walls released (its row span bound), and a
+// placement drawn at 5 sites releases walls and gives no crossing for them
+TEST(WallPlacement, ReleasedWallsLowerTheOptimum) {
+    const auto& tp = shared_template();
+    auto latch = vialatch::read_spice(root + "/tests/cases/routing/case_latch8.spice", "case_latch8", tp.kinds);
+    EXPECT_EQ(vialatch::solve_placement(latch, tp, false).optimum_sites, 8);
+    EXPECT_EQ(vialatch::solve_placement(latch, tp, false, vialatch::PlacementScope{0, true}).optimum_sites, 5);
+
+    vialatch::Drawer plain(latch, tp, 5, false);
+    EXPECT_FALSE(plain.next().has_value());
+    vialatch::Drawer walled(latch, tp, 5, true);
+    auto placed = walled.next();
+    ASSERT_TRUE(placed.has_value());
+    EXPECT_FALSE(placed->released.empty());
+    for (const auto& net : placed->released) EXPECT_EQ(placed->crossings.count(net), 0u) << net;
+    EXPECT_TRUE(placed->poly_passes.empty());
+}
