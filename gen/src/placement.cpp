@@ -768,7 +768,6 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
     int lower = span_bound_sites(netlist, tp);
 
     PlacementSolve out;
-    out.largest = largest;
     auto feasible = [&](int sites) {
         z3::context ctx;
         z3::solver s(ctx);

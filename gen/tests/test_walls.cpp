@@ -307,6 +307,12 @@ TEST(WallConflicts, WallOnAnAccessTrackRefused) {
 
 namespace {
 
+// The inverter of a 0.40 um NMOS and a 0.60 um PMOS at 4 sites, walls allowed
+vialatch::Netlist narrow_inverter(const Scratch& scratch) {
+    return vialatch::read_spice(scratch.write("narrow.spice", inverter("vi_narrow", "0.40", "0.60")), "vi_narrow",
+                                shared_template().kinds);
+}
+
 // The narrow inverter routed with Y's wall forced on; the route, or none
 std::optional<vialatch::RouteAttempt> forced_wall(Routed& r) {
     int wall = wall_of(r.model, "Y");
@@ -323,8 +329,7 @@ std::optional<vialatch::RouteAttempt> forced_wall(Routed& r) {
 TEST(WallRoutes, NarrowNmosLandsItsViaOnRow076) {
     Scratch scratch;
     const auto& tp = shared_template();
-    auto netlist = vialatch::read_spice(scratch.write("narrow.spice", inverter("vi_narrow", "0.40", "0.60")), "vi_narrow",
-                                        tp.kinds);
+    auto netlist = narrow_inverter(scratch);
     Routed r = wall_model(netlist, 4);
     nm shift = tp.wall_via_shift();
     EXPECT_EQ(shift, 25);
@@ -403,8 +408,7 @@ TEST(WallRoutes, MetalOneAndPolyCellGetsNoWall) {
 TEST(WallRoutes, LefObstructionCoversTheWallOnly) {
     Scratch scratch;
     const auto& tp = shared_template();
-    auto netlist = vialatch::read_spice(scratch.write("narrow.spice", inverter("vi_narrow", "0.40", "0.60")), "vi_narrow",
-                                        tp.kinds);
+    auto netlist = narrow_inverter(scratch);
     Routed r = wall_model(netlist, 4);
     auto attempt = forced_wall(r);
     ASSERT_TRUE(attempt.has_value());

@@ -58,7 +58,6 @@ struct PlacementScope {
 
 struct PlacementSolve {
     int optimum_sites = 0;              // 0 when no width up to the largest holds a placement
-    int largest = 0;                    // widest width tried
     std::string proof;
     std::vector<Placement> candidates;  // drawn at one width
     bool exhausted = false;             // no placement is left at that width
