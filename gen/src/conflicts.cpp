@@ -86,6 +86,18 @@ bool inside_cell(const Piece& p, nm width, const Spacings& rule) {
 
 Piece fixed_piece(const NetRect& r) { return {r.layer, r.rect, false}; }
 
+// Least width of a layer that may fill a notch
+nm least_width(Layer layer, const Spacings& rule) {
+    return layer == Layer::metal1 ? rule.metal_width : layer == Layer::metal2 ? rule.metal2_width : rule.poly_width;
+}
+
+// A shape that fills the gap of a notch between two shapes of one net
+bool fills_notch(const Piece& r, const Piece& p, const Rect& q, const Spacings& rule) {
+    nm least = least_width(p.layer, rule);
+    return r.layer == p.layer && r.rect.contains(gap_box(p.rect, q)) && joined(r.rect, p.rect, least) &&
+           joined(r.rect, q, least);
+}
+
 Rect reach(const Item& item, nm margin) {
     Rect r = item.pieces.front().rect;
     for (const auto& p : item.pieces) {
@@ -136,15 +148,10 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
                 if (c == Clash::none) continue;
                 // A notch to a fixed shape of the net that another piece of
                 // the option fills, such as a pad drawn on to its stripe
-                if (c == Clash::notch) {
-                    Rect gap = gap_box(p.rect, f.rect);
-                    nm least = p.layer == Layer::metal1 ? rule.metal_width : rule.poly_width;
-                    bool filled = std::any_of(item.pieces.begin(), item.pieces.end(), [&](const Piece& r) {
-                        return r.layer == p.layer && r.rect.contains(gap) && joined(r.rect, p.rect, least) &&
-                               joined(r.rect, f.rect, least);
-                    });
-                    if (filled) continue;
-                }
+                if (c == Clash::notch &&
+                    std::any_of(item.pieces.begin(), item.pieces.end(),
+                                [&](const Piece& r) { return fills_notch(r, p, f.rect, rule); }))
+                    continue;
                 item.dropped = true;
                 item.dropped_because = std::string(c == Clash::short_circuit ? "touches" : "too close to") + " a fixed shape of " +
                                        (f.net.empty() ? std::string("no net") : f.net);
@@ -251,17 +258,14 @@ void compute_conflicts(RouteModel& model, const CellGeometry& geometry, const Te
         // the net must fill the gap between them
         for (const auto& [p, q] : notches) {
             Rect gap = gap_box(p->rect, q->rect);
-            nm least = p->layer == Layer::metal1 ? rule.metal_width : p->layer == Layer::metal2 ? rule.metal2_width : rule.poly_width;
             std::vector<int> clause{neg(a.var), neg(b.var)};
             const auto& net_items = by_net[a.net];
             for (auto k : net_items) {
                 if (k == ia || k == ib) continue;
                 if (!bounds[k].contains(gap)) continue;
                 const Item& c = items[k];
-                bool fills = std::any_of(c.pieces.begin(), c.pieces.end(), [&](const Piece& r) {
-                    return r.layer == p->layer && r.rect.contains(gap) && joined(r.rect, p->rect, least) &&
-                           joined(r.rect, q->rect, least);
-                });
+                bool fills = std::any_of(c.pieces.begin(), c.pieces.end(),
+                                         [&](const Piece& r) { return fills_notch(r, *p, q->rect, rule); });
                 if (fills) clause.push_back(pos(c.var));
             }
             model.logic.clauses.push_back(clause);

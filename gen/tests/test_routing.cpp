@@ -10,6 +10,7 @@
 #include "vialatch/template.h"
 
 #include "scratch.h"
+#include "spacing.h"
 
 #include <gtest/gtest.h>
 
@@ -91,13 +92,7 @@ vialatch::RouteModel conflicts_of(const std::vector<Shape>& shapes) {
 
 bool same(const Rect& a, const Rect& b) { return a.x1 == b.x1 && a.y1 == b.y1 && a.x2 == b.x2 && a.y2 == b.y2; }
 
-bool has_clause(const vialatch::RouteModel& model, int a, int b) {
-    for (const auto& clause : model.logic.clauses)
-        if (clause.size() == 2 && std::find(clause.begin(), clause.end(), vialatch::neg(a)) != clause.end() &&
-            std::find(clause.begin(), clause.end(), vialatch::neg(b)) != clause.end())
-            return true;
-    return false;
-}
+using testsupport::has_clause;
 
 // Gap rows of the template, bottom first
 std::vector<std::size_t> gap_rows() {
@@ -162,17 +157,14 @@ TEST(ConflictSpacing, MetalAtSpacingAndOneStepCloser) {
     Rect left = along_row(1000, 1500, 1100);
     auto shifted = [&](nm gap) { return Rect{left.x2 + gap, left.y1, left.x2 + gap + 500, left.y2}; };
 
-    for (bool swapped : {false, true})
-        for (nm gap : {space, space - grid()}) {
+    testsupport::expect_spacing_limit(
+        [&](bool swapped, nm gap) {
             std::vector<Shape> shapes{{ItemKind::segment, "A", {metal(left)}},
                                       {ItemKind::segment, "B", {metal(shifted(gap))}}};
             if (swapped) std::swap(shapes[0], shapes[1]);
-            auto model = conflicts_of(shapes);
-            int expected = gap < space ? 1 : 0;
-            EXPECT_EQ(model.counts.spacing_clauses, expected) << "gap " << gap << (swapped ? ", swapped" : "");
-            EXPECT_EQ(model.counts.short_clauses, 0);
-            EXPECT_EQ(has_clause(model, 0, 1), expected == 1);
-        }
+            return conflicts_of(shapes);
+        },
+        space, grid(), "Metal1");
 }
 
 TEST(ConflictShort, TouchingShapesShortOnlyAcrossNets) {

@@ -12,6 +12,7 @@
 #include "vialatch/template.h"
 
 #include "scratch.h"
+#include "spacing.h"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -108,13 +109,7 @@ std::string track_name(const std::string& net, nm x) {
     return net + " Metal2 wall on track " + std::to_string(vialatch::to_um(x));
 }
 
-bool has_clause(const vialatch::RouteModel& model, int a, int b) {
-    for (const auto& clause : model.logic.clauses)
-        if (clause.size() == 2 && std::find(clause.begin(), clause.end(), vialatch::neg(a)) != clause.end() &&
-            std::find(clause.begin(), clause.end(), vialatch::neg(b)) != clause.end())
-            return true;
-    return false;
-}
+using testsupport::has_clause;
 
 // One free option for each shape, in a cell wide enough for every keep-out
 vialatch::RouteModel conflicts_of(const std::vector<vialatch::Item>& shapes) {
@@ -229,17 +224,14 @@ TEST(WallConflicts, Metal2AtMnBAndOneStepCloser) {
     nm space = tp.rules("Mn_b"), half = tp.rules("Mn_a") / 2;
     Rect wall{2000 - half, 615, 2000 + half, 2265};
     for (bool access : {false, true})
-        for (bool swapped : {false, true})
-            for (nm gap : {space, space - grid()}) {
+        testsupport::expect_spacing_limit(
+            [&](bool swapped, nm gap) {
                 Rect beside{wall.x2 + gap, 1000, wall.x2 + gap + 2 * half, 1800};
                 std::vector<vialatch::Item> shapes{metal2("X", wall), metal2("D", beside, access)};
                 if (swapped) std::swap(shapes[0], shapes[1]);
-                auto model = conflicts_of(shapes);
-                int expected = gap < space ? 1 : 0;
-                EXPECT_EQ(model.counts.spacing_clauses, expected) << "gap " << gap << (access ? " access" : "");
-                EXPECT_EQ(model.counts.short_clauses, 0);
-                EXPECT_EQ(has_clause(model, 0, 1), expected == 1);
-            }
+                return conflicts_of(shapes);
+            },
+            space, grid(), access ? "access pad" : "wall");
 }
 
 // An access pad of the wall's own net on the wall's track is refused too:
