@@ -13,36 +13,23 @@ CELLS   := vi_tap vi_fill_1 vi_fill_2 vi_tie vi_inv_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 SMALL   := vi_tie vi_inv_1
 CASES   := $(basename $(notdir $(wildcard tests/cases/placement/*.spice)))
-SMALL_ROUTED := case_latch8 case_inverter_pair case_one_column_pin
+SMALL_ROUTED := case_latch8 case_inverter_pair case_one_column_pin case_mux2_tg
 REPORTS := $(CASES:%=build/cases/solve/%.json) $(SMALL_ROUTED:%=build/cases/solve/%.json)
-ROUTED  := case_nand2 case_split_stacks case_latch8 case_inverter_pair case_one_column_pin \
-           case_wall_inverter case_mux12 case_latch14 case_icg16 case_latchr18
+# Routing cases of this step, routed in Metal1 and poly and judged in CI
+ROUTED  := case_nand2 case_split_stacks case_one_column_pin case_inverter_pair case_mux2_tg
 CASE_SITES := 10
-WIDE    := case_mux12 case_latch14 case_icg16 case_latchr18
-# Kit cells whose widths Metal1 and poly must fail at before Metal2 walls
+# Width routed first: the kit cell's, the reference layout's, or a stated one
+KIT_vi_tie              := sg13g2_tiehi
+KIT_vi_inv_1            := sg13g2_inv_1
 KIT_case_nand2          := sg13g2_nand2_1
 KIT_case_one_column_pin := sg13g2_or2_1
-KIT_case_mux12          := sg13g2_mux2_1
-KIT_case_latch14        := sg13g2_dlhq_1
-KIT_case_icg16          := sg13g2_lgcp_1
-KIT_case_latchr18       := sg13g2_dlhrq_1
-# The cases of more than 8 transistors are routed at their kit cell's width
-# alone (sites of the kit's LEF), in Metal1 and poly and then with Metal2
-# walls; the searches from their least widths up to 24 sites are measured
-# outside CI (doc/generator.rst, section 5a)
-SITES_case_mux12        := 10
-SITES_case_latch14      := 17
-SITES_case_icg16        := 15
-SITES_case_latchr18     := 15
-# The latch-sized cases draw 2 placements a width here, and the template's
-# 8 in the measured runs outside CI (doc/generator.rst, section 5a)
-SHORT   := case_latch8 $(WIDE)
-CASE_PLACEMENTS := 2
-# Nets whose walls cross on Metal2 by choice, so that a wall is judged
-WALL_case_wall_inverter := Y
+# Two sg13g2_buf_1 side by side
+TARGET_case_inverter_pair := 8
+# "Reference Layouts of the Routing Cases", section 2
+TARGET_case_mux2_tg     := 6
 SOURCES := $(wildcard gen/src/*.cpp gen/include/vialatch/*.h gen/tests/*.cpp gen/tests/*.h gen/enum/*.cpp gen/enum/*.h gen/enum/tests/*.cpp) gen/CMakeLists.txt
 
-.PHONY: all venv gen cells readback prove placement-reports cases signoff test ctest pytest clean
+.PHONY: all venv gen gen-tools cells readback prove prove-cases placement-reports cases signoff test ctest pytest clean
 
 all: signoff
 
@@ -63,6 +50,11 @@ $(VENV)/.installed: requirements.txt
 
 gen: $(BUILT)
 
+# The two programs alone, for the fault rebuilds
+gen-tools: $(VENV)/.installed
+	cmake -S gen -B build/gen -DZ3_ROOT=$$($(PY) -c 'import os, z3; print(os.path.dirname(z3.__file__))') > build/cmake.out
+	cmake --build build/gen -j $(JOBS) --target vialatch-gen vialatch-enum
+
 # A build folder copied from elsewhere keeps a CMake cache of its old place
 $(BUILT): $(VENV)/.installed $(SOURCES)
 	@if [ -f build/gen/CMakeCache.txt ] && \
@@ -79,7 +71,7 @@ $(BUILT): $(VENV)/.installed $(SOURCES)
 cells: $(GDS)
 
 build/gds/%.gds build/lef/%.lef build/solve/%.json: cells/%.spice tech/template.json $(BUILT)
-	$(GEN) --cell $* --schematic $< --template tech/template.json --out build
+	$(GEN) --cell $* --schematic $< --template tech/template.json --out build $(if $(KIT_$*),--kit-cell $(KIT_$*))
 
 readback: $(GDS) $(VENV)/.installed
 	$(PY) -m char.readback --template tech/template.json $(GDS)
@@ -99,11 +91,12 @@ placement-reports: $(BUILT)
 	  $(GEN) --placement-only --cell $$cell --schematic cells/$$cell.spice --template tech/template.json --out build || exit 1; \
 	done
 
+# Library cells: placement optimum, routed width and LEF size
 prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 	@status=0; \
 	for cell in $(SMALL); do \
 	  $(ENUM) --template tech/template.json --cell $$cell --schematic cells/$$cell.spice \
-	    --report build/solve/$$cell.json || status=1; \
+	    --report build/solve/$$cell.json --lef build/lef/$$cell.lef || status=1; \
 	done; \
 	for cell in $(CASES); do \
 	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/placement/$$cell.spice \
@@ -115,22 +108,33 @@ prove: $(BUILT) $(SMALL:%=build/solve/%.json) $(REPORTS)
 	done; \
 	exit $$status
 
+# Routed cases of 8 transistors or fewer, after make cases
+prove-cases: $(BUILT)
+	@status=0; \
+	for cell in $(filter-out case_nand2 case_split_stacks,$(ROUTED)); do \
+	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/routing/$$cell.spice \
+	    --report build/routing/solve/$$cell.json --lef build/routing/lef/$$cell.lef || status=1; \
+	done; \
+	for cell in case_nand2 case_split_stacks; do \
+	  $(ENUM) --template tech/template.json --cell $$cell --schematic tests/cases/placement/$$cell.spice \
+	    --report build/routing/solve/$$cell.json --lef build/routing/lef/$$cell.lef || status=1; \
+	done; \
+	exit $$status
+
 # ----------------------------------------------------------------------------
 # Routing cases, judged by signoff/cases.toml
 # ----------------------------------------------------------------------------
 
-# The cases of 8 transistors or fewer are tried up to CASE_SITES and the
-# others at their kit cell's width. A case that does not route
-# leaves no layout, so signoff
-# fails its items; its rows in signoff/pending hold the measured reason
+# Each case is routed first at its target width and then from its placement
+# optimum up, to at most CASE_SITES. A case that does not route leaves no
+# layout, so signoff fails its items; its rows in signoff/pending hold the
+# measured reason
 cases: $(ROUTED:%=build/routing/gds/%.gds)
 
 define route_case
 	@mkdir -p build/routing
-	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing \
-	  $(if $(filter $*,$(WIDE)),--min-sites $(SITES_$*) --max-sites $(SITES_$*),--max-sites $(CASE_SITES)) \
-	  $(if $(KIT_$*),--kit-cell $(KIT_$*)) $(if $(WALL_$*),--metal2-wall $(WALL_$*)) \
-	  $(if $(filter $*,$(SHORT)),--placements $(CASE_PLACEMENTS)) \
+	$(GEN) --cell $* --schematic $< --template tech/template.json --out build/routing --max-sites $(CASE_SITES) \
+	  $(if $(KIT_$*),--kit-cell $(KIT_$*)) $(if $(TARGET_$*),--target-sites $(TARGET_$*)) \
 	  > build/routing/$*.out 2>&1; status=$$?; cat build/routing/$*.out; \
 	  if [ $$status -ne 0 ]; then echo "$*: no layout (exit $$status)"; fi
 endef

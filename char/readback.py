@@ -4,12 +4,14 @@
 """Read generated cell layouts back with klayout.db and check them.
 
 check_gds() checks the frame, the layers and the port labels of one cell;
-check_bands() checks that every transistor channel lies inside its band.
+check_bands() checks that every channel and every Activ piece lies inside
+its band, and that the tap cell's Activ is the template's ties.
 Both return a list of problems, empty when the cell is good.
 """
 
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -64,9 +66,12 @@ def load_template(template):
         return template
     try:
         with open(template, encoding="utf-8") as stream:
-            return json.load(stream)
+            loaded = json.load(stream)
     except (OSError, ValueError) as error:
         raise ReadbackError(f"cannot read template {template}: {error}") from error
+    if not isinstance(loaded, dict):
+        raise ReadbackError(f"template {template} is not a JSON object")
+    return loaded
 
 
 def kit_path(template, key):
@@ -223,6 +228,11 @@ def box_in_micrometres(box, unit):
 def near(first, second, tolerance=TOLERANCE):
     """Equal within a tolerance in micrometres."""
     return abs(first - second) <= tolerance + EPSILON
+
+
+def same_box(first, second):
+    """Equal corners within the tolerance."""
+    return all(near(drawn, wanted) for drawn, wanted in zip(first, second))
 
 
 def box_from_micrometres(layout, left, bottom, right, top):
@@ -408,45 +418,153 @@ def check_gds(path, template, schematic_dir=SCHEMATICS, layers=None, summary=Non
 # Device bands
 # ============================================================================
 
+BAND_LAYERS = ("Activ.drawing", "GatPoly.drawing", "NWell.drawing")
+
+
+def is_number(value):
+    """A finite int or float, not a bool."""
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def band_limits(template):
+    """Bands and well edge of the template; ReadbackError when garbled.
+
+    Returns ({band: (low, high)}, well_edge) in micrometres.
+    """
+    bands = template.get("bands")
+    if not isinstance(bands, dict):
+        raise ReadbackError(f"template bands are not a table: {bands!r}")
+    limits = {}
+    for band in ("nmos", "pmos"):
+        pair = bands.get(band)
+        if not (isinstance(pair, list) and len(pair) == 2 and all(map(is_number, pair))
+                and pair[0] < pair[1]):
+            raise ReadbackError(f"template band {band} is not [low, high]: {pair!r}")
+        limits[band] = (float(pair[0]), float(pair[1]))
+    edge = template.get("well_edge")
+    if not is_number(edge):
+        raise ReadbackError(f"template well_edge is not a number: {edge!r}")
+    if not limits["nmos"][1] < edge < limits["pmos"][0]:
+        raise ReadbackError(f"template well_edge {edge} is not in the gap between the bands")
+    return limits, float(edge)
+
+
+def tap_ties(template):
+    """Tap cell name and tie rectangles of the template; ReadbackError when garbled.
+
+    Returns (cell name, {"ntie": box, "ptie": box}), each box
+    (left, bottom, right, top) in micrometres.
+    """
+    tap = template.get("tap")
+    if not isinstance(tap, dict) or not isinstance(tap.get("cell"), str):
+        raise ReadbackError("template names no tap cell")
+    ties = {}
+    for name in ("ntie", "ptie"):
+        box = tap.get(name)
+        if not (isinstance(box, list) and len(box) == 4 and all(map(is_number, box))
+                and box[0] < box[2] and box[1] < box[3]):
+            raise ReadbackError(f"template tie {name} is not [left, bottom, right, top]: {box!r}")
+        ties[name] = tuple(float(value) for value in box)
+    return tap["cell"], ties
+
+
 def check_channel(bottom, top, band, template):
     """Problems of one channel's y-extent against its band, in micrometres."""
-    low, high = template["bands"][band]
+    low, high = band_limits(template)[0][band]
     if bottom < low - EPSILON or top > high + EPSILON:
         return [f"{band} channel y {bottom:.3f} to {top:.3f} "
                 f"outside its band [{low}, {high}]"]
     return []
 
 
-def channels(gds_path, template, layers=None):
-    """Channels (GatPoly AND Activ) of a cell as (band, box) in micrometres.
+def band_of(polygon, well):
+    """Band of an Activ piece or channel: pmos over NWell, nmos elsewhere."""
+    return "pmos" if not db.Region(polygon).overlapping(well).is_empty() else "nmos"
 
-    A channel inside NWell belongs to the PMOS band, any other to NMOS.
-    """
-    template = load_template(template)
-    names = read_layer_names(layers) if layers else template_layers(template)
-    layout, cell = read_layout(gds_path)
+
+def channel_boxes(layout, cell, names):
+    """Channels of a read cell as (band, box) in micrometres."""
     gate = region_of(layout, cell, names, "GatPoly.drawing")
     active = region_of(layout, cell, names, "Activ.drawing")
     well = region_of(layout, cell, names, "NWell.drawing")
     found = []
     for polygon in (gate & active).merged().each():
-        band = "pmos" if not db.Region(polygon).interacting(well).is_empty() else "nmos"
-        found.append((band, box_in_micrometres(polygon.bbox(), layout.dbu)))
+        found.append((band_of(polygon, well), box_in_micrometres(polygon.bbox(), layout.dbu)))
     found.sort(key=lambda item: (item[1][0], item[1][1]))
     return found
 
 
+def channels(gds_path, template, layers=None):
+    """Channels (GatPoly AND Activ) of a cell as (band, box) in micrometres.
+
+    A channel over NWell belongs to the PMOS band, any other to NMOS.
+    """
+    template = load_template(template)
+    names = read_layer_names(layers) if layers else template_layers(template)
+    layout, cell = read_layout(gds_path)
+    return channel_boxes(layout, cell, names)
+
+
+def check_active(layout, cell, names, limits):
+    """Problems of every Activ piece of a device cell against its band."""
+    problems = []
+    active = region_of(layout, cell, names, "Activ.drawing")
+    well = region_of(layout, cell, names, "NWell.drawing")
+    for polygon in active.each():
+        band = band_of(polygon, well)
+        low, high = limits[band]
+        left, bottom, right, top = box_in_micrometres(polygon.bbox(), layout.dbu)
+        if bottom < low - EPSILON or top > high + EPSILON:
+            problems.append(f"{band} Activ of {cell.name} y {bottom:.3f} to {top:.3f} "
+                            f"outside its band [{low}, {high}] at x {left:.3f} to {right:.3f}")
+    return problems
+
+
+def check_ties(layout, cell, names, ties):
+    """Problems of the tap cell's Activ against the template's tie rectangles."""
+    problems = []
+    active = region_of(layout, cell, names, "Activ.drawing")
+    pieces = [(polygon.is_box(), box_in_micrometres(polygon.bbox(), layout.dbu))
+              for polygon in active.each()]
+    for is_box, corners in pieces:
+        if not (is_box and any(same_box(corners, box) for box in ties.values())):
+            text = ", ".join(f"{value:.3f}" for value in corners)
+            problems.append(f"Activ of {cell.name} ({text}) is not a tie of the template")
+    for name, box in ties.items():
+        if not any(is_box and same_box(corners, box) for is_box, corners in pieces):
+            text = ", ".join(f"{value}" for value in box)
+            problems.append(f"{cell.name} lacks its {name} ({text})")
+    return problems
+
+
 def check_bands(gds_path, template, layers=None):
-    """Problems of a cell's channels against the template bands."""
+    """Problems of a cell's channels and Activ against the template bands.
+
+    Every Activ piece, one polygon of the merged Activ, must lie inside its
+    band: a piece over NWell inside the PMOS band, any other inside the NMOS
+    band. The tap cell (the template's tap.cell) holds ties, not devices: its
+    Activ must equal the template's tap.ntie and tap.ptie rectangles instead.
+    """
     try:
-        found = channels(gds_path, template, layers)
+        template = load_template(template)
+        limits, _ = band_limits(template)
+        tap, ties = tap_ties(template)
+        names = read_layer_names(layers) if layers else template_layers(template)
+        layout, cell = read_layout(gds_path)
     except ReadbackError as error:
         return [str(error)]
-    template = load_template(template)
+    missing = [name for name in BAND_LAYERS if name not in names]
+    if missing:
+        return [f"layer file lacks {', '.join(missing)}"]
     problems = []
-    for band, (left, bottom, right, top) in found:
+    for band, (left, bottom, right, top) in channel_boxes(layout, cell, names):
         for problem in check_channel(bottom, top, band, template):
             problems.append(f"{problem} at x {left:.3f} to {right:.3f}")
+    if cell.name == tap:
+        problems += check_ties(layout, cell, names, ties)
+    else:
+        problems += check_active(layout, cell, names, limits)
     return problems
 
 

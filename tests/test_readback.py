@@ -2,6 +2,8 @@
 # test_readback.py    GDS readback of generated and damaged cells
 # ============================================================================
 
+import copy
+import json
 import random
 import subprocess
 import sys
@@ -13,6 +15,12 @@ from char import readback
 from conftest import CELLS, REPOSITORY, generated_gds
 
 CASES = REPOSITORY / "tests" / "cases"
+
+# nanometres
+GRID = 5
+SHORT = 300
+
+DELETE = object()
 
 
 # ============================================================================
@@ -82,6 +90,76 @@ def move_top_rail(layout, cell, template, amount):
 
 def mentions(problems, word):
     return any(word in problem for problem in problems)
+
+
+def band_edges(layout, template, band):
+    """Band limits in database units."""
+    low, high = template["bands"][band]
+    return database_units(layout, round(low * 1000)), database_units(layout, round(high * 1000))
+
+
+def source_diffusion(layout, cell, template, band):
+    """Activ shape of a band's source: the diffusion contacted to its rail."""
+    def merged(name):
+        return db.Region(cell.begin_shapes_rec(index_of(layout, template, name))).merged()
+
+    height = database_units(layout, round(template["site"]["height"] * 1000))
+    rail_y = 0 if band == "nmos" else height
+    net = merged("Metal1.drawing").interacting(db.Region(db.Box(0, rail_y - 1, 1, rail_y + 1)))
+    contacts = merged("Cont.drawing").inside(net)
+    gate = merged("GatPoly.drawing")
+    well = merged("NWell.drawing")
+    found = []
+    for shape in cell.shapes(index_of(layout, template, "Activ.drawing")).each():
+        piece = db.Region(shape.bbox())
+        in_well = not piece.overlapping(well).is_empty()
+        if (shape.is_box() and in_well == (band == "pmos") and piece.overlapping(gate).is_empty()
+                and not piece.interacting(contacts).is_empty()):
+            found.append(shape)
+    assert len(found) == 1, f"expected one {band} source diffusion, found {len(found)}"
+    return found[0]
+
+
+def place_diffusion(layout, cell, template, band, side, past):
+    """Trim a band's source diffusion to SHORT and set one edge on the band edge.
+
+    past moves it that many nanometres further, out of the band.
+    """
+    shape = source_diffusion(layout, cell, template, band)
+    low, high = band_edges(layout, template, band)
+    height = database_units(layout, SHORT)
+    beyond = database_units(layout, past)
+    bottom = high + beyond - height if side == "top" else low - beyond
+    box = shape.box
+    shape.box = db.Box(box.left, bottom, box.right, bottom + height)
+
+
+def tie_shape(layout, cell, template, tie):
+    """Activ shape of one of the tap cell's ties."""
+    wanted = readback.box_from_micrometres(layout, *template["tap"][tie])
+    shapes = cell.shapes(index_of(layout, template, "Activ.drawing"))
+    found = [shape for shape in shapes.each() if shape.bbox() == wanted]
+    assert len(found) == 1, f"expected one {tie} in the tap cell, found {len(found)}"
+    return found[0]
+
+
+def garbled_name(case):
+    """Test id of a garbled template key."""
+    keys, value = case
+    return ".".join(keys) + (" deleted" if value is DELETE else f" = {value!r}")
+
+
+def garbled(template, keys, value):
+    """Deep copy of the template with one key changed, or deleted by DELETE."""
+    changed = copy.deepcopy(template)
+    parent = changed
+    for key in keys[:-1]:
+        parent = parent[key]
+    if value is DELETE:
+        del parent[keys[-1]]
+    else:
+        parent[keys[-1]] = value
+    return changed
 
 
 # ============================================================================
@@ -315,6 +393,132 @@ def test_required_layer_missing(tmp_path, template, schematics, layer):
 
 
 # ============================================================================
+# Device bands
+# ============================================================================
+
+GARBLED_BANDS = [
+    (("bands",), DELETE),
+    (("well_edge",), DELETE),
+    (("bands", "nmos"), DELETE),
+    (("bands",), [[0.27, 0.94], [1.56, 2.63]]),
+    (("bands", "pmos"), "1.56 2.63"),
+    (("bands", "nmos"), [0.94, 0.27]),
+    (("bands", "nmos"), [0.27, 0.60, 0.94]),
+    (("bands", "pmos"), [1.56, float("nan")]),
+    (("well_edge",), "1.25"),
+    (("well_edge",), None),
+    (("well_edge",), True),
+    (("well_edge",), 0.5),
+]
+
+GARBLED_TAP = [
+    (("tap",), DELETE),
+    (("tap", "cell"), DELETE),
+    (("tap", "ntie"), [0.52, 1.85, 0.92]),
+    (("tap", "ptie"), [1.14, 0.27, 0.30, 0.57]),
+]
+
+
+def test_source_diffusion_in_gap_fails(tmp_path, template):
+    layout, cell = load("vi_inv_1")
+    shape = source_diffusion(layout, cell, template, "nmos")
+    shape.box = shape.box.moved(0, database_units(layout, 200))
+    top = shape.box.top * layout.dbu
+    path = write(layout, tmp_path, "vi_inv_1")
+    low, high = template["bands"]["nmos"]
+    problems = readback.check_bands(path, template)
+    assert mentions(problems, "nmos Activ of vi_inv_1 y "), problems
+    assert mentions(problems, f"to {top:.3f} outside its band [{low}, {high}]"), problems
+
+
+@pytest.mark.parametrize("band", ["nmos", "pmos"])
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_diffusion_at_band_edge_passes(tmp_path, template, band, side):
+    layout, cell = load("vi_inv_1")
+    place_diffusion(layout, cell, template, band, side, 0)
+    path = write(layout, tmp_path, "vi_inv_1")
+    assert readback.check_bands(path, template) == []
+
+
+@pytest.mark.parametrize("band", ["nmos", "pmos"])
+@pytest.mark.parametrize("side", ["bottom", "top"])
+def test_diffusion_past_band_edge_fails(tmp_path, template, band, side):
+    layout, cell = load("vi_inv_1")
+    place_diffusion(layout, cell, template, band, side, GRID)
+    path = write(layout, tmp_path, "vi_inv_1")
+    low, high = template["bands"][band]
+    extent = f" to {high + GRID / 1000:.3f} " if side == "top" else f" y {low - GRID / 1000:.3f} to "
+    problems = readback.check_bands(path, template)
+    assert mentions(problems, f"{band} Activ of vi_inv_1 "), problems
+    assert mentions(problems, extent), problems
+
+
+@pytest.mark.parametrize("bottom, top, band", [(1000, 1200, "nmos"), (1300, 1500, "pmos"),
+                                               (1150, 1350, "pmos")])
+def test_diffusion_in_gap_fails(tmp_path, template, bottom, top, band):
+    layout, cell = load("vi_inv_1")
+    index = index_of(layout, template, "Activ.drawing")
+    cell.shapes(index).insert(db.Box(database_units(layout, 100), database_units(layout, bottom),
+                                     database_units(layout, 300), database_units(layout, top)))
+    path = write(layout, tmp_path, "vi_inv_1")
+    extent = f"{band} Activ of vi_inv_1 y {bottom / 1000:.3f} to {top / 1000:.3f} outside"
+    assert mentions(readback.check_bands(path, template), extent)
+
+
+def test_pmos_diffusion_without_well_fails(tmp_path, template):
+    layout, cell = load("vi_inv_1")
+    cell.shapes(index_of(layout, template, "NWell.drawing")).clear()
+    path = write(layout, tmp_path, "vi_inv_1")
+    assert mentions(readback.check_bands(path, template), "nmos Activ of vi_inv_1")
+
+
+@pytest.mark.parametrize("keys, value", GARBLED_BANDS + GARBLED_TAP,
+                         ids=map(garbled_name, GARBLED_BANDS + GARBLED_TAP))
+def test_garbled_template_fails_band_check(template, keys, value):
+    problems = readback.check_bands(generated_gds("vi_inv_1"), garbled(template, keys, value))
+    assert mentions(problems, "template"), problems
+
+
+@pytest.mark.parametrize("keys, value", GARBLED_BANDS, ids=map(garbled_name, GARBLED_BANDS))
+def test_garbled_template_fails_channel_check(template, keys, value):
+    with pytest.raises(readback.ReadbackError):
+        readback.check_channel(0.3, 0.9, "nmos", garbled(template, keys, value))
+
+
+# ============================================================================
+# Tap cell ties
+# ============================================================================
+
+@pytest.mark.parametrize("tie", ["ntie", "ptie"])
+def test_tie_moved_one_step_fails(tmp_path, template, tie):
+    layout, cell = load("vi_tap")
+    shape = tie_shape(layout, cell, template, tie)
+    shape.box = shape.box.moved(database_units(layout, GRID), 0)
+    path = write(layout, tmp_path, "vi_tap")
+    problems = readback.check_bands(path, template)
+    assert mentions(problems, "is not a tie of the template"), problems
+    assert mentions(problems, f"vi_tap lacks its {tie}"), problems
+
+
+def test_tie_removed_fails(tmp_path, template):
+    layout, cell = load("vi_tap")
+    shape = tie_shape(layout, cell, template, "ntie")
+    cell.shapes(index_of(layout, template, "Activ.drawing")).erase(shape)
+    path = write(layout, tmp_path, "vi_tap")
+    assert readback.check_bands(path, template) == [
+        "vi_tap lacks its ntie ({})".format(", ".join(map(str, template["tap"]["ntie"])))]
+
+
+def test_tap_device_diffusion_fails(tmp_path, template):
+    layout, cell = load("vi_tap")
+    index = index_of(layout, template, "Activ.drawing")
+    cell.shapes(index).insert(db.Box(database_units(layout, 300), database_units(layout, 700),
+                                     database_units(layout, 500), database_units(layout, 900)))
+    path = write(layout, tmp_path, "vi_tap")
+    assert mentions(readback.check_bands(path, template), "is not a tie of the template")
+
+
+# ============================================================================
 # Schematic reader
 # ============================================================================
 
@@ -335,9 +539,9 @@ def test_schematic_without_subcircuit():
 # Command line
 # ============================================================================
 
-def run_cli(*paths):
+def run_cli(*paths, template=REPOSITORY / "tech" / "template.json"):
     command = [sys.executable, "-m", "char.readback",
-               "--template", str(REPOSITORY / "tech" / "template.json"), *map(str, paths)]
+               "--template", str(template), *map(str, paths)]
     return subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True,
                           timeout=120, check=False)
 
@@ -360,5 +564,23 @@ def test_cli_bad_file(tmp_path):
 
 def test_cli_missing_file(tmp_path):
     result = run_cli(tmp_path / "vi_inv_1.gds")
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+
+
+def test_cli_source_diffusion_in_gap(tmp_path, template):
+    layout, cell = load("vi_inv_1")
+    shape = source_diffusion(layout, cell, template, "nmos")
+    shape.box = shape.box.moved(0, database_units(layout, 200))
+    result = run_cli(write(layout, tmp_path, "vi_inv_1"))
+    assert result.returncode != 0
+    assert result.stdout.startswith("vi_inv_1: FAIL: nmos Activ of vi_inv_1 "), result.stdout
+
+
+@pytest.mark.parametrize("key", ["bands", "well_edge"])
+def test_cli_template_without_key(tmp_path, template, key):
+    path = tmp_path / "template.json"
+    path.write_text(json.dumps(garbled(template, (key,), DELETE)), encoding="utf-8")
+    result = run_cli(generated_gds("vi_inv_1"), template=path)
     assert result.returncode != 0
     assert "FAIL" in result.stdout

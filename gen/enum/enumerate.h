@@ -25,11 +25,6 @@ struct Refused : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// No placement meets the rules at any width
-struct Unplaceable : Error {
-    using Error::Error;
-};
-
 using nanometres = std::int64_t;
 
 // Micrometres to whole nanometres
@@ -55,19 +50,8 @@ struct Kit {
     nanometres gate_active = 0;       // Gat_d
     nanometres contact_size = 0;      // Cnt_a
     nanometres contact_enclosure = 0; // Cnt_c
-    nanometres contact_pad = 0;       // Cnt_d
-    nanometres contact_active = 0;    // Cnt_e
     nanometres contact_gate = 0;      // Cnt_f
     nanometres active_space = 0;      // Act_b
-    nanometres metal_width = 0;       // M1_a
-    nanometres metal_space = 0;       // M1_b
-
-    // Band edges, routing rows and gate pads
-    nanometres nmos_bottom = 0;
-    nanometres pmos_top = 0;
-    std::vector<nanometres> rows;         // y of each routing row
-    std::vector<nanometres> pad_heights;
-    std::vector<nanometres> pad_offsets;
 
     // Split columns: two gate nets in one column, cut in the band gap
     bool split_columns = false;
@@ -111,6 +95,17 @@ struct Finger {
 
 std::vector<Finger> fold(const Circuit& circuit, const Kit& kit);
 
+// Gate centre distances in one row
+struct Pitches {
+    nanometres plain     = 0;  // shared terminal without a contact
+    nanometres contacted = 0;  // shared terminal with a contact
+    nanometres broken    = 0;  // diffusion break
+    nanometres end       = 0;  // cell edge to the first or last gate
+};
+
+// Side 0 NMOS, 1 PMOS
+Pitches row_pitches(const Kit& kit, int side);
+
 constexpr int most_transistors = 8;
 
 struct Enumeration {
@@ -119,19 +114,24 @@ struct Enumeration {
     std::uint64_t orders = 0; // complete orders reached
 };
 
-// Two pad heights fit a split column of these finger widths
-bool split_fits(const Kit& kit, nanometres nmos_width, nanometres pmos_width);
-
-// Throws Refused past most_transistors fingers, Error when no placement
-// meets the rules
+// Throws Refused past most_transistors fingers
 Enumeration enumerate(const Circuit& circuit, const Kit& kit);
 
 // ----------------------------------------------------------------------------
 // Report and command line
 // ----------------------------------------------------------------------------
 
-// The report's placement optimum; none where the report gives null
-std::optional<int> read_report_sites(const std::string& path, const std::string& cell);
+// Widths in sites; none where the report gives null
+struct Report {
+    std::optional<int> optimum_sites;
+    bool routing = false;              // the report has a routing section
+    std::optional<int> routed_sites;
+};
+
+Report read_report(const std::string& path, const std::string& cell);
+
+// Width in micrometres from SIZE in MACRO cell
+double read_lef_width(const std::string& path, const std::string& cell);
 
 // Exit status: 0 pass or not applicable, 1 fail, 2 error, 3 refused
 int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);

@@ -57,30 +57,28 @@ json counts_json(const std::vector<StageCount>& counts) {
 json attempt_json(const RouteAttempt& a, int sites, int placement, nm offset) {
     unsigned long long largest = 0;
     for (const auto& c : a.counts) largest = std::max(largest, c.rlimit);
+    int total = 0;
+    for (const auto& [net, n] : a.stats.candidates) total += n;
     return {{"sites", sites},
             {"placement", placement},
             {"offset_um", to_um(offset)},
             {"routed", a.routed},
+            {"refuted", a.refuted},
             {"reason", a.reason},
             {"failing_nets", a.failing_nets},
-            {"parts", a.model.parts},
-            {"options", a.model.options},
-            {"items", a.model.items},
-            {"dropped", a.model.dropped},
-            {"variables", a.model.variables},
-            {"clauses", {{"structure", a.model.structure_clauses},
-                         {"short", a.model.short_clauses},
-                         {"spacing", a.model.spacing_clauses},
-                         {"notch", a.model.notch_clauses}}},
+            {"grid", {{"nodes", a.stats.nodes}, {"edges", a.stats.edges}}},
+            {"candidates", total},
+            {"candidates_per_net", a.stats.candidates},
+            {"dropped_trees", a.stats.dropped},
+            {"clauses", {{"short", a.stats.short_clauses}, {"spacing", a.stats.spacing_clauses}}},
+            {"rounds", a.stats.rounds},
             {"z3_checks", a.counts.size()},
             {"largest_rlimit_count", largest}};
 }
 
 json placement_json(const PlacementSolve& placed) {
     json sites = placed.optimum_sites > 0 ? json(placed.optimum_sites) : json(nullptr);
-    return {{"optimum_sites", sites},
-            {"proof", placed.proof},
-            {"traps_in_core", placed.traps}};
+    return {{"optimum_sites", sites}, {"proof", placed.proof}};
 }
 
 // Items of a list, comma separated
@@ -125,17 +123,15 @@ struct Chosen {
     RouteAttempt attempt;
     Placement placement;
     CellGeometry geometry;
-    nm offset;
-    int index;
+    nm offset = 0;
+    int index = 0;
 };
 
-// Placements tried at every width of one stage, and the first that routes
-struct Stage {
-    bool walls = false;
-    std::vector<std::string> forced;
-    int tried_placements = 0, tried_offsets = 0;
-    json attempts = json::array(), widths = json::array();
-    std::vector<int> undecided, tried;
+// Every width tried, in the order tried
+struct Search {
+    int placements = 0, attempts = 0;
+    json attempts_json = json::array(), widths = json::array();
+    std::vector<int> undecided, refuted;
     std::map<std::string, int> reasons;
     std::vector<StageCount> counts;
 };
@@ -146,264 +142,182 @@ std::string listed(const std::map<std::string, int>& counted) {
     return text.empty() ? std::string("none") : text;
 }
 
-// Routes the widths from one to another; a route with fewer Metal2 walls,
-// then fewer missing contacts, then less wire is better
-std::optional<std::pair<int, Chosen>> route_widths(const Netlist& netlist, const Template& tp, int from, int to,
-                                                   Stage& st, std::ostream& log, bool verbose) {
-    std::string tag = st.walls ? " with Metal2 walls" : " in Metal1 and poly";
-    for (int sites = from; sites <= to; ++sites) {
-        st.tried.push_back(sites);
-        std::optional<Chosen> chosen;
-        Drawer drawer(netlist, tp, sites, st.walls);
-        json drawn = json::array();
-        std::map<std::string, int> failing, traps;
-        int index = 0;
-        std::string out_of_count;
-        while (index < tp.solver.placements_per_width) {
-            std::optional<Placement> candidate;
-            try {
-                candidate = drawer.next();
-            } catch (const OutOfCount& e) {
-                out_of_count = e.what();
+// Draws placements of one width and routes each at its offsets until one
+// routes. The width is refuted when no placement is left and every one
+// drawn was refuted; a placement count or a routing count that ran out,
+// or a placement neither routed nor refuted, leaves it undecided
+std::optional<Chosen> route_width(const Netlist& netlist, const Template& tp, int sites, Search& st, std::ostream& log,
+                                  bool verbose) {
+    std::optional<Chosen> chosen;
+    Drawer drawer(netlist, tp, sites);
+    json drawn = json::array();
+    std::map<std::string, int> failing;
+    int index = 0;
+    bool open = false;
+    std::string out_of_count;
+    while (index < tp.solver.placements_per_width) {
+        std::optional<Placement> candidate;
+        try {
+            candidate = drawer.next();
+        } catch (const OutOfCount& e) {
+            out_of_count = e.what();
+            break;
+        }
+        if (!candidate) break;
+        ++st.placements;
+        ++index;
+        drawn.push_back({{"placement", index}, {"span_um", to_um(candidate->span)}, {"split_columns", candidate->splits}});
+        bool refuted = true;
+        nm slack = candidate->width - tp.activ_keepout() - candidate->extent_right;
+        for (nm offset : offsets(slack, tp)) {
+            ++st.attempts;
+            CellGeometry geometry = derive_geometry(netlist, *candidate, offset, tp);
+            auto begin = std::chrono::steady_clock::now();
+            RouteAttempt attempt = route_cell(geometry, tp);
+            st.counts.insert(st.counts.end(), attempt.counts.begin(), attempt.counts.end());
+            st.attempts_json.push_back(attempt_json(attempt, sites, index, offset));
+            st.attempts_json.back()["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+            if (verbose) log << netlist.cell << ": " << st.attempts_json.back().dump() << "\n" << std::flush;
+            if (attempt.routed) {
+                chosen = Chosen{attempt, *candidate, geometry, offset, index};
                 break;
             }
-            if (!candidate) break;
-            ++st.tried_placements;
-            ++index;
-            drawn.push_back({{"placement", index},
-                             {"span_um", to_um(candidate->span)},
-                             {"poly_passes", candidate->poly_passes},
-                             {"walls_released", candidate->released}});
-            for (const auto& pass : candidate->poly_passes) ++traps[pass];
-            nm slack = candidate->width - tp.activ_keepout() - candidate->extent_right;
-            for (nm offset : offsets(slack, tp)) {
-                ++st.tried_offsets;
-                CellGeometry geometry = derive_geometry(netlist, *candidate, offset, tp);
-                geometry.metal2_walls = st.walls;
-                geometry.forced_walls = st.forced;
-                auto begin = std::chrono::steady_clock::now();
-                RouteAttempt best = route_cell(geometry, tp);
-                st.counts.insert(st.counts.end(), best.counts.begin(), best.counts.end());
-                st.attempts.push_back(attempt_json(best, sites, index, offset));
-                st.attempts.back()["metal2_walls_allowed"] = st.walls;
-                if (best.routed) st.attempts.back()["metal2_walls"] = best.route.walls.size();
-                st.attempts.back()["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-                if (verbose) log << netlist.cell << ": " << st.attempts.back().dump() << "\n" << std::flush;
-                if (!best.routed) {
-                    ++st.reasons[best.reason];
-                    for (const auto& net : best.failing_nets) ++failing[net];
-                    continue;
-                }
-                auto key = [](const Route& r) {
-                    return std::make_tuple(r.walls.size(), r.missing_contacts, r.wire_length);
-                };
-                if (!chosen || key(best.route) < key(chosen->attempt.route))
-                    chosen = Chosen{best, *candidate, geometry, offset, index};
-            }
-            if (chosen && chosen->attempt.route.missing_contacts == 0) break;
+            ++st.reasons[attempt.reason];
+            for (const auto& net : attempt.failing_nets) ++failing[net];
+            refuted = refuted && attempt.refuted;
         }
-
-        // A width whose count ran out with placements left is undecided, and
-        // so is one where the placement model ran out of its z3 count
-        bool left = !out_of_count.empty();
-        if (!chosen && !left && !drawer.exhausted()) {
-            try {
-                left = drawer.next().has_value();
-            } catch (const OutOfCount& e) {
-                out_of_count = e.what();
-                left = true;
-            }
-        }
-        const auto& drawing = drawer.counts();
-        st.counts.insert(st.counts.end(), drawing.begin(), drawing.end());
-        st.widths.push_back({{"sites", sites},
-                             {"metal2_walls_allowed", st.walls},
-                             {"placements_drawn", index},
-                             {"routed", chosen.has_value()},
-                             {"undecided", left},
-                             {"no_placement", index == 0 && !left},
-                             {"placement_out_of_count", out_of_count},
-                             {"failing_nets", failing},
-                             {"poly_passes", traps},
-                             {"placements", drawn}});
-        if (left) st.undecided.push_back(sites);
-        if (chosen) return std::make_pair(sites, *chosen);
-        log << netlist.cell << ": no route" << tag << " at " << sites << " sites (" << index << " placements"
-            << (out_of_count.empty() ? "" : ", the placement model ran out of its count")
-            << (left ? ", width undecided" : ", none left") << "; nets in unsatisfiable cores: " << listed(failing)
-            << "; nets passing a wall only in poly: " << listed(traps) << ")\n";
+        if (chosen) break;
+        open = open || !refuted;
     }
-    return std::nullopt;
+
+    bool left = !out_of_count.empty();
+    if (!chosen && !left && !drawer.exhausted()) {
+        try {
+            left = drawer.next().has_value();
+        } catch (const OutOfCount& e) {
+            out_of_count = e.what();
+            left = true;
+        }
+    }
+    const auto& drawing = drawer.counts();
+    st.counts.insert(st.counts.end(), drawing.begin(), drawing.end());
+    std::string status = chosen ? "routed" : (left || open) ? "undecided" : "refuted";
+    st.widths.push_back({{"sites", sites},
+                         {"status", status},
+                         {"placements_drawn", index},
+                         {"placements_left", left},
+                         {"placement_out_of_count", out_of_count},
+                         {"failing_nets", failing},
+                         {"placements", drawn}});
+    if (status == "undecided") st.undecided.push_back(sites);
+    if (status == "refuted") st.refuted.push_back(sites);
+    if (!chosen)
+        log << netlist.cell << ": no route at " << sites << " sites (" << index << " placements, width " << status
+            << "; nets in unsatisfiable cores: " << listed(failing) << ")\n";
+    return chosen;
 }
 
-json stage_json(const Stage& st) {
-    return {{"metal2_walls_allowed", st.walls},
-            {"widths_tried", st.tried},
-            {"undecided_widths", st.undecided},
-            {"placements_tried", st.tried_placements},
-            {"offsets_tried", st.tried_offsets}};
-}
-
-Layout solve_cell(const Netlist& netlist, const Template& tp, int kit, int least, const std::vector<std::string>& forced,
-                  json& report, std::ostream& log, bool verbose) {
-    // Metal1 and poly first, up to the kit cell's width or the largest width
-    int reference = kit > 0 ? std::min(kit, tp.solver.max_sites) : tp.solver.max_sites;
-    PlacementSolve placed;
-    std::string undecided_placement;
-    try {
-        placed = solve_placement(netlist, tp, false, PlacementScope{reference, false});
-    } catch (const OutOfCount& e) {
-        // Metal1 and poly are undecided, not failed, at these widths
-        undecided_placement = e.what();
-        placed.counts.push_back({"placement width", "unknown", tp.solver.rlimit_placement});
-    }
+Layout solve_cell(const Netlist& netlist, const Template& tp, const Options& options, json& report, std::ostream& log) {
+    PlacementSolve placed = solve_placement(netlist, tp, false);
     report["placement"] = placement_json(placed);
-    report["placement"]["out_of_count"] = undecided_placement;
     report["transistors"] = fold(netlist, tp).size();
-    if (!undecided_placement.empty())
-        log << netlist.cell << ": the placement model in Metal1 and poly gave no answer within its count: "
-            << undecided_placement << "\n";
-    else if (placed.optimum_sites > 0)
-        log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
-    else
-        log << netlist.cell << ": no placement in Metal1 and poly up to " << reference << " sites (" << placed.proof
-            << (placed.traps.empty() ? "" : "; traps in the core: " + joined(placed.traps)) << ")\n";
+    if (placed.optimum_sites == 0)
+        throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
+                    std::to_string(tp.solver.max_sites) + " sites (" + placed.proof + ")");
+    log << netlist.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
 
-    Stage plain, walled;
-    walled.walls = true;
-    walled.forced = forced;
+    // The target width first, so that the cell is written whenever it
+    // routes there, then the narrower widths from the least up
+    int least = std::max(placed.optimum_sites, options.min_sites);
+    int largest = tp.solver.max_sites;
+    std::string source = "the template's largest width";
+    int target = largest;
+    if (options.target_sites > 0) {
+        target = options.target_sites;
+        source = "the width given by --target-sites";
+    } else if (!options.kit_cell.empty()) {
+        target = kit_sites(tp, options.kit_cell);
+        source = "the width of " + options.kit_cell;
+        report["kit_cell"] = {{"name", options.kit_cell}, {"sites", target}};
+    }
+    int tried_target = std::min(std::max(target, least), largest);
+    if (tried_target < least)
+        throw Error(netlist.cell + ": the least width " + std::to_string(least) + " lies above the largest width of " +
+                    std::to_string(largest) + " sites");
+    log << netlist.cell << ": target " << tried_target << " sites, " << source << "\n";
+
+    Search st;
+    std::vector<int> order{tried_target};
+    for (int w = least; w < tried_target; ++w) order.push_back(w);
+    for (int w = tried_target + 1; w <= largest; ++w) order.push_back(w);
     std::optional<std::pair<int, Chosen>> found;
-    if (placed.optimum_sites > 0 && forced.empty())
-        found = route_widths(netlist, tp, std::max(placed.optimum_sites, least), reference, plain, log, verbose);
-
-    // Metal2 walls, only once Metal1 and poly have failed at the reference
-    // width or their placement model gave no answer within its count. The
-    // widths rise from the row span bound, and the first check at each is
-    // the placement model's own: no placement, undecided, or one drawn
-    std::string because;
-    int walled_from = 0;
-    if (!found) {
-        because = !forced.empty() ? "the designer named nets whose walls cross on Metal2 (--metal2-wall)"
-                  : (!undecided_placement.empty()
-                         ? "the placement model in Metal1 and poly gave no answer within its count up to "
-                         : "no placement routed in Metal1 and poly at ") +
-                        std::to_string(reference) + " sites" +
-                        (kit > 0 ? ", the kit cell's width" : ", the largest width tried, with no kit cell named");
-        log << netlist.cell << ": Metal2 walls allowed: " << because << "\n";
-        walled_from = span_bound_sites(netlist, tp);
-        found = route_widths(netlist, tp, std::max(walled_from, least), tp.solver.max_sites, walled, log, verbose);
-        json drawn_at = nullptr;
-        std::vector<int> none, open;
-        for (const auto& w : walled.widths) {
-            if (w["no_placement"].get<bool>()) none.push_back(w["sites"].get<int>());
-            if (w["placements_drawn"].get<int>() > 0 && drawn_at.is_null()) drawn_at = w["sites"];
-            if (w["undecided"].get<bool>() && w["placements_drawn"].get<int>() == 0) open.push_back(w["sites"].get<int>());
-        }
-        report["placement"]["with_metal2_walls"] = {{"row_span_bound_sites", walled_from},
-                                                    {"least_width_drawn", drawn_at},
-                                                    {"widths_without_placement", none},
-                                                    {"widths_undecided_before_a_placement", open}};
+    for (int sites : order) {
+        if (found && sites >= found->first) break;
+        auto chosen = route_width(netlist, tp, sites, st, log, options.verbose);
+        if (!chosen) continue;
+        // Widths below the target rise from the least, so the first that
+        // routes there ends the search
+        bool below = found.has_value();
+        found = std::make_pair(sites, *chosen);
+        if (below) break;
     }
 
-    if (!found && placed.optimum_sites == 0 && undecided_placement.empty() && walled.tried_placements == 0 &&
-        walled.undecided.empty())
-        throw Error(netlist.cell + ": no placement fits within the template's largest width of " +
-                    std::to_string(tp.solver.max_sites) + " sites, even with Metal2 walls (" + placed.proof +
-                    (placed.traps.empty() ? "" : "; traps in the unsatisfiable core: " + joined(placed.traps)) + ")");
-
-    std::vector<StageCount> counts = placed.counts;
-    for (const Stage* st : {&plain, &walled}) counts.insert(counts.end(), st->counts.begin(), st->counts.end());
-    json attempts = plain.attempts, widths = plain.widths;
-    for (const auto& a : walled.attempts) attempts.push_back(a);
-    for (const auto& w : walled.widths) widths.push_back(w);
-    std::vector<int> undecided = plain.undecided;
-    undecided.insert(undecided.end(), walled.undecided.begin(), walled.undecided.end());
-    json stages = json::array({stage_json(plain)});
-    if (!because.empty()) stages.push_back(stage_json(walled));
-
+    json routing = {{"target_sites", tried_target},
+                    {"target_from", source},
+                    {"least_width_tried", least},
+                    {"undecided_widths", st.undecided},
+                    {"refuted_widths", st.refuted},
+                    {"placements_tried", st.placements},
+                    {"attempts_made", st.attempts},
+                    {"widths", st.widths},
+                    {"attempts", st.attempts_json}};
+    report["z3"] = counts_json(st.counts);
     if (!found) {
-        std::map<std::string, int> reasons = plain.reasons;
-        for (const auto& [reason, count] : walled.reasons) reasons[reason] += count;
         std::string why;
-        for (const auto& [reason, count] : reasons) why += "; " + std::to_string(count) + " times: " + reason;
-        std::string open = joined(undecided);
-        report["routing"] = {{"routed_sites", nullptr},
-                             {"least_width_tried", least > 0 ? json(least) : json(nullptr)},
-                             {"undecided_widths", undecided},
-                             {"stages", stages},
-                             {"metal2_walls_allowed_because", because},
-                             {"placements_tried", plain.tried_placements + walled.tried_placements},
-                             {"offsets_tried", plain.tried_offsets + walled.tried_offsets},
-                             {"widths", widths},
-                             {"attempts", attempts}};
-        report["z3"] = counts_json(counts);
-        throw Unrouted(netlist.cell + ": the cell does not route at any width up to " +
-                           std::to_string(tp.solver.max_sites) + " sites, in Metal1 and poly or with Metal2 walls (" +
-                           std::to_string(plain.tried_placements + walled.tried_placements) + " placements tried" + why +
-                           (open.empty() ? "" : "; undecided widths: " + open) + ")",
+        for (const auto& [reason, count] : st.reasons) why += "; " + std::to_string(count) + " times: " + reason;
+        routing["routed_sites"] = nullptr;
+        report["routing"] = routing;
+        std::string open = joined(st.undecided);
+        throw Unrouted(netlist.cell + ": the cell does not route at any width from " + std::to_string(least) + " to " +
+                           std::to_string(largest) + " sites (" + std::to_string(st.placements) + " placements tried" +
+                           why + (open.empty() ? "" : "; undecided widths: " + open) + ")",
                        report);
     }
 
     const auto& [sites, chosen] = *found;
     const Route& route = chosen.attempt.route;
-    const Placement& candidate = chosen.placement;
-    int optimum = placed.optimum_sites;
-    if (!because.empty())
-        for (const auto& w : walled.widths)
-            if (w["placements_drawn"].get<int>() > 0) {
-                optimum = w["sites"].get<int>();
-                break;
-            }
-    log << netlist.cell << ": routed at " << sites << " sites with " << route.walls.size() << " Metal2 walls, wire length "
-        << to_um(route.wire_length) << " um\n";
+    std::vector<int> below;
+    for (int w : st.undecided)
+        if (w < sites) below.push_back(w);
+    routing["routed_sites"] = sites;
+    routing["undecided_widths_below"] = below;
+    routing["chosen_placement"] = chosen.index;
+    routing["split_columns"] = chosen.placement.splits;
+    routing["offset_um"] = to_um(chosen.offset);
+    routing["wire_length_um"] = to_um(route.wire_length);
+    routing["wire_length_proof"] = route.wire_proof;
+    routing["wire_length_proved"] = route.length_proved;
+    routing["wire_length_scope"] = "the candidates of the chosen placement and offset";
+    routing["metal2_walls"] = 0;
+    report["routing"] = routing;
+    log << netlist.cell << ": routed at " << sites << " sites, wire length " << to_um(route.wire_length) << " um ("
+        << route.wire_proof << ")\n";
+    if (!below.empty()) log << netlist.cell << ": undecided widths below the routed width: " << joined(below) << " sites\n";
+
     json devices = json::array();
-    for (const auto& f : candidate.fingers)
+    for (const auto& f : chosen.placement.fingers)
         devices.push_back({{"name", f.name},
                            {"type", f.pmos ? tp.kinds.pmos : tp.kinds.nmos},
                            {"w_um", to_um(f.width)},
                            {"band_limit_um", to_um(tp.band_limit(f.pmos))},
                            {"position", f.pos},
                            {"flipped", f.flip},
+                           {"break_after", f.cut},
                            {"gate_x_um", to_um(f.x + chosen.offset)}});
     json access = json::object();
     for (const auto& a : route.access) access[a.pin].push_back({to_um(a.x), to_um(a.y)});
-    json walls = json::array();
-    for (const auto& w : route.walls)
-        walls.push_back({{"net", w.net}, {"track_um", to_um(w.x)}, {"via_rows_um", {to_um(w.low), to_um(w.high)}}});
-    std::string wider;
-    if (least > optimum && sites == least)
-        wider = "no width under " + std::to_string(least) + " sites was tried (--min-sites)";
-    else if (sites > optimum)
-        wider = undecided.empty() ? "no placement routed at " + std::to_string(sites - 1) +
-                                        " sites or below, and none was left undrawn there"
-                                  : "no drawn placement routed at " + std::to_string(sites - 1) +
-                                        " sites or below, and the undecided widths were not finished";
-    report["routing"] = {{"routed_sites", sites},
-                         {"least_width_tried", least > 0 ? json(least) : json(nullptr)},
-                         {"wider_than_placement_because", wider},
-                         {"undecided_widths", undecided},
-                         {"stages", stages},
-                         {"metal2_walls_allowed_because", because},
-                         {"metal2_walls", walls.size()},
-                         {"metal2_wall_proof", route.wall_proof},
-                         {"walls", walls},
-                         {"placements_tried", plain.tried_placements + walled.tried_placements},
-                         {"offsets_tried", plain.tried_offsets + walled.tried_offsets},
-                         {"chosen_placement", chosen.index},
-                         {"offset_um", to_um(chosen.offset)},
-                         {"wire_length_um", to_um(route.wire_length)},
-                         {"wire_length_proof", route.wire_proof},
-                         {"wire_length_scope", "the options of the route model at the placement and offset above"},
-                         {"missing_contacts", route.missing_contacts},
-                         {"poly_bars", route.poly_bars},
-                         {"contact_proof", route.contact_proof},
-                         {"widths", widths},
-                         {"attempts", attempts}};
     report["devices"] = devices;
     report["access_points"] = access;
-    report["z3"] = counts_json(counts);
-    if (!undecided.empty())
-        log << netlist.cell << ": undecided widths below the routed width: " << joined(undecided) << " sites\n";
     return transistor_layout(netlist, chosen.geometry, route, tp);
 }
 
@@ -452,27 +366,12 @@ int run(const Options& options, std::ostream& log, std::ostream& err) {
                 report["seconds"] = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
                 write_report(report, out.report);
                 if (placed.optimum_sites == 0)
-                    log << options.cell << ": no placement at any width (" << placed.proof << "; traps in the core: "
-                        << report["placement"]["traps_in_core"].dump() << ")\n";
+                    log << options.cell << ": no placement at any width (" << placed.proof << ")\n";
                 else
                     log << options.cell << ": placement optimum " << placed.optimum_sites << " sites (" << placed.proof << ")\n";
                 return 0;
             }
-            int kit = 0;
-            if (!options.kit_cell.empty()) {
-                kit = kit_sites(tp, options.kit_cell);
-                report["kit_cell"] = {{"name", options.kit_cell}, {"sites", kit}};
-            }
-            for (const auto& net : options.forced_walls) {
-                bool nmos = false, pmos = false;
-                for (const auto& d : netlist.devices)
-                    if (d.drain == net || d.source == net) (d.pmos ? pmos : nmos) = true;
-                if (!nmos || !pmos || net == tp.kinds.power || net == tp.kinds.ground)
-                    throw Error(options.cell + ": --metal2-wall " + net +
-                                " names no wall net (a signal net with diffusion in both rows)");
-            }
-            if (!options.forced_walls.empty()) report["forced_metal2_walls"] = options.forced_walls;
-            layout = solve_cell(netlist, tp, kit, options.min_sites, options.forced_walls, report, log, options.verbose);
+            layout = solve_cell(netlist, tp, options, report, log);
         }
         report["sites"] = layout.width / tp.site_width;
         report["width_um"] = to_um(layout.width);

@@ -86,7 +86,7 @@ CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement,
                 continue;
             }
             const Finger& h = fs[k + 1];
-            if (f.right() != h.left()) {
+            if (f.right() != h.left() || f.cut) {
                 activ(row, f.x + half, f.x + half + end, f.width, f.right());
                 terminal(row, f.right(), f.x + contact, f.width);
                 activ(row, h.x - half - end, h.x - half, h.width, h.left());

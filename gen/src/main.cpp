@@ -28,8 +28,7 @@ int main(int argc, char** argv) {
         else if (arg == "--placement-only") options.placement_only = true;
         else if (arg == "--verbose") options.verbose = true;
         else if (arg == "--kit-cell") options.kit_cell = value();
-        else if (arg == "--metal2-wall") options.forced_walls.push_back(value());
-        else if (arg == "--max-sites" || arg == "--min-sites" || arg == "--placements") {
+        else if (arg == "--max-sites" || arg == "--min-sites" || arg == "--placements" || arg == "--target-sites") {
             std::string text = value();
             char* end = nullptr;
             long sites = std::strtol(text.c_str(), &end, 10);
@@ -37,11 +36,13 @@ int main(int argc, char** argv) {
                 std::cerr << "vialatch-gen: error: " << arg << " needs a whole number of at least 1, not '" << text << "'\n";
                 return 2;
             }
-            (arg == "--max-sites" ? options.max_sites : arg == "--min-sites" ? options.min_sites : options.placements) =
-                static_cast<int>(sites);
+            (arg == "--max-sites"   ? options.max_sites
+             : arg == "--min-sites" ? options.min_sites
+             : arg == "--placements" ? options.placements
+                                     : options.target_sites) = static_cast<int>(sites);
         }
         else {
-            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR] [--placement-only] [--verbose] [--max-sites N] [--min-sites N] [--placements N] [--kit-cell NAME] [--metal2-wall NET]\n";
+            std::cerr << "usage: vialatch-gen --cell NAME --schematic FILE [--template FILE] [--out DIR] [--placement-only] [--verbose] [--max-sites N] [--min-sites N] [--placements N] [--target-sites N] [--kit-cell NAME]\n";
             return 2;
         }
     }

@@ -138,21 +138,14 @@ const std::string& side_net(const Finger& f, bool right, bool flipped) {
 // Rule values of the model in grid steps
 struct Steps {
     nm grid = 1;
-    int edge = 0, contact = 0, plain = 0, offset = 0, pads = 0, pad_gate = 0, wall = 0;
+    int edge = 0, contact = 0, plain = 0;
 
     explicit Steps(const Template& tp) {
         grid = to_nm(tp.rules.raw("grid"));
         Pitches p = pitches(tp);
-        nm most = 0;
-        for (nm o : tp.pad_offsets) most = std::max(most, o < 0 ? -o : o);
-        nm pad = tp.pad_half();
         edge = steps(p.edge, "row end");
         contact = steps(tp.contact_offset(), "contact offset");
         plain = steps(p.plain, "plain pitch");
-        offset = steps(most, "pad offset");
-        pads = steps(2 * pad + tp.rules("Gat_b"), "pad spacing");
-        pad_gate = steps(pad + tp.gate_length() / 2 + tp.rules("Gat_b"), "pad to gate");
-        wall = steps(tp.rules("M1_a") + tp.rules("M1_b"), "wall spacing");
     }
     int steps(nm value, const std::string& what) const {
         if (value % grid != 0)
@@ -170,48 +163,21 @@ struct Candidate {
 
 struct Model {
     z3::context& ctx;
-    std::vector<z3::expr> pos, x, flip, pad, left, right, absent_left, absent_right;
-    std::vector<std::string> nets, walls;
-    std::map<std::string, z3::expr> lo, hi, crossing;
-    std::map<std::string, z3::expr> released;  // the wall moves to Metal2
-    z3::expr span, released_count;
+    std::vector<z3::expr> pos, x, flip, cut, left, right, absent_left, absent_right;
+    std::vector<std::string> nets;
+    std::map<std::string, z3::expr> lo, hi;
+    z3::expr span, splits;
 
-    // One assumed literal for each net and wall, so that an unsatisfiable
-    // check names the traps of its core
-    z3::expr_vector guards;
-    std::vector<std::string> traps;
-    z3::expr_vector passes;  // a net passes a wall in poly
-
-    explicit Model(z3::context& c) : ctx(c), span(c.int_val(0)), released_count(c.int_val(0)), guards(c), passes(c) {}
+    explicit Model(z3::context& c) : ctx(c), span(c.int_val(0)), splits(c.int_val(0)) {}
 
     z3::check_result check(z3::solver& s, const std::string& cell, const std::string& stage, unsigned rlimit,
                            std::vector<StageCount>& counts) const {
-        return counted_check(s, cell, stage, rlimit, counts, guards);
-    }
-    std::vector<std::string> core(z3::solver& s) const {
-        std::vector<std::string> out;
-        z3::expr_vector found = s.unsat_core();
-        for (unsigned k = 0; k < guards.size(); ++k)
-            for (unsigned i = 0; i < found.size(); ++i)
-                if (z3::eq(found[i], guards[k])) out.push_back(traps[k]);
-        return out;
+        return counted_check(s, cell, stage, rlimit, counts);
     }
 };
 
-z3::expr apart(const z3::expr& a, const z3::expr& b, int distance) { return a - b >= distance || b - a >= distance; }
-
-// Lowest and highest template row that a contact on a finger of this width
-// can take; none gives an empty span
-std::pair<nm, nm> legal_rows(const Template& tp, const Finger& f) {
-    nm bottom = f.pmos ? tp.pmos_top - f.width : tp.nmos_bottom;
-    nm top = f.pmos ? tp.pmos_top : tp.nmos_bottom + f.width;
-    std::vector<nm> legal = tp.contact_rows(f.pmos, bottom, top);
-    if (legal.empty()) return {tp.height, 0};
-    return {legal.front(), legal.back()};
-}
-
 void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Template& tp, nm width,
-           const std::set<std::string>& plain, bool walls) {
+           const std::set<std::string>& plain) {
     Pitches p = pitches(tp);
     Steps u(tp);
     z3::context& ctx = m.ctx;
@@ -222,7 +188,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         m.pos.push_back(ctx.int_const(("pos_" + k).c_str()));
         m.flip.push_back(ctx.bool_const(("flip_" + k).c_str()));
         m.x.push_back(ctx.int_const(("x_" + k).c_str()));
-        m.pad.push_back(ctx.int_const(("pad_" + k).c_str()));
+        m.cut.push_back(ctx.bool_const(("cut_" + k).c_str()));
         m.left.push_back(ctx.int_const(("left_" + k).c_str()));
         m.right.push_back(ctx.int_const(("right_" + k).c_str()));
     }
@@ -230,7 +196,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
     int whole = u.steps(width, "cell width");
     auto bounded = [&](const z3::expr& v) { s.add(v >= 0 && v <= whole); };
     for (std::size_t i = 0; i < n; ++i)
-        for (const auto* v : {&m.x[i], &m.pad[i], &m.left[i], &m.right[i]}) bounded(*v);
+        for (const auto* v : {&m.x[i], &m.left[i], &m.right[i]}) bounded(*v);
     std::vector<z3::expr_vector> absent_left, absent_right;
     for (std::size_t i = 0; i < n; ++i) {
         absent_left.emplace_back(ctx);
@@ -251,7 +217,7 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
             s.add(m.x[i] >= u.edge && m.x[i] <= right_end);
             order.push_back(m.pos[i]);
             s.add(z3::implies(m.pos[i] == 0, m.left[i] == m.x[i] - u.contact));
-            s.add(z3::implies(m.pos[i] == count - 1, m.right[i] == m.x[i] + u.contact));
+            s.add(z3::implies(m.pos[i] == count - 1, m.right[i] == m.x[i] + u.contact && !m.cut[i]));
         }
         s.add(z3::distinct(order));
 
@@ -274,13 +240,22 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
                         const std::string& a = side_net(fingers[i], true, fi);
                         const std::string& b = side_net(fingers[j], false, fj);
                         if (a != b) {
+                            s.add(z3::implies(when, !m.cut[i]));
                             s.add(z3::implies(when, m.right[i] == m.x[i] + u.contact && m.left[j] == m.x[j] - u.contact));
-                        } else if (plain.count(a)) {
+                            continue;
+                        }
+                        // A break between neighbours of one contacted net
+                        // gives room for routing and never narrows the row
+                        int broken = u.steps(p.broken, "break pitch");
+                        if (plain.count(a)) s.add(z3::implies(when, !m.cut[i]));
+                        else s.add(z3::implies(when && m.cut[i], m.x[j] - m.x[i] >= broken && m.right[i] == m.x[i] + u.contact &&
+                                                                     m.left[j] == m.x[j] - u.contact));
+                        if (plain.count(a)) {
                             absent_right[i].push_back(when);
                             absent_left[j].push_back(when);
                         } else {
-                            s.add(z3::implies(when, m.left[j] == m.right[i] && m.right[i] >= m.x[i] + u.contact &&
-                                                        m.right[i] <= m.x[j] - u.contact));
+                            s.add(z3::implies(when && !m.cut[i], m.left[j] == m.right[i] && m.right[i] >= m.x[i] + u.contact &&
+                                                                     m.right[i] <= m.x[j] - u.contact));
                         }
                     }
             }
@@ -327,9 +302,10 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         for (std::size_t j = 0; j < n; ++j) {
             if (fingers[i].pmos || !fingers[j].pmos) continue;
             z3::expr away = m.x[i] - m.x[j] >= u.plain || m.x[j] - m.x[i] >= u.plain;
-            bool split = tp.split_gates && split_allowed(tp, fingers[i].width, fingers[j].width);
-            if (fingers[i].gate == fingers[j].gate || split) s.add(m.x[i] == m.x[j] || away);
+            if (fingers[i].gate == fingers[j].gate || tp.split_gates) s.add(m.x[i] == m.x[j] || away);
             else s.add(away);
+            if (fingers[i].gate != fingers[j].gate)
+                m.splits = m.splits + z3::ite(m.x[i] == m.x[j], ctx.int_val(1), ctx.int_val(0));
         }
 
     // ------------------------------------------------------------------------
@@ -377,126 +353,6 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
         span = span + (hi - lo);
     }
     m.span = span;
-
-    // ------------------------------------------------------------------------
-    // Wall rule
-    // ------------------------------------------------------------------------
-
-    std::map<std::string, std::set<bool>> diffusion_rows;
-    for (const auto& f : fingers)
-        for (const auto* net : {&f.drain, &f.source}) diffusion_rows[*net].insert(f.pmos);
-    for (const auto& net : m.nets)
-        if (diffusion_rows[net].size() == 2) m.walls.push_back(net);
-
-    // A wall released to Metal2 keeps none of the rules below
-    for (const auto& wall : m.walls) {
-        z3::expr moved = walls ? ctx.bool_const(("metal2_" + wall).c_str()) : ctx.bool_val(false);
-        m.released.emplace(wall, moved);
-        m.released_count = m.released_count + z3::ite(moved, ctx.int_val(1), ctx.int_val(0));
-    }
-    for (const auto& wall : m.walls) {
-        z3::expr crossing = ctx.int_const(("crossing_" + wall).c_str());
-        z3::expr kept = !m.released.at(wall);
-        bounded(crossing);
-        z3::expr_vector at(ctx);
-        for (std::size_t i = 0; i < n; ++i)
-            for (bool right : {false, true}) {
-                z3::expr mine = is_net(i, right, wall);
-                if (mine.is_false()) continue;
-                at.push_back(mine && present(i, right) && crossing == contact_at(i, right));
-            }
-        s.add(z3::implies(kept, z3::mk_or(at)));
-
-        // Contacts of other nets stay clear of the wall's Metal1
-        for (std::size_t i = 0; i < n; ++i)
-            for (bool right : {false, true})
-                s.add(z3::implies(kept && present(i, right) && !is_net(i, right, wall),
-                                  apart(contact_at(i, right), crossing, u.wall)));
-        m.crossing.emplace(wall, crossing);
-    }
-    for (std::size_t a = 0; a < m.walls.size(); ++a)
-        for (std::size_t b = a + 1; b < m.walls.size(); ++b)
-            s.add(z3::implies(!m.released.at(m.walls[a]) && !m.released.at(m.walls[b]),
-                              apart(m.crossing.at(m.walls[a]), m.crossing.at(m.walls[b]), u.wall)));
-
-    // A net with terminals on both sides of a wall passes it in poly, between
-    // two of its gates with no gate of another net between them
-    for (const auto& wall : m.walls) {
-        nm lowest = tp.height, highest = 0;
-        for (const auto& f : fingers) {
-            if (f.drain != wall && f.source != wall) continue;
-            auto [low, high] = legal_rows(tp, f);
-            if (!f.pmos) lowest = std::min(lowest, low);
-            else highest = std::max(highest, high);
-        }
-        bool outside = false;
-        for (const auto& row : tp.rows) outside = outside || row.y < lowest || row.y > highest;
-        if (outside) continue;
-
-        const z3::expr& c = m.crossing.at(wall);
-        for (const auto& net : m.nets) {
-            if (net == wall || terminals[net].size() < 2) continue;
-            z3::expr_vector passes(ctx);
-            for (std::size_t i = 0; i < n; ++i)
-                for (std::size_t j = 0; j < n; ++j) {
-                    if (i == j || fingers[i].gate != net || fingers[j].gate != net) continue;
-                    z3::expr_vector clear(ctx);
-                    clear.push_back(m.x[i] < c);
-                    clear.push_back(c < m.x[j]);
-                    for (std::size_t k = 0; k < n; ++k)
-                        if (fingers[k].gate != net) clear.push_back(!(m.x[i] < m.x[k] && m.x[k] < m.x[j]));
-                    passes.push_back(z3::mk_and(clear));
-                }
-            z3::expr trapped = !m.released.at(wall) && m.lo.at(net) < c && m.hi.at(net) > c;
-            m.passes.push_back(trapped);
-            z3::expr guard = ctx.bool_const(("trap " + net + " behind " + wall).c_str());
-            m.guards.push_back(guard);
-            m.traps.push_back(net + " behind " + wall);
-            s.add(z3::implies(guard, z3::implies(trapped, passes.empty() ? ctx.bool_val(false) : z3::mk_or(passes))));
-        }
-    }
-
-    // ------------------------------------------------------------------------
-    // Pad rule
-    // ------------------------------------------------------------------------
-
-    for (std::size_t i = 0; i < n; ++i) s.add(m.pad[i] >= m.x[i] - u.offset && m.pad[i] <= m.x[i] + u.offset);
-    for (std::size_t i = 0; i < n; ++i)
-        for (std::size_t j = 0; j < n; ++j) {
-            if (i == j) continue;
-            bool row = fingers[i].pmos == fingers[j].pmos;
-            bool same = fingers[i].gate == fingers[j].gate;
-            if (same && !row && !fingers[i].pmos) s.add(z3::implies(m.x[i] == m.x[j], m.pad[i] == m.pad[j]));
-            if (same) continue;
-
-            // Pads of two nets, and a pad against another net's stripe; the
-            // two halves of a split column stack their pads instead
-            z3::expr pads = apart(m.pad[i], m.pad[j], u.pads);
-            z3::expr stripe = apart(m.pad[i], m.x[j], u.pad_gate);
-            if (row) {
-                if (i < j) s.add(pads);
-                s.add(stripe);
-            } else {
-                if (i < j) s.add(z3::implies(m.x[i] != m.x[j], pads));
-                s.add(z3::implies(m.x[i] != m.x[j], stripe));
-            }
-        }
-    for (std::size_t i = 0; i < n; ++i)
-        for (const auto& wall : m.walls)
-            if (fingers[i].gate != wall)
-                s.add(z3::implies(!m.released.at(wall), apart(m.pad[i], m.crossing.at(wall), u.wall)));
-
-    // ------------------------------------------------------------------------
-    // Density rule
-    // ------------------------------------------------------------------------
-
-    int rows = static_cast<int>(tp.rows.size());
-    for (std::size_t k = 0; k < n; ++k) {
-        z3::expr crossing_nets = ctx.int_val(0);
-        for (const auto& net : m.nets)
-            crossing_nets = crossing_nets + z3::ite(m.lo.at(net) < m.x[k] && m.hi.at(net) > m.x[k], ctx.int_val(1), ctx.int_val(0));
-        s.add(crossing_nets <= rows);
-    }
 }
 
 // Terminal positions of each signal net in a solved placement
@@ -516,7 +372,7 @@ std::map<std::string, std::vector<nm>> net_terminals(const Placement& placed, co
             const Finger& f = *fs[k];
             add(f.gate, f.x);
             if (k == 0) add(f.left(), f.x - c);
-            if (k + 1 == fs.size() || f.right() != fs[k + 1]->left()) {
+            if (k + 1 == fs.size() || f.right() != fs[k + 1]->left() || f.cut) {
                 add(f.right(), f.x + c);
                 if (k + 1 < fs.size()) add(fs[k + 1]->left(), fs[k + 1]->x - c);
             } else if (!plain.count(f.right())) {
@@ -540,19 +396,16 @@ Placement extract(const Model& m, const z3::model& model, const std::vector<Fing
         f.pos = model.eval(m.pos[i], true).get_numeral_int();
         f.flip = model.eval(m.flip[i], true).is_true();
         f.x = value(m.x[i]);
-        f.pad = value(m.pad[i]);
+        f.cut = model.eval(m.cut[i], true).is_true();
     }
     for (std::size_t i = 0; i < fingers.size(); ++i)
         for (std::size_t j = 0; j < fingers.size(); ++j) {
             Finger& f = out.fingers[i];
             const Finger& h = out.fingers[j];
-            if (f.pmos == h.pmos && h.pos == f.pos + 1 && f.right() == h.left() && !plain.count(f.right()))
+            if (f.pmos == h.pmos && h.pos == f.pos + 1 && f.right() == h.left() && !f.cut && !plain.count(f.right()))
                 f.shared_contact = value(m.right[i]);
         }
-    for (const auto& [wall, c] : m.crossing) {
-        if (model.eval(m.released.at(wall), true).is_true()) out.released.push_back(wall);
-        else out.crossings[wall] = value(c);
-    }
+    out.splits = model.eval(m.splits, true).get_numeral_int();
 
     // Shift to the left edge; every rule is kept under a shift
     Pitches p = pitches(tp);
@@ -562,51 +415,19 @@ Placement extract(const Model& m, const z3::model& model, const std::vector<Fing
     nm right = 0;
     for (auto& f : out.fingers) {
         f.x -= shift;
-        f.pad -= shift;
         if (f.shared_contact) *f.shared_contact -= shift;
         right = std::max(right, f.x + p.edge);
     }
-    for (auto& [wall, c] : out.crossings) c -= shift;
     out.extent_left = p.edge - tp.gate_length() / 2 - tp.end_extension();
     out.extent_right = right - tp.activ_keepout();
 
-    // Span, and the nets that pass a wall only in poly
     auto terminals = net_terminals(out, tp, plain);
     for (const auto& [net, at] : terminals)
         out.span += *std::max_element(at.begin(), at.end()) - *std::min_element(at.begin(), at.end());
-    for (const auto& [wall, c] : out.crossings)
-        for (const auto& [net, at] : terminals) {
-            if (net == wall) continue;
-            bool left = false, right_side = false;
-            for (nm t : at) {
-                left = left || t < c;
-                right_side = right_side || t > c;
-            }
-            if (left && right_side) out.poly_passes.push_back(net + " under " + wall);
-        }
     return out;
 }
 
 }  // namespace
-
-// ----------------------------------------------------------------------------
-// Split columns
-// ----------------------------------------------------------------------------
-
-bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width) {
-    nm pad = tp.pad_half(), cut = tp.rules("Cnt_a") / 2;
-    nm nmos_top = tp.nmos_bottom + nmos_width, pmos_bottom = tp.pmos_top - pmos_width;
-    for (nm low : tp.pad_heights)
-        for (nm high : tp.pad_heights) {
-            bool fits = high - low >= 2 * pad + tp.rules("Gat_b") &&
-                        low - pad >= nmos_top + tp.rules("Gat_d") && low - cut >= nmos_top + tp.rules("Cnt_e") &&
-                        high + pad <= pmos_bottom - tp.rules("Gat_d") && high + cut <= pmos_bottom - tp.rules("Cnt_e") &&
-                        low + pad + tp.rules("Gat_b") <= pmos_bottom - tp.rules("Gat_c") &&
-                        high - pad - tp.rules("Gat_b") >= nmos_top + tp.rules("Gat_c");
-            if (fits) return true;
-        }
-    return false;
-}
 
 // ----------------------------------------------------------------------------
 // Drawing placements of one width
@@ -626,28 +447,31 @@ struct Drawer::State {
     bool started = false, done = false;
     long long bound = 0, step = 1;
 
-    // Placements whose nets pass no wall in poly come first, because a pass
-    // costs a poly bar in the gap; blocking clauses outlive that first scope
-    bool poly_first = true;
+    // Placements with fewer split columns come first, a scope for each
+    // count; blocking clauses outlive their scope
+    int splits = 0, most_splits = 0;
     std::vector<z3::expr> blocks;
 
-    State(const Netlist& n, const Template& t, int s, bool walls)
+    State(const Netlist& n, const Template& t, int s)
         : netlist(n), tp(t), sites(s), fingers(fold(n, t)), solver(ctx), model(ctx) {
         auto list = plain_nets(netlist, fingers);
         plain.insert(list.begin(), list.end());
         configure(solver, tp.solver.rlimit_placement, tp.solver.seed);
-        build(model, solver, fingers, tp, sites * tp.site_width, plain, walls);
-        stage = std::string(walls ? "placement drawing with Metal2 walls" : "placement drawing") + " at " +
-                std::to_string(sites) + " sites";
+        build(model, solver, fingers, tp, sites * tp.site_width, plain);
+        stage = "placement drawing at " + std::to_string(sites) + " sites";
+        int nmos = 0, pmos = 0;
+        for (const auto& f : fingers) (f.pmos ? pmos : nmos) += 1;
+        most_splits = tp.split_gates ? std::min(nmos, pmos) : 0;
         solver.push();
-        if (!model.passes.empty()) solver.add(!z3::mk_or(model.passes));
+        solver.add(model.splits == ctx.int_val(0));
     }
 
-    // The first scope is empty: leave it and draw the rest
     bool next_scope() {
-        if (!poly_first) return false;
-        poly_first = false;
+        if (splits >= most_splits) return false;
+        ++splits;
         solver.pop();
+        solver.push();
+        solver.add(model.splits == ctx.int_val(splits));
         for (const auto& b : blocks) solver.add(b);
         started = false;
         return true;
@@ -657,8 +481,8 @@ struct Drawer::State {
     long long steps(nm value) const { return value / to_nm(tp.rules.raw("grid")); }
 };
 
-Drawer::Drawer(const Netlist& netlist, const Template& tp, int sites, bool walls)
-    : state_(std::make_unique<State>(netlist, tp, sites, walls)) {}
+Drawer::Drawer(const Netlist& netlist, const Template& tp, int sites)
+    : state_(std::make_unique<State>(netlist, tp, sites)) {}
 Drawer::~Drawer() = default;
 bool Drawer::exhausted() const { return state_->done; }
 const std::vector<StageCount>& Drawer::counts() const { return state_->counts; }
@@ -691,12 +515,13 @@ std::optional<Placement> Drawer::next() {
             Placement placed = extract(st.model, model, st.fingers, st.tp, st.sites, st.plain);
             st.solver.pop();
 
-            // Block its orders, orientations, shared columns and column order
+            // Block its orders, orientations, breaks, shared columns and column order
             z3::expr_vector differ(ctx);
             std::size_t n = st.fingers.size();
             for (std::size_t i = 0; i < n; ++i) {
                 differ.push_back(st.model.pos[i] != placed.fingers[i].pos);
                 differ.push_back(st.model.flip[i] != ctx.bool_val(placed.fingers[i].flip));
+                differ.push_back(st.model.cut[i] != ctx.bool_val(placed.fingers[i].cut));
             }
             for (std::size_t i = 0; i < n; ++i)
                 for (std::size_t j = 0; j < n; ++j) {
@@ -730,9 +555,9 @@ std::optional<Placement> Drawer::next() {
 // Solving
 // ----------------------------------------------------------------------------
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites, bool walls) {
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites) {
     PlacementSolve out;
-    Drawer drawer(netlist, tp, sites, walls);
+    Drawer drawer(netlist, tp, sites);
     while (static_cast<int>(out.candidates.size()) < tp.solver.placements_per_width) {
         auto placed = drawer.next();
         if (!placed) break;
@@ -757,14 +582,11 @@ int span_bound_sites(const Netlist& netlist, const Template& tp) {
     return static_cast<int>((longest + tp.site_width - 1) / tp.site_width);
 }
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate, PlacementScope scope) {
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate, int largest) {
     auto fingers = fold(netlist, tp);
     auto plain_list = plain_nets(netlist, fingers);
     std::set<std::string> plain(plain_list.begin(), plain_list.end());
-    int largest = scope.largest > 0 ? std::min(scope.largest, tp.solver.max_sites) : tp.solver.max_sites;
-    std::string where = largest == tp.solver.max_sites ? " sites, the template's largest width" : " sites, the largest width tried";
-    std::string with = scope.walls ? " with Metal2 walls" : "";
-
+    largest = largest > 0 ? std::min(largest, tp.solver.max_sites) : tp.solver.max_sites;
     int lower = span_bound_sites(netlist, tp);
 
     PlacementSolve out;
@@ -772,15 +594,10 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
         z3::context ctx;
         z3::solver s(ctx);
         configure(s, tp.solver.rlimit_placement, tp.solver.seed);
-        z3::params minimal(ctx);
-        minimal.set("core.minimize", true);
-        s.set(minimal);
         Model m(ctx);
-        build(m, s, fingers, tp, sites * tp.site_width, plain, scope.walls);
-        std::string stage = "placement width" + with + " " + std::to_string(sites) + " sites";
-        bool sat = m.check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) == z3::sat;
-        if (!sat) out.traps = m.core(s);
-        return sat;
+        build(m, s, fingers, tp, sites * tp.site_width, plain);
+        std::string stage = "placement width " + std::to_string(sites) + " sites";
+        return m.check(s, netlist.cell, stage, tp.solver.rlimit_placement, out.counts) == z3::sat;
     };
 
     if (lower > largest) {
@@ -789,26 +606,19 @@ PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool 
     }
     if (lower > 1 && feasible(lower - 1))
         throw Error(netlist.cell + ": the placement model found a width below its own lower bound");
-
-    // A wall can trap a net at every width, so the largest width is tried first
-    if (!feasible(largest)) {
-        out.proof = "unsat at " + std::to_string(largest) + where;
-        return out;
-    }
     for (int sites = lower; sites <= largest; ++sites) {
         if (!feasible(sites)) continue;
         out.optimum_sites = sites;
         out.proof = sites > 1 ? "unsat at " + std::to_string(sites - 1) + " sites" : "one site is the least width";
-
         if (!enumerate) return out;
-        auto drawn = solve_placement(netlist, tp, sites, scope.walls);
+        auto drawn = solve_placement(netlist, tp, sites);
         out.candidates = drawn.candidates;
         out.exhausted = drawn.exhausted;
         out.counts.insert(out.counts.end(), drawn.counts.begin(), drawn.counts.end());
         return out;
     }
-    throw Error(netlist.cell + ": the placement model is unsatisfiable below its largest width but "
-                "satisfiable at it, with no width found between");
+    out.proof = "unsat at every width up to " + std::to_string(largest) + " sites";
+    return out;
 }
 
 }  // namespace vialatch

@@ -1,251 +1,179 @@
 // ============================================================================
-// selection.cpp    z3 choice of one option per part
+// selection.cpp    z3 choice of one candidate for each net
 // ============================================================================
 
-#include "vialatch/route_parts.h"
+#include "vialatch/selection.h"
 #include "vialatch/z3util.h"
 
-#include <algorithm>
-#include <functional>
 #include <map>
-#include <numeric>
 
 namespace vialatch {
 
 namespace {
 
-// Metal1 islands of one net under the kit's least area, none joined to a rail
-std::string small_island(const Route& route, const Template& tp) {
-    std::map<std::string, std::vector<Rect>> by_net;
-    for (const auto& s : route.shapes)
-        if (s.layer == Layer::metal1) by_net[s.net].push_back(s.rect);
-    double least = tp.rules.raw("M1_d");
-    for (const auto& [net, rects] : by_net) {
-        if (net == tp.kinds.power || net == tp.kinds.ground) continue;
-        std::vector<std::size_t> parent(rects.size());
-        std::iota(parent.begin(), parent.end(), 0);
-        std::function<std::size_t(std::size_t)> find = [&](std::size_t i) {
-            return parent[i] == i ? i : parent[i] = find(parent[i]);
-        };
-        for (std::size_t i = 0; i < rects.size(); ++i)
-            for (std::size_t j = i + 1; j < rects.size(); ++j)
-                if (touches(rects[i], rects[j])) parent[find(i)] = find(j);
-        std::map<std::size_t, std::vector<Rect>> islands;
-        for (std::size_t i = 0; i < rects.size(); ++i) islands[find(i)].push_back(rects[i]);
-        for (const auto& [id, members] : islands)
-            if (union_area(members) < least - 1e-9) return "a Metal1 island of net " + net + " is under M1.d";
+// One Boolean for each candidate, at most one for each net, one clause for
+// each conflicting pair; `members` gives each net's candidates
+struct Model {
+    z3::context ctx;
+    z3::solver solver;
+    std::vector<z3::expr> chosen;
+    std::vector<std::vector<int>> members;
+
+    Model(const std::vector<std::string>& nets, const std::vector<Candidate>& candidates, const Conflicts& conflicts,
+          unsigned rlimit, unsigned seed)
+        : solver(ctx, "QF_FD") {
+        configure(solver, rlimit, seed);
+        z3::params minimal(ctx);
+        minimal.set("core.minimize", true);
+        solver.set(minimal);
+        std::map<std::string, int> index;
+        for (std::size_t k = 0; k < nets.size(); ++k) index[nets[k]] = static_cast<int>(k);
+        members.resize(nets.size());
+        for (std::size_t i = 0; i < candidates.size(); ++i) {
+            chosen.push_back(ctx.bool_const(("c" + std::to_string(i)).c_str()));
+            auto it = index.find(candidates[i].net);
+            if (it != index.end()) members[it->second].push_back(static_cast<int>(i));
+        }
+        for (const auto& group : members)
+            if (group.size() > 1) solver.add(z3::atmost(vector(group), 1));
+        for (const auto& [a, b] : conflicts.pairs) solver.add(!chosen[a] || !chosen[b]);
     }
-    return "";
+
+    z3::expr_vector vector(const std::vector<int>& group) {
+        z3::expr_vector out(ctx);
+        for (int i : group) out.push_back(chosen[i]);
+        return out;
+    }
+
+    z3::expr routed(std::size_t net) {
+        return members[net].empty() ? ctx.bool_val(false) : z3::mk_or(vector(members[net]));
+    }
+
+    std::vector<int> picks(const z3::model& m) {
+        std::vector<int> out(members.size(), -1);
+        for (std::size_t k = 0; k < members.size(); ++k)
+            for (int i : members[k])
+                if (m.eval(chosen[i], true).is_true()) out[k] = i;
+        return out;
+    }
+};
+
+nm length_of(const std::vector<int>& picks, const std::vector<Candidate>& candidates) {
+    nm sum = 0;
+    for (int i : picks)
+        if (i >= 0) sum += candidates[i].length;
+    return sum;
 }
 
 }  // namespace
 
 // ----------------------------------------------------------------------------
-// Selection
+// Selection and its wire length
 // ----------------------------------------------------------------------------
 
-RouteAttempt select_route(const RouteModel& model, const CellGeometry& geometry, const Template& tp) {
-    RouteAttempt out;
-    out.model = model.counts;
-    if (!model.failures.empty()) {
-        out.reason = model.failures.front();
+Selection select_routes(const std::vector<std::string>& nets, const std::vector<Candidate>& candidates,
+                        const Conflicts& conflicts, const Template& tp, const std::string& cell, const std::string& stage,
+                        std::vector<StageCount>& counts) {
+    Selection out;
+    Model m(nets, candidates, conflicts, tp.solver.rlimit_routing, tp.solver.seed);
+
+    // Each net's guard asks for one of its candidates, so that an
+    // unsatisfiable check names the nets of its core
+    z3::expr_vector guards(m.ctx);
+    for (std::size_t k = 0; k < nets.size(); ++k) {
+        z3::expr g = m.ctx.bool_const(("net " + nets[k]).c_str());
+        m.solver.add(z3::implies(g, m.routed(k)));
+        guards.push_back(g);
+    }
+    if (counted_check(m.solver, cell, "selection" + stage, tp.solver.rlimit_routing, counts, guards) != z3::sat) {
+        z3::expr_vector core = m.solver.unsat_core();
+        for (std::size_t k = 0; k < nets.size(); ++k)
+            for (unsigned i = 0; i < core.size(); ++i)
+                if (z3::eq(core[i], guards[static_cast<int>(k)])) out.core.push_back(nets[k]);
         return out;
     }
+    for (unsigned k = 0; k < guards.size(); ++k) m.solver.add(guards[k]);
+    out.routed = true;
+    out.chosen = m.picks(m.solver.get_model());
+    out.length = length_of(out.chosen, candidates);
 
-    z3::context ctx;
-    z3::solver s(ctx, "QF_FD");
-    unsigned rlimit = tp.solver.rlimit_routing;
-    configure(s, rlimit, tp.solver.seed);
-    z3::params minimal(ctx);
-    minimal.set("core.minimize", true);
-    s.set(minimal);
-    std::string where = " at " + std::to_string(geometry.sites) + " sites, offset " + std::to_string(to_um(geometry.offset)) + " um";
-
-    std::vector<z3::expr> var;
-    var.reserve(model.logic.size());
-    for (int v = 0; v < model.logic.size(); ++v) var.push_back(ctx.bool_const(("v" + std::to_string(v)).c_str()));
-    auto literal = [&](int l) { return l > 0 ? var[l - 1] : !var[-l - 1]; };
-    auto vector_of = [&](const std::vector<int>& vars) {
-        z3::expr_vector out_vars(ctx);
-        for (int v : vars) out_vars.push_back(var[v]);
-        return out_vars;
+    // The length as weighted soft constraints, one for each candidate with
+    // its length in grid steps as the weight of taking it, solved by the
+    // optimiser's core-guided search; an unsatisfiable check one step below
+    // its answer then proves it, each under what is left of the count
+    nm step = to_nm(tp.rules.raw("grid"));
+    unsigned left = tp.solver.rlimit_length;
+    auto spend = [&]() {
+        left -= static_cast<unsigned>(std::min<unsigned long long>(counts.back().rlimit, left));
+        if (left == 0) throw OutOfCount("the wire-length count is spent");
     };
+    try {
+        z3::optimize optimiser(m.ctx);
+        z3::params settings(m.ctx);
+        settings.set("rlimit", left);
+        optimiser.set(settings);
+        for (const auto& a : m.solver.assertions()) optimiser.add(a);
+        for (std::size_t i = 0; i < candidates.size(); ++i)
+            if (candidates[i].length > 0) optimiser.add_soft(!m.chosen[i], static_cast<unsigned>(candidates[i].length / step));
+        if (counted_check(optimiser, cell, "wire length" + stage, left, counts) != z3::sat)
+            throw Error(cell + ": the wire-length search found no selection where one exists" + stage);
+        spend();
+        out.chosen = m.picks(optimiser.get_model());
+        out.length = length_of(out.chosen, candidates);
 
-    for (const auto& clause : model.logic.clauses) {
-        z3::expr_vector lits(ctx);
-        for (int l : clause) lits.push_back(literal(l));
-        s.add(z3::mk_or(lits));
-    }
-    // Each net's parts must be chosen only while its guard is assumed, so
-    // that an unsatisfiable check names the nets of its core
-    std::map<int, std::string> net_of;
-    for (const auto& item : model.items) net_of[item.var] = item.net;
-    std::map<std::string, z3::expr> guards;
-    auto guarded = [&](const std::vector<int>& vars, const z3::expr& constraint) {
-        for (int v : vars) {
-            auto found = net_of.find(v);
-            if (found == net_of.end()) continue;
-            auto g = guards.find(found->second);
-            if (g == guards.end())
-                g = guards.emplace(found->second, ctx.bool_const(("net " + found->second).c_str())).first;
-            s.add(z3::implies(g->second, constraint));
-            return;
+        z3::expr_vector terms(m.ctx);
+        std::vector<int> weights;
+        for (std::size_t i = 0; i < candidates.size(); ++i) {
+            if (candidates[i].length <= 0) continue;
+            terms.push_back(m.chosen[i]);
+            weights.push_back(static_cast<int>(candidates[i].length / step));
         }
-        s.add(constraint);
-    };
-    for (const auto& group : model.logic.exactly_one) {
-        guarded(group, z3::mk_or(vector_of(group)));
-        if (group.size() > 1) s.add(z3::atmost(vector_of(group), 1));
-    }
-    for (const auto& group : model.logic.at_most_one)
-        if (group.size() > 1) s.add(z3::atmost(vector_of(group), 1));
-    for (const auto& least : model.logic.at_least) {
-        if (static_cast<int>(least.vars.size()) < least.count) {
-            out.reason = "a pin has fewer access points than it needs";
+        if (out.length == 0 || terms.size() == 0) {
+            out.proved = true;
+            out.proof = "no wire";
             return out;
         }
-        guarded(least.vars, z3::atleast(vector_of(least.vars), static_cast<unsigned>(least.count)));
+        z3::expr below = m.ctx.bool_const("one step below the least length");
+        m.solver.add(z3::implies(below, z3::pble(terms, weights.data(), static_cast<int>(out.length / step - 1))));
+        z3::expr_vector assumed(m.ctx);
+        assumed.push_back(below);
+        configure(m.solver, left, tp.solver.seed);
+        if (counted_check(m.solver, cell, "wire length proof" + stage, left, counts, assumed) != z3::unsat)
+            throw Error(cell + ": a selection shorter than the optimiser's answer exists" + stage);
+        out.proved = true;
+        out.proof = "unsat at " + std::to_string(out.length - step) + " nm over the candidates";
+    } catch (const OutOfCount&) {
+        out.proof = "not proved least: the count of the length search ran out at " + std::to_string(out.length) + " nm";
     }
-
-    z3::expr_vector assumed(ctx);
-    for (const auto& [net, g] : guards) assumed.push_back(g);
-    if (counted_check(s, geometry.cell, "routing" + where, rlimit, out.counts, assumed) != z3::sat) {
-        out.reason = "no choice of options routes";
-        z3::expr_vector core = s.unsat_core();
-        for (const auto& [net, g] : guards)
-            for (unsigned i = 0; i < core.size(); ++i)
-                if (z3::eq(core[i], g)) out.failing_nets.push_back(net);
-        return out;
-    }
-    for (const auto& [net, g] : guards) s.add(g);
-    z3::model best = s.get_model();
-
-    // Objective terms: Metal2 walls, then contacts left out, then wire length
-    auto wall_terms = [&](std::vector<int>& coeffs) {
-        z3::expr_vector es(ctx);
-        for (const auto& [net, v] : model.walls) {
-            es.push_back(var[v]);
-            coeffs.push_back(1);
-        }
-        return es;
-    };
-    auto terms = [&](bool contacts, std::vector<int>& coeffs) {
-        z3::expr_vector es(ctx);
-        for (const auto& item : model.items) {
-            long long w = contacts ? item.missing : item.length;
-            if (item.dropped || w <= 0) continue;
-            es.push_back(var[item.var]);
-            coeffs.push_back(static_cast<int>(w));
-        }
-        return es;
-    };
-    auto value = [&](const z3::expr_vector& es, const std::vector<int>& coeffs) {
-        long long sum = 0;
-        for (unsigned i = 0; i < es.size(); ++i)
-            if (best.eval(es[i], true).is_true()) sum += coeffs[i];
-        return sum;
-    };
-
-    // Binary search; the last unsatisfiable bound is one below the optimum
-    auto minimise = [&](const std::string& stage, const z3::expr_vector& es, const std::vector<int>& coeffs) {
-        long long high = value(es, coeffs), low = 0;
-        while (low < high) {
-            long long middle = low + (high - low) / 2;
-            s.push();
-            s.add(z3::pble(es, coeffs.data(), static_cast<int>(middle)));
-            bool better = counted_check(s, geometry.cell, stage + where, rlimit, out.counts) == z3::sat;
-            if (better) {
-                best = s.get_model();
-                high = value(es, coeffs);
-            } else {
-                low = middle + 1;
-            }
-            s.pop();
-        }
-        if (es.size() > 0) s.add(z3::pble(es, coeffs.data(), static_cast<int>(high)));
-        return high;
-    };
-
-    std::vector<int> wall_coeffs, missing_coeffs, wire_coeffs;
-    z3::expr_vector walls_used = wall_terms(wall_coeffs);
-    z3::expr_vector missing_terms = terms(true, missing_coeffs);
-    z3::expr_vector wire_terms = terms(false, wire_coeffs);
-    long long walls = minimise("Metal2 walls", walls_used, wall_coeffs);
-    long long missing = minimise("contacts", missing_terms, missing_coeffs);
-    long long wire = minimise("wire length", wire_terms, wire_coeffs);
-
-    // Chosen shapes
-    Route route;
-    for (const auto& item : model.items) {
-        if (item.dropped || !best.eval(var[item.var], true).is_true()) continue;
-        if (item.kind == ItemKind::bar) ++route.poly_bars;
-        for (const auto& p : item.pieces)
-            if (!p.access) route.shapes.push_back({p.layer, p.rect, item.net});
-        if (item.gives_access) route.access.push_back({item.net, item.access_x, item.access_y});
-    }
-    // A wall's Metal2 pieces, all on its track, drawn as one rectangle
-    std::map<std::string, Rect> metal2;
-    std::vector<NetRect> kept;
-    for (const auto& s : route.shapes) {
-        if (s.layer != Layer::metal2) {
-            kept.push_back(s);
-            continue;
-        }
-        auto found = metal2.find(s.net);
-        if (found == metal2.end()) {
-            metal2[s.net] = s.rect;
-            continue;
-        }
-        Rect& r = found->second;
-        if (r.x1 != s.rect.x1 || r.x2 != s.rect.x2)
-            throw Error(geometry.cell + ": the Metal2 of net " + s.net + " lies on more than one track");
-        r.y1 = std::min(r.y1, s.rect.y1);
-        r.y2 = std::max(r.y2, s.rect.y2);
-    }
-    for (const auto& [net, r] : metal2) {
-        kept.push_back({Layer::metal2, r, net});
-        Metal2Wall w;
-        w.net = net;
-        w.x = (r.x1 + r.x2) / 2;
-        w.low = r.y2;
-        for (const auto& v : kept)
-            if (v.layer == Layer::via1 && v.net == net) {
-                nm y = (v.rect.y1 + v.rect.y2) / 2;
-                w.low = std::min(w.low, y);
-                w.high = std::max(w.high, y);
-            }
-        route.walls.push_back(w);
-    }
-    route.shapes = kept;
-    if (static_cast<long long>(route.walls.size()) != walls)
-        throw Error(geometry.cell + ": the route holds " + std::to_string(route.walls.size()) +
-                    " Metal2 segments for " + std::to_string(walls) + " Metal2 walls");
-    route.wall_proof = model.walls.empty() ? "no net may take a Metal2 wall"
-                       : walls == 0        ? "no Metal2 wall"
-                                           : "unsat at " + std::to_string(walls - 1) + " Metal2 walls";
-    route.wire_length = wire;
-    route.missing_contacts = static_cast<int>(missing);
-    route.contact_proof = missing == 0 ? "no contact is missing" : "unsat at " + std::to_string(missing - 1) + " missing contacts";
-    route.wire_proof = wire == 0 ? "no wire" : "unsat at " + std::to_string(wire - 1) + " nm";
-
-    std::string island = small_island(route, tp);
-    if (!island.empty()) {
-        out.reason = island;
-        return out;
-    }
-    out.routed = true;
-    out.route = route;
     return out;
 }
 
 // ----------------------------------------------------------------------------
-// Entry
+// Relaxed selection
 // ----------------------------------------------------------------------------
 
-RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp) {
-    RouteModel model = build_options(geometry, tp);
-    compute_conflicts(model, geometry, tp);
-    return select_route(model, geometry, tp);
+Selection relaxed_selection(const std::vector<std::string>& nets, const std::vector<Candidate>& candidates,
+                            const Conflicts& conflicts, const Template& tp, const std::string& cell,
+                            const std::string& stage, std::vector<StageCount>& counts) {
+    Selection out;
+    Model m(nets, candidates, conflicts, tp.solver.rlimit_routing, tp.solver.seed);
+    z3::expr_vector routed(m.ctx);
+    for (std::size_t k = 0; k < nets.size(); ++k) routed.push_back(m.routed(k));
+    std::vector<int> ones(nets.size(), 1);
+    for (int most = static_cast<int>(nets.size()) - 1; most >= 0; --most) {
+        z3::expr under = m.ctx.bool_const(("routed at least " + std::to_string(most)).c_str());
+        if (most > 0) m.solver.add(z3::implies(under, z3::pbge(routed, ones.data(), most)));
+        z3::expr_vector assumed(m.ctx);
+        assumed.push_back(under);
+        bool sat = counted_check(m.solver, cell, "relaxed selection" + stage, tp.solver.rlimit_routing, counts, assumed) == z3::sat;
+        if (sat) {
+            out.chosen = m.picks(m.solver.get_model());
+            out.length = length_of(out.chosen, candidates);
+            return out;
+        }
+    }
+    out.chosen.assign(nets.size(), -1);
+    return out;
 }
 
 }  // namespace vialatch

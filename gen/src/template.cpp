@@ -238,17 +238,28 @@ Template read_template(const std::string& path) {
         tp.solver.offset_step = um(s, "offset_step", "solver.");
         tp.solver.offsets_per_placement = need(s, "offsets_per_placement", "solver.");
         if (tp.solver.offsets_per_placement < 2) throw Error("the template's solver.offsets_per_placement is under 2");
-        tp.solver.doglegs = need(s, "doglegs", "solver.");
-        if (tp.solver.doglegs < 0) throw Error("the template's solver.doglegs is negative");
-        tp.solver.access_reach = need(s, "access_reach", "solver.");
-        if (tp.solver.access_reach < 1) throw Error("the template's solver.access_reach is under 1");
+        tp.solver.reach_margin = um(s, "reach_margin", "solver.");
+        if (tp.solver.reach_margin < 0) throw Error("the template's solver.reach_margin is negative");
+        tp.solver.poly_weight = need(s, "poly_weight", "solver.").get<double>();
+        if (!(tp.solver.poly_weight >= 1)) throw Error("the template's solver.poly_weight is under 1");
+        auto count = [&](const char* key, int least) {
+            int value = need(s, key, "solver.").get<int>();
+            if (value < least)
+                throw Error(std::string("the template's solver.") + key + " is under " + std::to_string(least));
+            return value;
+        };
+        tp.solver.candidates_per_net = count("candidates_per_net", 1);
+        tp.solver.candidates_per_round = count("candidates_per_round", 1);
+        tp.solver.rounds = count("rounds", 1);
+        tp.solver.fill_passes = count("fill_passes", 0);
+        tp.solver.rlimit_length = need(s, "rlimit_length", "solver.");
     } catch (const json::exception& e) {
         throw Error("the template " + path + " has a value of the wrong type: " + e.what());
     }
 
     // Rules the generator needs, so that a missing one fails before any solve
     for (const char* name : {"Act_b", "Act_d", "Gat_a", "Gat_b", "Gat_c", "Gat_d", "Gat_e", "Cnt_a", "Cnt_b",
-                             "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "V1_a",
+                             "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f", "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e", "M1_e_w", "M1_e_cr", "V1_a",
                              "V1_b", "V1_c", "V1_c1", "Mn_a", "Mn_b", "Mn_c", "M2_c1", "Mn_d", "pSD_c1", "pSD_d1", "Cnt_g1", "Cnt_g2", "NW_e"})
         tp.rules.raw(name);
     // Split gates: two cut ends of Gat.a poly, Gat.b apart, each Gat.d from

@@ -16,9 +16,12 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <unistd.h>
+#include <vector>
 
 namespace fs = std::filesystem;
 using json = nlohmann::json;
@@ -82,12 +85,14 @@ struct Outcome {
 };
 
 Outcome generate(const Scratch& scratch, const std::string& schematic,
-                 const std::string& template_file = real_template, const std::string& name = cell) {
+                 const std::string& template_file = real_template, const std::string& name = cell,
+                 const std::function<void(vialatch::Options&)>& tweak = {}) {
     vialatch::Options options;
     options.template_path = template_file;
     options.schematic = schematic;
     options.cell = name;
     options.out_dir = scratch.out().string();
+    if (tweak) tweak(options);
     std::ostringstream log, message;
     Outcome result;
     result.status = vialatch::run(options, log, message);
@@ -274,6 +279,38 @@ TEST(RunErrors, LargestWidthJustEnough) {
     EXPECT_EQ(vialatch::solve_placement(netlist, cell_template).optimum_sites, 3);
 }
 
+// The target width is routed first and the narrower widths after it, from
+// the placement optimum up; the first of them that routes is the routed width
+TEST(RunReport, TargetWidthFirstThenTheLeastUp) {
+    Scratch scratch;
+    auto result = generate(scratch, root + "/cells/vi_tie.spice", real_template, "vi_tie",
+                           [](vialatch::Options& o) { o.target_sites = 6; });
+    ASSERT_EQ(result.status, 0) << result.message;
+    json report = load_json((scratch.out() / "solve" / "vi_tie.json").string());
+    EXPECT_EQ(report["routing"]["target_sites"], 6);
+    ASSERT_EQ(report["routing"]["widths"].size(), 2u);
+    EXPECT_EQ(report["routing"]["widths"][0]["sites"], 6);
+    EXPECT_EQ(report["routing"]["widths"][0]["status"], "routed");
+    EXPECT_EQ(report["routing"]["widths"][1]["sites"], 4);
+    EXPECT_EQ(report["routing"]["routed_sites"], 4);
+    EXPECT_EQ(report["sites"], 4);
+}
+
+TEST(RunReport, KitCellWidthIsTheTarget) {
+    Scratch scratch;
+    auto result = generate(scratch, root + "/cells/vi_inv_1.spice", real_template, "vi_inv_1",
+                           [](vialatch::Options& o) { o.kit_cell = "sg13g2_inv_1"; });
+    ASSERT_EQ(result.status, 0) << result.message;
+    json report = load_json((scratch.out() / "solve" / "vi_inv_1.json").string());
+    EXPECT_EQ(report["kit_cell"]["sites"], 3);
+    EXPECT_EQ(report["routing"]["target_sites"], 3);
+    EXPECT_NE(report["routing"]["target_from"].get<std::string>().find("sg13g2_inv_1"), std::string::npos);
+    EXPECT_EQ(report["routing"]["routed_sites"], 3);
+    EXPECT_TRUE(report["routing"]["wire_length_proved"].get<bool>());
+    EXPECT_EQ(report["access_points"]["A"].size() + 0, 2u);
+    EXPECT_EQ(report["access_points"]["Y"].size() + 0, 2u);
+}
+
 // A width whose count of drawn placements ran out with placements left is
 // undecided: the cell is written at the width that routed, and the report
 // names the width below it
@@ -281,17 +318,21 @@ TEST(RunReport, UndecidedWidthWithOnePlacement) {
     Scratch scratch;
     json settings = load_json(real_template);
     settings["solver"]["placements_per_width"] = 1;
-    settings["solver"]["max_sites"] = 7;
+    settings["solver"]["max_sites"] = 6;
     std::string template_file = template_copy(scratch, settings);
-    std::string name = "case_one_column_pin";
-    auto result = generate(scratch, root + "/tests/cases/routing/" + name + ".spice", template_file, name);
+    std::string name = "case_split_stacks";
+    auto result = generate(scratch, root + "/tests/cases/placement/" + name + ".spice", template_file, name);
     ASSERT_EQ(result.status, 0) << result.message;
     json report = load_json((scratch.out() / "solve" / (name + ".json")).string());
-    EXPECT_EQ(report["placement"]["optimum_sites"], 5);
-    EXPECT_EQ(report["routing"]["routed_sites"], 6);
-    EXPECT_EQ(report["routing"]["undecided_widths"], json::array({5}));
-    EXPECT_TRUE(report["routing"]["widths"][0]["undecided"].get<bool>());
-    EXPECT_NE(result.log.find("undecided widths below the routed width: 5 sites"), std::string::npos) << result.log;
+    EXPECT_EQ(report["placement"]["optimum_sites"], 3);
+    int routed = report["routing"]["routed_sites"].get<int>();
+    ASSERT_GT(routed, 3);
+    EXPECT_EQ(report["routing"]["undecided_widths_below"].front(), 3);
+    const json& first_below = report["routing"]["widths"][1];
+    EXPECT_EQ(first_below["sites"], 3);
+    EXPECT_EQ(first_below["status"], "undecided");
+    EXPECT_TRUE(first_below["placements_left"].get<bool>());
+    EXPECT_NE(result.log.find("undecided widths below the routed width: 3"), std::string::npos) << result.log;
 }
 
 // ----------------------------------------------------------------------------
@@ -370,20 +411,17 @@ TEST(RunErrors, TemplateErrorsNameTheCell) {
 }
 
 // A cell that routes at no width leaves no layout, and its report gives each
-// width tried with the nets of the routing cores: first in Metal1 and poly,
-// then with Metal2 walls, whose placement optimum is lower here because
-// moved walls trap no net
+// width tried with the nets of the routing cores
 TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     Scratch scratch;
     std::string name = "case_split_stacks";
     plant_old_output(scratch.out(), name);
     json settings = load_json(real_template);
-    settings["solver"]["max_sites"] = 4;
-    settings["solver"]["placements_per_width"] = 2;  // keeps the Metal2 stage short
+    settings["solver"]["max_sites"] = 3;
+    settings["solver"]["rounds"] = 1;
     auto result = generate(scratch, root + "/tests/cases/placement/" + name + ".spice", template_copy(scratch, settings), name);
     EXPECT_EQ(result.status, 1);
-    EXPECT_NE(result.message.find(name + ": the cell does not route at any width up to 4 sites, in Metal1 and poly or "
-                                          "with Metal2 walls"), std::string::npos)
+    EXPECT_NE(result.message.find(name + ": the cell does not route at any width from 3 to 3 sites"), std::string::npos)
         << result.message;
     auto files = outputs(scratch.out(), name);
     EXPECT_FALSE(fs::exists(files[0]));
@@ -391,24 +429,59 @@ TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     ASSERT_TRUE(fs::exists(files[2]));
     json report = load_json(files[2].string());
     EXPECT_TRUE(report["routing"]["routed_sites"].is_null());
-    ASSERT_EQ(report["routing"]["widths"].size(), 3u);
+    ASSERT_EQ(report["routing"]["widths"].size(), 1u);
     const json& width = report["routing"]["widths"][0];
-    EXPECT_EQ(width["sites"], 4);
-    EXPECT_FALSE(width["metal2_walls_allowed"].get<bool>());
-    EXPECT_FALSE(width["routed"].get<bool>());
-    EXPECT_FALSE(width["undecided"].get<bool>());
+    EXPECT_EQ(width["sites"], 3);
+    EXPECT_NE(width["status"], "routed");
     EXPECT_FALSE(width["failing_nets"].empty());
-    EXPECT_EQ(report["placement"]["optimum_sites"], 4);
-    EXPECT_EQ(report["placement"]["with_metal2_walls"]["row_span_bound_sites"], 3);
-    EXPECT_EQ(report["placement"]["with_metal2_walls"]["least_width_drawn"], 3);
-    for (int k : {1, 2}) {
-        const json& walled = report["routing"]["widths"][k];
-        EXPECT_EQ(walled["sites"], 2 + k);
-        EXPECT_TRUE(walled["metal2_walls_allowed"].get<bool>());
-        EXPECT_FALSE(walled["routed"].get<bool>());
+    ASSERT_FALSE(report["routing"]["attempts"].empty());
+    const json& attempt = report["routing"]["attempts"][0];
+    EXPECT_GT(attempt["grid"]["nodes"].get<int>(), 0);
+    EXPECT_GT(attempt["candidates"].get<int>(), 0);
+}
+
+// Router counts: the least value of each passes, one under fails, and a
+// missing or garbled value fails
+TEST(RunErrors, RouterCounts) {
+    for (const auto& [key, least] : std::vector<std::pair<std::string, int>>{
+             {"candidates_per_net", 1}, {"candidates_per_round", 1}, {"rounds", 1}, {"fill_passes", 0}}) {
+        for (int value : {least - 1, least}) {
+            Scratch scratch;
+            json settings = load_json(real_template);
+            settings["solver"][key] = value;
+            settings["solver"]["max_sites"] = 3;
+            auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+            if (value == least) EXPECT_EQ(result.message.find("the template's solver." + key), std::string::npos) << result.message;
+            else expect_cell_failure(scratch, result, "the template's solver." + key + " is under " + std::to_string(least));
+        }
+        Scratch missing;
+        json settings = load_json(real_template);
+        settings["solver"].erase(key);
+        auto result = generate(missing, missing.write("inv.spice", inverter()), template_copy(missing, settings));
+        expect_cell_failure(missing, result, "the template has no solver." + key);
+
+        Scratch garbled;
+        settings = load_json(real_template);
+        settings["solver"][key] = "eight";
+        result = generate(garbled, garbled.write("inv.spice", inverter()), template_copy(garbled, settings));
+        expect_failure(garbled, result, "has a value of the wrong type");
     }
-    EXPECT_NE(report["routing"]["metal2_walls_allowed_because"].get<std::string>().find("largest width tried"),
-              std::string::npos);
+}
+
+TEST(RunErrors, ReachAndPolyWeight) {
+    for (const auto& [key, bad, good] : std::vector<std::tuple<std::string, double, double>>{
+             {"reach_margin", -0.005, 0.0}, {"poly_weight", 0.99, 1.0}}) {
+        Scratch scratch;
+        json settings = load_json(real_template);
+        settings["solver"][key] = bad;
+        auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
+        expect_cell_failure(scratch, result, "the template's solver." + key);
+
+        Scratch fine;
+        settings["solver"][key] = good;
+        auto cell_template = vialatch::read_template(template_copy(fine, settings));
+        EXPECT_EQ(cell_template.solver.max_sites, 24) << key;
+    }
 }
 
 // Drawing counts: one is the least, and a missing or garbled value fails

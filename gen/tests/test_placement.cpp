@@ -5,6 +5,7 @@
 #include "vialatch/common.h"
 #include "vialatch/netlist.h"
 #include "vialatch/placement.h"
+#include "vialatch/router.h"
 #include "vialatch/template.h"
 
 #include "scratch.h"
@@ -339,7 +340,7 @@ TEST(Fold, FingerCountLimit) {
 }
 
 // ----------------------------------------------------------------------------
-// Pad, wall and density rules
+// Pitch rules alone, split columns and breaks of one net
 // ----------------------------------------------------------------------------
 
 namespace {
@@ -385,97 +386,93 @@ bool has_split_column(const vialatch::Placement& placed) {
 
 }  // namespace
 
-TEST(PlacementRules, PadRuleWidensInputInverterPair) {
+TEST(PlacementPitches, InputInverterPairTakesThePitchesAlone) {
     Scratch scratch;
     auto fine = fine_template(scratch);
     auto netlist = vialatch::read_spice(scratch.write("pair.spice", ".subckt vi_pair G D GN DN VDD VSS\n" +
                                                                         inverter_pair + ".ends vi_pair\n"),
                                         "vi_pair", fine.kinds);
 
-    // Pitch rules alone: 0.51 + 0.51 + 0.51 = 1.53 um. The walls of GN and DN
-    // stand 0.255 outside the gates, so each pad keeps M1.a + M1.b = 0.34 from
-    // them (offset at least +0.085 for G, at most -0.085 for D) and the two
-    // pads keep 0.30 + Gat.b = 0.48: the gates stand 0.085 + 0.48 + 0.085 = 0.65
-    // apart, and the row is 0.51 + 0.65 + 0.51 = 1.67 um
+    // Edge to gate 0.105 + 0.34 + 0.065 = 0.51, gate to gate over the shared
+    // contacted VSS 0.51, and 0.51 at the right end: 1.53 um
     auto solve = vialatch::solve_placement(netlist, fine);
-    EXPECT_EQ(solve.optimum_sites, 167);
-    EXPECT_EQ(solve.proof, "unsat at 166 sites");
-    ASSERT_FALSE(solve.candidates.empty());
-    for (const auto& placed : solve.candidates) {
-        nm g = 0, d = 0;
-        for (const auto& f : placed.fingers) (f.gate == "G" ? g : d) = f.pad;
-        EXPECT_GE(std::abs(g - d), 480);
-        for (const auto& [wall, x] : placed.crossings)
-            for (const auto& f : placed.fingers) EXPECT_GE(std::abs(f.pad - x), 340) << wall;
-    }
+    EXPECT_EQ(solve.optimum_sites, 153);
+    EXPECT_EQ(solve.proof, "unsat at 152 sites");
 }
 
-TEST(PlacementRules, SplitColumnNeedsTwoStackedPads) {
+TEST(PlacementPitches, RoutingCasesAtTheirPitchOptimum) {
+    // The placement holds no routing rule, so these are the enumerator's widths
     const auto& tp = shared_template();
+    auto width = [&](const std::string& folder, const std::string& cell) {
+        auto netlist = vialatch::read_spice(root + "/tests/cases/" + folder + "/" + cell + ".spice", cell, tp.kinds);
+        return vialatch::solve_placement(netlist, tp, false).optimum_sites;
+    };
+    EXPECT_EQ(width("routing", "case_latch8"), 5);
+    EXPECT_EQ(width("routing", "case_mux2_tg"), 6);
+    EXPECT_EQ(width("placement", "case_aoi22"), 6);
+}
 
-    // The PMOS half's pad at 1.78 keeps Gat.d and Cnt.e from its diffusion up
-    // to 0.63 um; the NMOS half's pad at 1.25 is legal up to the band's 0.67
-    EXPECT_TRUE(vialatch::split_allowed(tp, 400, 600));
-    EXPECT_TRUE(vialatch::split_allowed(tp, 670, 630));
-    EXPECT_FALSE(vialatch::split_allowed(tp, 670, 635));
-    EXPECT_FALSE(vialatch::split_allowed(tp, 670, 920));
-
+TEST(PlacementSplitColumns, AllowedWhateverThePadsNeed) {
+    // A split column needs only the template's cut in the gap, so the stacks
+    // place at 3 sites at both sizes, with a split column in every placement
     Scratch scratch;
+    const auto& tp = shared_template();
     auto narrow = parse(scratch, "vi_split_narrow", "A B C D Y VDD VSS", split_stacks("0.40u", "0.60u"));
     auto wide = parse(scratch, "vi_split_wide", "A B C D Y VDD VSS", split_stacks("0.67u", "0.92u"));
     auto narrow_solve = vialatch::solve_placement(narrow, tp);
     auto wide_solve = vialatch::solve_placement(wide, tp);
-    EXPECT_EQ(narrow_solve.optimum_sites, 4);
-    EXPECT_EQ(wide_solve.optimum_sites, 6);
-    for (const auto& placed : wide_solve.candidates) EXPECT_FALSE(has_split_column(placed));
+    EXPECT_EQ(narrow_solve.optimum_sites, 3);
+    EXPECT_EQ(wide_solve.optimum_sites, 3);
+    ASSERT_FALSE(wide_solve.candidates.empty());
+    for (const auto& placed : wide_solve.candidates) EXPECT_TRUE(has_split_column(placed));
 }
 
-TEST(PlacementRules, WallRuleWidensLatchCore) {
-    // X, Q and D cross the gap; n1 and the clock nets have terminals on both
-    // sides of them. A row below every legal contact row lies outside every
-    // wall, so with it no net is trapped
+TEST(PlacementDrawing, FewerSplitColumnsFirst) {
     Scratch scratch;
-    const auto& tp = shared_template();
-    auto latch = vialatch::read_spice(root + "/tests/cases/routing/case_latch8.spice", "case_latch8", tp.kinds);
-    auto walled = vialatch::solve_placement(latch, tp);
-    EXPECT_EQ(walled.optimum_sites, 8);
-    EXPECT_EQ(walled.proof, "unsat at 7 sites");
-
-    auto open = edited_template(scratch, [](json& t) {
-        t["rows"].insert(t["rows"].begin(), json{{"y", 0.30}, {"band", "nmos"}});
-    });
-    EXPECT_EQ(vialatch::solve_placement(latch, open, false).optimum_sites, 6);
+    auto tp = edited_template(scratch, [](json& t) { t["solver"]["placements_per_width"] = 1000; });
+    auto netlist = parse(scratch, "vi_split", "A B C D Y VDD VSS", split_stacks("0.40u", "0.60u"));
+    vialatch::Drawer drawer(netlist, tp, 5);
+    int last = 0, count = 0;
+    bool none = false, some = false;
+    while (auto placed = drawer.next()) {
+        EXPECT_GE(placed->splits, last) << "placement " << count;
+        last = placed->splits;
+        none = none || placed->splits == 0;
+        some = some || placed->splits > 0;
+        ++count;
+    }
+    EXPECT_TRUE(none);
+    EXPECT_TRUE(some);
 }
 
-TEST(PlacementRules, DensityRuleWidensWithTwoRows) {
-    // Rows 0.42 and 2.46 only: three nets cross a column line of the AOI22 at 6 sites
+TEST(PlacementBreaks, BreakBetweenNeighboursOfOneNet) {
+    // The two PMOS of the NAND share Y or VDD at 4 sites; with room to spare
+    // a placement breaks the diffusion between them, and its geometry gives
+    // each side its own terminal, while the optimum stays 4 sites
     Scratch scratch;
-    const auto& tp = shared_template();
-    auto aoi = vialatch::read_spice(root + "/tests/cases/placement/case_aoi22.spice", "case_aoi22", tp.kinds);
-    EXPECT_EQ(vialatch::solve_placement(aoi, tp, false).optimum_sites, 6);
+    auto tp = edited_template(scratch, [](json& t) { t["solver"]["placements_per_width"] = 1000; });
+    auto netlist = vialatch::read_spice(root + "/tests/cases/placement/case_nand2.spice", "case_nand2", tp.kinds);
+    EXPECT_EQ(vialatch::solve_placement(netlist, tp, false).optimum_sites, 4);
 
-    auto three = edited_template(scratch, [](json& t) {
-        t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 1.44}, {"band", "gap"}},
-                                 json{{"y", 2.46}, {"band", "pmos"}}});
-        t["metal2_wall"]["via_rows"] = json::array({1.44});
-    });
-    EXPECT_EQ(vialatch::solve_placement(aoi, three, false).optimum_sites, 6);
+    vialatch::Drawer tight(netlist, tp, 4);
+    while (auto placed = tight.next())
+        for (const auto& f : placed->fingers) EXPECT_FALSE(f.cut);
 
-    auto two = edited_template(scratch, [](json& t) {
-        t["rows"] = json::array({json{{"y", 0.42}, {"band", "nmos"}}, json{{"y", 2.46}, {"band", "pmos"}}});
-        t["metal2_wall"]["via_rows"] = json::array();
-    });
-    EXPECT_EQ(vialatch::solve_placement(aoi, two, false).optimum_sites, 7);
-}
-
-TEST(PlacementRules, TransmissionGateMuxHasNoPlacement) {
-    // Y crosses the gap between the pass gates, and the select nets and the
-    // inputs have terminals on both sides of it with no poly path
-    const auto& tp = shared_template();
-    auto mux = vialatch::read_spice(root + "/tests/cases/placement/case_mux2_tg.spice", "case_mux2_tg", tp.kinds);
-    auto solve = vialatch::solve_placement(mux, tp, false);
-    EXPECT_EQ(solve.optimum_sites, 0);
-    EXPECT_EQ(solve.proof, "unsat at 24 sites, the template's largest width");
+    vialatch::Drawer roomy(netlist, tp, 6);
+    bool found = false;
+    while (auto placed = roomy.next()) {
+        for (const auto& f : placed->fingers) {
+            if (!f.cut) continue;
+            found = true;
+            auto geometry = vialatch::derive_geometry(netlist, *placed, 0, tp);
+            const std::string& net = f.right();
+            int count = 0;
+            for (const auto& t : geometry.terminals) count += t.net == net && t.pmos == f.pmos;
+            EXPECT_GE(count, 2) << net;
+        }
+        if (found) break;
+    }
+    EXPECT_TRUE(found);
 }
 
 // ----------------------------------------------------------------------------
@@ -511,24 +508,4 @@ TEST(PlacementDrawing, NoPlacementAtOneSiteBelowTheOptimum) {
     vialatch::Drawer drawer(netlist, tp, 2);
     EXPECT_FALSE(drawer.next().has_value());
     EXPECT_TRUE(drawer.exhausted());
-}
-
-TEST(PlacementRules, WallReachJudgedByEachFinger) {
-    // A contact on row 0.42 um needs 0.30 um of NMOS. Where no finger of X
-    // reaches it, the row lies outside X's wall and nothing is trapped; one
-    // finger that reaches it is enough, whichever it is
-    const auto& tp = shared_template();
-    auto node = [&](const std::string& first, const std::string& second, const std::string& rest) {
-        Scratch scratch;
-        std::string nmos = " VSS sg13_lv_nmos l=0.13u w=";
-        std::string pmos = " VDD sg13_lv_pmos w=0.60u l=0.13u\n";
-        auto netlist = parse(scratch, "vi_node", "D G GN Q X VDD VSS",
-                             "MN0 X G D" + nmos + first + "\nMP0 X GN D" + pmos + "MN2 X Q n1" + nmos + second +
-                                 "\nMN3 n1 GN VSS" + nmos + rest + "\nMP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
-        return vialatch::solve_placement(netlist, tp, false).optimum_sites;
-    };
-    EXPECT_EQ(node("0.30u", "0.30u", "0.30u"), 6);
-    EXPECT_EQ(node("0.295u", "0.295u", "0.295u"), 5);
-    EXPECT_EQ(node("0.295u", "0.40u", "0.40u"), 6);
-    EXPECT_EQ(node("0.40u", "0.295u", "0.40u"), 6);
 }

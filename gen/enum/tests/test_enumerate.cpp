@@ -103,6 +103,27 @@ std::string report_text(int sites) {
     return report.dump(2);
 }
 
+// Report of a routed cell
+std::string routed_text(int sites, const json& routed_sites) {
+    json report = {{"cell", cell}, {"placement", {{"optimum_sites", sites}}}, {"routing", {{"routed_sites", routed_sites}}}};
+    return report.dump(2);
+}
+
+// LEF with a site and another macro ahead of the cell
+std::string lef_text(const std::string& size) {
+    return "VERSION 5.8 ;\n"
+           "SITE vialatch_site\n  CLASS CORE ;\n  SIZE 0.48 BY 2.94 ;\nEND vialatch_site\n\n"
+           "MACRO vi_other\n  CLASS CORE ;\n  SIZE 9.600 BY 2.940 ;\nEND vi_other\n\n"
+           "MACRO " + cell + "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n" + size +
+           "  SITE vialatch_site ;\n  PIN A\n    DIRECTION INPUT ;\n  END A\nEND " + cell + "\n\nEND LIBRARY\n";
+}
+
+Outcome check_lef(const std::string& schematic, const std::string& report, const std::string& lef) {
+    return invoke({"--schematic", schematic, "--cell", cell, "--report", report, "--template", template_path, "--lef", lef});
+}
+
+const std::string no_routing = cell + ": the report holds no routed width, routed checks not applicable\n";
+
 void expect_error(const Outcome& result, const std::string& cause) {
     EXPECT_EQ(result.status, 2) << result.out << result.err;
     EXPECT_NE(result.err.find("vialatch-enum: error: " + cell + ": "), std::string::npos) << result.err;
@@ -169,6 +190,22 @@ TEST(EnumeratorKnownWidths, NandSharesPlainStack) {
     EXPECT_EQ(least_sites(subcircuit(nand_ports, joined({std::begin(nand_lines), std::end(nand_lines)}))), 4);
 }
 
+TEST(EnumeratorKnownWidths, CaseFiles) {
+    const std::vector<std::pair<std::string, int>> cases = {
+        {"case_nand2", 4},        {"case_nor2", 4},   {"case_inv_folded", 4},     {"case_two_pairs", 7},
+        {"case_split_stacks", 3}, {"case_aoi21", 5},  {"case_one_column_pin", 5}, {"case_mux2_tg", 6},
+        {"case_aoi22", 6},        {"case_latch8", 5}, {"case_inverter_pair", 7}};
+    for (const auto& [name, sites] : cases) {
+        std::string path;
+        for (const char* folder : {"placement", "routing"}) {
+            const std::string candidate = root + "/tests/cases/" + folder + "/" + name + ".spice";
+            if (fs::exists(candidate)) path = candidate;
+        }
+        ASSERT_FALSE(path.empty()) << "no schematic of " << name;
+        EXPECT_EQ(enumerate(read_schematic(path, name, kit()), kit()).sites, sites) << name;
+    }
+}
+
 TEST(EnumeratorKnownWidths, FoldedDeviceSharesItsDrain) {
     // Two fingers of 0.46 um sharing drain Y
     const auto text = single("sg13_lv_nmos w=0.92u l=0.13u");
@@ -209,13 +246,13 @@ std::string stacks(const std::string& nmos_width, const std::string& pmos_width)
                                            "MP1 n2 D VDD VDD sg13_lv_pmos w=" + pmos_width + " l=0.13u\n");
 }
 
-// Split columns give 4 sites, none give 6
+// Split columns give 3 sites, none give 5
 const std::string split_stacks = stacks("0.40u", "0.60u");
 
 TEST(EnumeratorSplitColumns, TemplateGapAllowsThem) {
     EXPECT_TRUE(kit().split_columns);
-    // Was 3: the first pads keep 0.34 um from Y's crossing at the row ends, the next 0.48 um on (1.50 um)
-    EXPECT_EQ(least_sites(split_stacks), 4);
+    // Two split columns at the plain pitch: 0.51 + 0.31 + 0.51 = 1.33 um, 3 sites
+    EXPECT_EQ(least_sites(split_stacks), 3);
 }
 
 // Gap 0.58 um is two Gat_d, two Gat_a and one Gat_b: just enough; 5 nm less is not
@@ -228,167 +265,31 @@ TEST(EnumeratorSplitColumns, GapOneStepTooNarrow) {
         std::istringstream in(split_stacks);
         const int sites = enumerate(parse_schematic(in, cell, narrow), narrow).sites;
         EXPECT_EQ(narrow.split_columns, nmos_top < 0.981) << nmos_top;
-        // Was 3 and 5: pads keep 0.34 um from Y's crossing and 0.395 um from other gates (1.50 and 2.52 um)
-        EXPECT_EQ(sites, nmos_top < 0.981 ? 4 : 6) << nmos_top;
+        // Four single columns 0.31 um apart: 0.51 + 3 x 0.31 + 0.51 = 1.95 um, 5 sites
+        EXPECT_EQ(sites, nmos_top < 0.981 ? 3 : 5) << nmos_top;
     }
 }
 
 // ============================================================================
-// Pad, wall and density rules
+// Pitches
 // ============================================================================
 
-// Template copy with one change
-template <typename Change>
-Kit changed_kit(const Folder& folder, Change change) {
-    json settings = json::parse(std::ifstream(template_path));
-    change(settings);
-    return read_template(folder.write("template.json", settings.dump()));
+TEST(EnumeratorPitches, FromTheKitRules) {
+    for (const int side : {0, 1}) {
+        const Pitches pitches = row_pitches(kit(), side);
+        EXPECT_EQ(pitches.plain, 310);      // Gat_a + Gat_b = 0.13 + 0.18
+        EXPECT_EQ(pitches.contacted, 510);  // Gat_a + 2 Cnt_f + Cnt_a = 0.13 + 0.22 + 0.16
+        EXPECT_EQ(pitches.broken, 1020);    // Gat_a + 2 (Cnt_f + Cnt_a + Cnt_c) + Act_b = 0.13 + 0.68 + 0.21
+        EXPECT_EQ(pitches.end, 510);        // (Act_b + Gat_a) / 2 + Cnt_f + Cnt_a + Cnt_c = 0.17 + 0.34
+    }
 }
 
-int least_sites_with(const Kit& changed, const std::string& text) {
-    std::istringstream in(text);
-    return enumerate(parse_schematic(in, cell, changed), changed).sites;
-}
-
-// Input inverters of a latch, G to GN and D to DN, each output driving a
-// further inverter; both pairs share VSS and VDD
-const std::string inverter_pair = subcircuit("D G YD YG VDD VSS", "MN0 GN G VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
-                                                                  "MP0 GN G VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
-                                                                  "MN1 DN D VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
-                                                                  "MP1 DN D VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
-                                                                  "MN2 YG GN VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
-                                                                  "MP2 YG GN VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n"
-                                                                  "MN3 YD DN VSS VSS sg13_lv_nmos w=0.67u l=0.13u\n"
-                                                                  "MP3 YD DN VDD VDD sg13_lv_pmos w=0.92u l=0.13u\n");
-
-// Storage node of a latch: input transmission gate and clocked feedback inverter
-std::string storage_node(const std::string& nmos_width, const std::string& pmos_width) {
-    const std::string nmos = " VSS sg13_lv_nmos w=" + nmos_width + " l=0.13u\n";
-    const std::string pmos = " VDD sg13_lv_pmos w=" + pmos_width + " l=0.13u\n";
-    return subcircuit("D G GN Q X VDD VSS", "MN0 X G D" + nmos + "MP0 X GN D" + pmos + "MN2 X Q n1" + nmos +
-                                                "MN3 n1 GN VSS" + nmos + "MP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
-}
-
-// Two transmission gates onto one output
-const std::string gate_pair = subcircuit("A0 A1 S SN Y VDD VSS", "MN1 Y SN A0 VSS sg13_lv_nmos w=0.50u l=0.13u\n"
-                                                                 "MP1 Y S A0 VDD sg13_lv_pmos w=0.80u l=0.13u\n"
-                                                                 "MN2 Y S A1 VSS sg13_lv_nmos w=0.50u l=0.13u\n"
-                                                                 "MP2 Y SN A1 VDD sg13_lv_pmos w=0.80u l=0.13u\n");
-
-// Cross-coupled NMOS pair
-const std::string cross_coupled = subcircuit("A Y VDD VSS", "MN0 Y A VSS VSS sg13_lv_nmos w=0.40u l=0.13u\n"
-                                                            "MN1 A Y VSS VSS sg13_lv_nmos w=0.40u l=0.13u\n");
-
-TEST(EnumeratorPadRule, InverterPairWidens) {
-    // [GN G VSS D DN] and [YG GN VSS DN YD]: every row end is the only contact
-    // of a wall net, so the two pads of a pair keep 0.34 um inside those
-    // crossings and 0.48 um apart, and the gates need 0.65 um instead of
-    // 0.51. A 5 nm site gives the width: 3.06 um (612) before the pad rule,
-    // 3.34 um (668) with it
-    Folder folder;
-    const Kit fine = changed_kit(folder, [](json& settings) { settings["site"]["width"] = 0.005; });
-    const int before = 612;
-    const int now = least_sites_with(fine, inverter_pair);
-    EXPECT_EQ(now, 668);
-    EXPECT_GT(now, before);
-
-    // 3.34 um still fits the 7 sites (3.36 um) of the old rules
-    EXPECT_EQ(least_sites(inverter_pair), 7);
-}
-
-TEST(EnumeratorPadRule, SplitColumnNeedsNarrowDevices) {
-    // At 0.67/0.92 um no pair of pad heights clears both devices, and four
-    // single columns need 2.52 um
-    EXPECT_FALSE(split_fits(kit(), 670, 920));
-    EXPECT_EQ(least_sites(stacks("0.67u", "0.92u")), 6);
-
-    // At 0.40/0.60 um the pads fit at 1.25 and 1.78 um: two split columns, 1.50 um
-    EXPECT_TRUE(split_fits(kit(), 400, 600));
-    EXPECT_EQ(least_sites(split_stacks), 4);
-}
-
-TEST(EnumeratorWallRule, StorageNodeTrapsTheClocks) {
-    // Without the rule 4 sites: [D G X Q n1 GN VSS] over [D GN X Q n2 G VDD],
-    // with X contacted only between the first two columns. G and GN reach
-    // from the first column to the third past that crossing, with Q's gate
-    // between, so both are trapped. The trap alone needs 5 sites, and with
-    // the crossing keep-outs 2.52 um, 6 sites
-    EXPECT_EQ(least_sites(storage_node("0.40u", "0.60u")), 6);
-}
-
-TEST(EnumeratorWallRule, GatelessWallsLeaveNoPlacement) {
-    // Y, A0 and A1 have contacts in both rows and no gate, so none may reach
-    // past the crossing of another; no placement of the four fingers meets
-    // that together with the crossing and pad keep-outs
-    EXPECT_THROW(enumerate_text(gate_pair), Error);
-}
-
-TEST(EnumeratorDensityRule, GateOnTheLineIsOnNeitherSide) {
-    // [Y A VSS Y A] shares VSS in 1.53 um. At the line of the first column Y
-    // has its contact left and its gate right, and A has only its gate on the
-    // line, so one net crosses it and one row is enough
-    Folder folder;
-    const json bottom = {{"y", 0.42}, {"band", "nmos"}}, top = {{"y", 2.46}, {"band", "pmos"}};
-    const Kit two_rows = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, top}); });
-    const Kit one_row = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom}); });
-    EXPECT_EQ(least_sites(cross_coupled), 4);
-    EXPECT_EQ(least_sites_with(two_rows, cross_coupled), 4);
-    EXPECT_EQ(least_sites_with(one_row, cross_coupled), 4);
-}
-
-TEST(EnumeratorDensityRule, TwoRowsWidenTheAoi22) {
-    // Three nets cross a column line of every 6-site placement of the AOI22,
-    // so rows 0.42 and 2.46 alone need 7 sites; a third row at 1.44 is enough
-    Folder folder;
-    const json bottom = {{"y", 0.42}, {"band", "nmos"}}, middle = {{"y", 1.44}, {"band", "gap"}},
-               top = {{"y", 2.46}, {"band", "pmos"}};
-    const Kit two_rows = changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, top}); });
-    const Kit three_rows =
-        changed_kit(folder, [&](json& settings) { settings["rows"] = json::array({bottom, middle, top}); });
-    const std::string path = root + "/tests/cases/placement/case_aoi22.spice";
-    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", kit()), kit()).sites, 6);
-    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", three_rows), three_rows).sites, 6);
-    EXPECT_EQ(enumerate(read_schematic(path, "case_aoi22", two_rows), two_rows).sites, 7);
-}
-
-// ============================================================================
-// Limits of the new rules
-// ============================================================================
-
-TEST(EnumeratorLimits, SplitColumnPmosWidth) {
-    // PMOS pad at 1.78 um: 2.63 - 0.07 - 0.15 - 1.78 leaves 0.63 um of PMOS
-    EXPECT_TRUE(split_fits(kit(), 670, 630));
-    EXPECT_FALSE(split_fits(kit(), 670, 635));
-    EXPECT_EQ(least_sites(stacks("0.40u", "0.63u")), 4);
-    EXPECT_EQ(least_sites(stacks("0.40u", "0.635u")), 6);
-}
-
-TEST(EnumeratorLimits, SplitColumnNmosWidth) {
-    // NMOS pad at 1.25 um: 1.25 - 0.15 - 0.07 - 0.27 leaves 0.76 um, past the band
-    EXPECT_TRUE(split_fits(kit(), 760, 630));
-    EXPECT_FALSE(split_fits(kit(), 765, 630));
-}
-
-TEST(EnumeratorLimits, WallReachesTheEndRows) {
-    // A contact on row 0.42 um needs 0.30 um of NMOS and one on row 2.46 um
-    // needs 0.32 um of PMOS. Below either, the walls leave that row free and
-    // trap nothing, and the crossing keep-outs alone give 5 sites
-    EXPECT_EQ(least_sites(storage_node("0.30u", "0.60u")), 6);
-    EXPECT_EQ(least_sites(storage_node("0.295u", "0.60u")), 5);
-    EXPECT_EQ(least_sites(storage_node("0.40u", "0.32u")), 6);
-    EXPECT_EQ(least_sites(storage_node("0.40u", "0.315u")), 5);
-
-    // One finger of X wide enough is enough, whichever finger it is and
-    // whether or not the two share X's contact
-    for (const bool first_narrow : {true, false}) {
-        const std::string narrow = " VSS sg13_lv_nmos w=0.295u l=0.13u\n";
-        const std::string wide = " VSS sg13_lv_nmos w=0.40u l=0.13u\n";
-        const std::string pmos = " VDD sg13_lv_pmos w=0.60u l=0.13u\n";
-        const std::string mixed =
-            subcircuit("D G GN Q X VDD VSS", "MN0 X G D" + (first_narrow ? narrow : wide) + "MP0 X GN D" + pmos +
-                                                 "MN2 X Q n1" + (first_narrow ? wide : narrow) + "MN3 n1 GN VSS" + wide +
-                                                 "MP2 X Q n2" + pmos + "MP3 n2 G VDD" + pmos);
-        EXPECT_EQ(least_sites(mixed), 6) << first_narrow;
+// A break between terminals of one net would never narrow a row
+TEST(EnumeratorPitches, SameNetBreakIsNeverNarrower) {
+    for (const int side : {0, 1}) {
+        const Pitches pitches = row_pitches(kit(), side);
+        EXPECT_GE(pitches.broken, pitches.plain) << side;
+        EXPECT_GE(pitches.broken, pitches.contacted) << side;
     }
 }
 
@@ -400,50 +301,60 @@ class EnumeratorVerdict : public ::testing::Test {
 protected:
     Folder folder;
     std::string schematic = folder.write("probe.spice", unshared(2, 2));
+
+    // Largest width 4 sites, below the 5 of the probe
+    std::string narrow_template() const {
+        json settings = json::parse(std::ifstream(template_path));
+        settings["solver"]["max_sites"] = 4;
+        return folder.write("template.json", settings.dump());
+    }
 };
 
 TEST_F(EnumeratorVerdict, EqualPasses) {
     const Outcome result = check(schematic, folder.write("equal.json", report_text(5)));
     EXPECT_EQ(result.status, 0) << result.err;
-    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report 5 sites: pass\n");
+    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report 5 sites: pass\n" + no_routing);
 }
 
 TEST_F(EnumeratorVerdict, OneBelowFails) {
     const Outcome result = check(schematic, folder.write("below.json", report_text(4)));
     EXPECT_EQ(result.status, 1);
     EXPECT_EQ(result.out,
-              cell + ": enumerated least width 5 sites, report 4 sites: FAIL (report below the enumerated optimum)\n");
+              cell + ": enumerated least width 5 sites, report 4 sites: FAIL (report below the enumerated optimum)\n" +
+                  no_routing);
 }
 
 TEST_F(EnumeratorVerdict, OneAboveFails) {
     const Outcome result = check(schematic, folder.write("above.json", report_text(6)));
     EXPECT_EQ(result.status, 1);
     EXPECT_EQ(result.out,
-              cell + ": enumerated least width 5 sites, report 6 sites: FAIL (report above the enumerated optimum)\n");
+              cell + ": enumerated least width 5 sites, report 6 sites: FAIL (report above the enumerated optimum)\n" +
+                  no_routing);
 }
 
 // A report without an optimum agrees only where no placement fits
 TEST_F(EnumeratorVerdict, NoPlacementAgreesWithNullReport) {
-    const std::string pair = folder.write("pair.spice", gate_pair);
     const std::string none = folder.write("none.json", R"({"cell": ")" + cell + R"(", "placement": {"optimum_sites": null}})");
-    const Outcome result = check(pair, none);
+    const Outcome result = check(schematic, none, narrow_template());
     EXPECT_EQ(result.status, 0) << result.err;
-    EXPECT_EQ(result.out, cell + ": enumerated least width none up to 24 sites, report none: pass\n");
+    EXPECT_EQ(result.out, cell + ": enumerated least width none up to 4 sites, report none: pass\n" + no_routing);
 }
 
 TEST_F(EnumeratorVerdict, NullReportFailsWherePlacementFits) {
     const std::string none = folder.write("none.json", R"({"cell": ")" + cell + R"(", "placement": {"optimum_sites": null}})");
     const Outcome result = check(schematic, none);
     EXPECT_EQ(result.status, 1);
-    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report none: FAIL (report gives no placement where one fits)\n");
+    EXPECT_EQ(result.out,
+              cell + ": enumerated least width 5 sites, report none: FAIL (report gives no placement where one fits)\n" +
+                  no_routing);
 }
 
 TEST_F(EnumeratorVerdict, WidthFailsWhereNoPlacementFits) {
-    const std::string pair = folder.write("pair.spice", gate_pair);
-    const Outcome result = check(pair, folder.write("five.json", report_text(5)));
+    const Outcome result = check(schematic, folder.write("five.json", report_text(5)), narrow_template());
     EXPECT_EQ(result.status, 1);
     EXPECT_EQ(result.out,
-              cell + ": enumerated least width none up to 24 sites, report 5 sites: FAIL (report gives a width where no placement fits)\n");
+              cell + ": enumerated least width none up to 4 sites, report 5 sites: FAIL (report gives a width where no placement fits)\n" +
+                  no_routing);
 }
 
 TEST_F(EnumeratorVerdict, CellWithoutDevicesIsNotApplicable) {
@@ -521,31 +432,6 @@ TEST_F(EnumeratorFailure, RuleFileWithoutContactSpace) {
     expect_error(check(schematic, report, without_rule("Cnt_f")), "has no rule Cnt_f");
 }
 
-TEST_F(EnumeratorFailure, RuleFileWithoutMetalSpace) {
-    expect_error(check(schematic, report, without_rule("M1_b")), "has no rule M1_b");
-}
-
-TEST_F(EnumeratorFailure, TemplateWithoutPadHeights) {
-    json settings = json::parse(std::ifstream(template_path));
-    settings["pads"].erase("heights");
-    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
-                 "the template has no pads.heights");
-}
-
-TEST_F(EnumeratorFailure, TemplateWithGarbledPadOffsets) {
-    json settings = json::parse(std::ifstream(template_path));
-    settings["pads"]["offsets"] = "-0.17 0.17";
-    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
-                 "the template value pads.offsets is not a list of numbers");
-}
-
-TEST_F(EnumeratorFailure, TemplateRowWithoutHeight) {
-    json settings = json::parse(std::ifstream(template_path));
-    settings["rows"][2].erase("y");
-    expect_error(check(schematic, report, folder.write("template.json", settings.dump())),
-                 "the template value rows has a row without a numeric y");
-}
-
 TEST_F(EnumeratorFailure, TemplateWithWrongKit) {
     json settings = json::parse(std::ifstream(template_path));
     settings["kit"]["rules"] = "$PDK_ROOT/nokit/rules.json";
@@ -567,6 +453,136 @@ TEST_F(EnumeratorFailure, MissingArgument) {
     const Outcome result = invoke({"--cell", cell, "--schematic", schematic});
     EXPECT_EQ(result.status, 2);
     EXPECT_NE(result.err.find("--report is missing"), std::string::npos) << result.err;
+}
+
+// ============================================================================
+// Routed width
+// ============================================================================
+
+// The probe's least width is 5 sites
+class EnumeratorRoutedWidth : public ::testing::Test {
+protected:
+    Folder folder;
+    std::string schematic = folder.write("probe.spice", unshared(2, 2));
+
+    Outcome routed(const json& sites) { return check(schematic, folder.write("routed.json", routed_text(5, sites))); }
+};
+
+TEST_F(EnumeratorRoutedWidth, AtTheLeastWidthPasses) {
+    const Outcome result = routed(5);
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report 5 sites: pass\n" + cell +
+                              ": routed width 5 sites, enumerated least width 5 sites: pass\n");
+}
+
+TEST_F(EnumeratorRoutedWidth, WiderPasses) {
+    const Outcome result = routed(6);
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(result.out.find("routed width 6 sites, enumerated least width 5 sites: pass"), std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorRoutedWidth, OneBelowFails) {
+    const Outcome result = routed(4);
+    EXPECT_EQ(result.status, 1);
+    EXPECT_NE(result.out.find(cell + ": routed width 4 sites, enumerated least width 5 sites: "
+                                     "FAIL (routed width below the enumerated least width)\n"),
+              std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorRoutedWidth, NoRoutingSectionIsNotApplicable) {
+    const Outcome result = check(schematic, folder.write("placed.json", report_text(5)));
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_EQ(result.out, cell + ": enumerated least width 5 sites, report 5 sites: pass\n" + no_routing);
+}
+
+TEST_F(EnumeratorRoutedWidth, UnroutedCellIsNotApplicable) {
+    const Outcome result = routed(nullptr);
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(result.out.find(cell + ": the report holds no routed width (the cell did not route), "
+                                     "routed checks not applicable\n"),
+              std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorRoutedWidth, GarbledRoutedSites) {
+    expect_error(routed("5"), "value routing.routed_sites is not a whole number");
+    expect_error(routed(5.5), "value routing.routed_sites is not a whole number");
+    expect_error(routed(-5), "value routing.routed_sites is -5, not a positive number of sites");
+    const json empty = {{"cell", cell}, {"placement", {{"optimum_sites", 5}}}, {"routing", json::object()}};
+    expect_error(check(schematic, folder.write("empty.json", empty.dump())), "has no routing.routed_sites");
+}
+
+// ============================================================================
+// LEF width
+// ============================================================================
+
+// Probe routed at its least width, 5 sites of 0.48 um
+class EnumeratorLefWidth : public ::testing::Test {
+protected:
+    Folder folder;
+    std::string schematic = folder.write("probe.spice", unshared(2, 2));
+    std::string report = folder.write("routed.json", routed_text(5, 5));
+
+    Outcome sized(const std::string& size) { return check_lef(schematic, report, folder.write("cell.lef", lef_text(size))); }
+};
+
+TEST_F(EnumeratorLefWidth, EqualPasses) {
+    const Outcome result = sized("  SIZE 2.400 BY 2.940 ;\n");
+    EXPECT_EQ(result.status, 0) << result.err;
+    EXPECT_NE(result.out.find(cell + ": LEF width 2.400 um, 5 sites, routed width 5 sites: pass\n"), std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorLefWidth, OneSiteMoreFails) {
+    const Outcome result = sized("  SIZE 2.880 BY 2.940 ;\n");
+    EXPECT_EQ(result.status, 1);
+    EXPECT_NE(result.out.find(cell + ": LEF width 2.880 um, 6 sites, routed width 5 sites: "
+                                     "FAIL (LEF width above the routed width)\n"),
+              std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorLefWidth, OneSiteLessFails) {
+    const Outcome result = sized("  SIZE 1.920 BY 2.940 ;\n");
+    EXPECT_EQ(result.status, 1);
+    EXPECT_NE(result.out.find(cell + ": LEF width 1.920 um, 4 sites, routed width 5 sites: "
+                                     "FAIL (LEF width below the routed width)\n"),
+              std::string::npos)
+        << result.out;
+}
+
+TEST_F(EnumeratorLefWidth, MissingFile) {
+    expect_error(check_lef(schematic, report, folder.at("absent.lef")), "cannot read the LEF");
+}
+
+TEST_F(EnumeratorLefWidth, WithoutSize) { expect_error(sized(""), "has no SIZE"); }
+
+TEST_F(EnumeratorLefWidth, SizeNotANumber) {
+    expect_error(sized("  SIZE 2.4x BY 2.940 ;\n"), "has no readable SIZE");
+    expect_error(sized("  SIZE BY 2.940 ;\n"), "has no readable SIZE");
+}
+
+TEST_F(EnumeratorLefWidth, WidthOffTheSiteGrid) {
+    expect_error(sized("  SIZE 2.410 BY 2.940 ;\n"), "is not a whole number of 0.480 um sites");
+}
+
+TEST_F(EnumeratorLefWidth, WithoutTheMacro) {
+    const std::string other = folder.write("other.lef", "VERSION 5.8 ;\nMACRO vi_other\n  SIZE 2.400 BY 2.940 ;\nEND vi_other\n");
+    expect_error(check_lef(schematic, report, other), "has no MACRO " + cell);
+}
+
+TEST_F(EnumeratorLefWidth, ReportWithoutRoutingSection) {
+    const std::string placed = folder.write("placed.json", report_text(5));
+    expect_error(check_lef(schematic, placed, folder.write("cell.lef", lef_text("  SIZE 2.400 BY 2.940 ;\n"))),
+                 "has no routing section");
+}
+
+TEST_F(EnumeratorLefWidth, UnroutedReport) {
+    const std::string unrouted = folder.write("unrouted.json", routed_text(5, nullptr));
+    expect_error(check_lef(schematic, unrouted, folder.write("cell.lef", lef_text("  SIZE 2.400 BY 2.940 ;\n"))),
+                 "gives none (the cell did not route)");
 }
 
 // ============================================================================

@@ -17,10 +17,10 @@ struct Options {
     bool placement_only = false;  // solve report of the placement alone
     bool verbose = false;         // one log line for each routing attempt
     int max_sites = 0;            // below the template's largest width when set
-    int min_sites = 0;            // no width below it is routed, in either stage, when set
+    int min_sites = 0;            // no width below it is routed when set
     int placements = 0;           // placements drawn at each width, in place of the template's count, when set
-    std::string kit_cell;         // the kit cell whose width Metal1 and poly must fail at before Metal2 walls
-    std::vector<std::string> forced_walls;  // wall nets that cross on Metal2 by the designer's choice
+    int target_sites = 0;         // width routed first, such as a reference layout's, when set
+    std::string kit_cell;         // the kit cell whose width is routed first, with no target set
 };
 
 // Returns the exit status; a failed run leaves no output for the cell

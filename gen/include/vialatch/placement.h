@@ -25,7 +25,7 @@ struct Finger {
     int pos = 0;       // order in the row
     bool flip = false; // false: source on the left
     nm x = 0;          // gate centre
-    nm pad = 0;        // pad centre that the placement rules found
+    bool cut = false;  // a break on its right, though the neighbour's facing terminal is of its net
     std::optional<nm> shared_contact;  // contact shared with the right neighbour
 
     const std::string& left() const { return flip ? drain : source; }
@@ -38,9 +38,7 @@ struct Placement {
     nm width = 0;
     nm extent_left = 0, extent_right = 0;  // diffusion extent, before the offset
     nm span = 0;                           // total net span
-    std::map<std::string, nm> crossings;   // wall net to its crossing column
-    std::vector<std::string> poly_passes;  // nets that pass a wall only in poly
-    std::vector<std::string> released;     // wall nets whose walls the rules let go to Metal2
+    int splits = 0;                        // split gate columns
 };
 
 // Figures of one z3 stage
@@ -50,18 +48,11 @@ struct StageCount {
     unsigned long long rlimit = 0;
 };
 
-// Widths and walls a placement solve may use
-struct PlacementScope {
-    int largest = 0;      // widest width tried; the template's largest when 0
-    bool walls = false;   // wall nets may move their walls to Metal2
-};
-
 struct PlacementSolve {
     int optimum_sites = 0;              // 0 when no width up to the largest holds a placement
     std::string proof;
     std::vector<Placement> candidates;  // drawn at one width
     bool exhausted = false;             // no placement is left at that width
-    std::vector<std::string> traps;     // of the core of the last unsatisfiable width
     std::vector<StageCount> counts;
 };
 
@@ -79,14 +70,11 @@ Pitches pitches(const Template& tp);
 // Nets whose shared diffusion needs no contact
 std::vector<std::string> plain_nets(const Netlist& netlist, const std::vector<Finger>& fingers);
 
-// Split column of two widths: both pads fit one above the other
-bool split_allowed(const Template& tp, nm nmos_width, nm pmos_width);
-
-// Placements of one width, drawn one by one under a rising bound on total
-// net span, each blocked before the next
+// Placements of one width, drawn one by one with fewer split columns first
+// and under a rising bound on total net span, each blocked before the next
 class Drawer {
   public:
-    Drawer(const Netlist& netlist, const Template& tp, int sites, bool walls = false);
+    Drawer(const Netlist& netlist, const Template& tp, int sites);
     ~Drawer();
     std::optional<Placement> next();
     bool exhausted() const;
@@ -97,8 +85,10 @@ class Drawer {
     std::unique_ptr<State> state_;
 };
 
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites, bool walls = false);
-PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true,
-                               PlacementScope scope = {});
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, int sites);
+
+// Least width from the row span bound up to `largest` (the template's
+// largest when 0); with `enumerate`, the placements drawn there
+PlacementSolve solve_placement(const Netlist& netlist, const Template& tp, bool enumerate = true, int largest = 0);
 
 }  // namespace vialatch

@@ -1,5 +1,5 @@
 // ============================================================================
-// router.h    cell geometry and the route-parts router
+// router.h    cell geometry and the candidate router
 // ============================================================================
 #pragma once
 
@@ -49,8 +49,6 @@ struct CellGeometry {
     std::vector<Terminal> terminals;
     std::map<nm, GateColumn> gate_columns;
     std::vector<std::string> nets, pins;
-    bool metal2_walls = false;  // wall nets may cross the gap on Metal2
-    std::vector<std::string> forced_walls;  // wall nets that must cross on Metal2
 };
 
 CellGeometry derive_geometry(const Netlist& netlist, const Placement& placement, nm offset, const Template& tp);
@@ -60,40 +58,35 @@ struct AccessPoint {
     nm x = 0, y = 0;
 };
 
-// A wall net's crossing of the gap on a Metal2 track
-struct Metal2Wall {
-    std::string net;
-    nm x = 0, low = 0, high = 0;  // track and the two Via1 centres
-};
-
 struct Route {
-    std::vector<NetRect> shapes;  // Metal1, poly, contacts, Via1 and Metal2 chosen by the model
+    std::vector<NetRect> shapes;  // Metal1, poly, contacts, Via1 and Metal2 of the chosen candidates
     std::vector<AccessPoint> access;
     nm wire_length = 0;
-    int missing_contacts = 0;
-    int poly_bars = 0;
-    std::vector<Metal2Wall> walls;
-    std::string wall_proof;
     std::string wire_proof;
-    std::string contact_proof;
+    bool length_proved = false;
 };
 
-// Size of one routing model, for the solve report
-struct ModelCounts {
-    int parts = 0, options = 0, items = 0, dropped = 0, variables = 0;
-    int short_clauses = 0, spacing_clauses = 0, notch_clauses = 0, structure_clauses = 0;
+// Size of one routing attempt, for the solve report
+struct RouteStats {
+    int nodes = 0, edges = 0;
+    std::map<std::string, int> candidates;  // kept for each net
+    int dropped = 0;                        // searched trees not clean on their own
+    int short_clauses = 0, spacing_clauses = 0;
+    int rounds = 0;
 };
 
 struct RouteAttempt {
     bool routed = false;
-    std::string reason;  // why it did not route
-    std::vector<std::string> failing_nets;  // nets of an unsatisfiable core
+    bool refuted = false;   // a net has no route on the grid even alone
+    std::string reason;     // why it did not route
+    std::vector<std::string> failing_nets;  // nets of the last unsatisfiable core
     Route route;
-    ModelCounts model;
+    RouteStats stats;
     std::vector<StageCount> counts;
 };
 
-// Routes one placement and offset, with both objectives proved
+// Routes one placement and offset, with the least wire length proved over
+// the candidates where its count allows
 RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp);
 
 // Area of the union of rectangles

@@ -45,8 +45,15 @@ struct SolverLimits {
     int span_steps = 4;
     nm offset_step = 10;
     int offsets_per_placement = 8;
-    int doglegs = 0;
-    int access_reach = 1;
+
+    // Candidate router
+    nm reach_margin = 0;          // past a net's outermost terminals
+    double poly_weight = 1;       // search cost of poly over Metal1 of one length
+    int candidates_per_net = 0;   // searched before the first selection
+    int candidates_per_round = 0; // searched for each net of a core in each round
+    int rounds = 0;               // negotiation rounds before the placement is undecided
+    int fill_passes = 0;          // notch fills of one candidate before it is dropped
+    unsigned rlimit_length = 0;   // count of the wire-length search and its proof
 };
 
 struct Template {
