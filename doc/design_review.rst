@@ -22,15 +22,19 @@ faults with a failing case. The plan was then fixed. The second review found
 four cases by reading the plan and the specification only. The routing
 revision of the plan and its Metal2 walls were reviewed once each (R and W
 findings, sections 3 and 4 of "Design Review of the ViaLatch Architecture").
+The revision to a candidate router, with its measured faults, its two
+reviews and its two prototypes, gives the findings of section 6.
 
 Build steps are numbered as in "ViaLatch Architecture", section 13. Steps 1
-and 2 are built. Step 3 is built in three parts: the route-parts router with
-seven rows and offset pads, the placement rules and drawn placements, and
-the Metal2 walls. All three are built; the latch-class routing cases still
-do not route (misses rows in ``signoff/pending``). Every item
-that is not met yet stays on the pending list of sign-off
-(``signoff/pending``) until its part is built ("ViaLatch Architecture",
-section 8).
+and 2 are built. Step 3 is built in parts. In the part built now, the
+candidate router of the revised plan, with its grid, candidate routes,
+conflicts, selection and negotiation, routes the first cells and the small
+routing cases ("ViaLatch Layout Generator", section 3). The latch-sized
+routing cases, Metal2 walls, spread placements and the exact repair follow
+in the next part. The latch-sized routing cases have no layout yet, and
+their ``cases:`` rows stay in ``signoff/pending``. Every item that is not
+met yet stays on the pending list of sign-off (``signoff/pending``) until
+its part is built ("ViaLatch Architecture", section 8).
 
 2 Findings of the First Review
 ==============================
@@ -296,10 +300,21 @@ Table 2 lists the four cases.
 ==================================
 
 The grid router of the first plan gave no result for an 8-transistor latch
-core in 25 minutes, so the plan now routes by track assignment over
-net-fixed route parts. Table 3 lists the five findings of the review of that
-revision, with the test or run that covers each and its state. R1, R2 and
-R5 were closed by the placement for routing, the second part of step 3.
+core in 25 minutes, so the plan was revised to route by track assignment
+over net-fixed route parts. Table 3 lists the five findings of the review of
+that revision, with the test or run that covers each and its state. The
+route-parts model has since been replaced by the candidate router
+(section 6), and the states below are those of the candidate router.
+
+The runs named in sections 4 to 6 are of commit d0a9ead (2026-12-21). The
+routing cases were run as CI runs them (``make -j2 cases``), but outside
+CI, and this is called the run of the cases below. A sign-off run of the
+cases outside CI
+(``signoff run signoff/cases.toml --only drc,lvs,lef,abutment``) found all
+five routed cases clean in DRC, LVS, LEF and abutment, with 78 junctions in
+13 rows. The library cells vi_tie (4 sites) and vi_inv_1 (3 sites) keep
+their widths and pass DRC, LVS, LEF, abutment and logic in the sign-off run
+of the library.
 
 .. list-table:: Table 3. Findings of the routing revision
    :header-rows: 1
@@ -317,14 +332,13 @@ R5 were closed by the placement for routing, the second part of step 3.
      - Placements are drawn by plain satisfiable checks, each one blocked,
        under a net-span bound raised in steps. The density bound sits in
        the placement model.
-     - Built. Placements are drawn under a span bound that starts at half
-       the first placement's span and rises in eighths of it, and the
-       density rule is part of the placement model ("ViaLatch Layout
-       Generator", section 2). The ctest case
-       PlacementDrawing.DrawsDistinctPlacementsUntilNoneIsLeft draws every
-       placement of vi_inv_1 at 3 sites. The width proofs of the 12- to
-       18-transistor cases do not fit the template's count, so the time of
-       the 18-transistor case is not measured (misses:placement_count).
+     - Built in a changed form. The placement model holds no routing rule
+       now, the density bound included (finding M1). Drawn placements come
+       with fewer split columns first and then by net span, and the ctest
+       cases PlacementDrawing.FewerSplitColumnsFirst and
+       PlacementDrawing.DrawsDistinctPlacementsUntilNoneIsLeft test the
+       drawing. The 18-transistor case is routed in the next part of build
+       step 3, so the time that the finding concerns is not measured yet.
    * - R2
      - high
      - The input-inverter pair [GN, G, VSS, D, DN] leaves 0.34 um between
@@ -332,27 +346,29 @@ R5 were closed by the placement for routing, the second part of step 3.
        the placement model accepts the placement as optimal.
      - Pads may sit at several heights in the gap, and the placement model
        and the enumerator hold a pad rule.
-     - Built. Pads take the heights 1.10, 1.25, 1.44 and 1.78 um and offsets
-       of up to 0.17 um, and the placement model and the enumerator hold the
-       pad rule. The ctest cases PlacementRules.PadRuleWidensInputInverterPair
-       and EnumeratorPadRule.InverterPairWidens show that the pair needs its
-       gates 0.65 um apart: 1.67 um instead of 1.53 um for the two inverters
-       alone, and 3.34 um instead of 3.06 um with an inverter load on each.
-       case_inverter_pair routes clean at 9 sites in the CI run of commit
-       804d61f, with 8 sites undecided
-       (misses:routing_case_inverter_pair_undecided), on a placement that
-       breaks the diffusion between every two inverters, so the arrangement
-       of the finding has not been routed
-       (misses:routing_case_inverter_pair_arrangement).
+     - Built in a changed form. The placement model holds no pad rule now
+       (finding M1), and the pair takes the pitches alone, 1.53 um (ctest
+       case PlacementPitches.InputInverterPairTakesThePitchesAlone). The
+       ctest case Negotiation.InputInverterPairOfFindingR2 routes
+       [GN, G, VSS, D, DN] in the conflict model of the router. The run of
+       the cases writes case_inverter_pair at 7 sites, its placement
+       optimum, after 8 sites, the width of two sg13g2_buf_1, was tried
+       first and left undecided. That layout is on another placement, so no
+       layout of the arrangement of the finding has been through the kit's
+       DRC and LVS (misses:routing_case_inverter_pair_arrangement).
    * - R3
      - medium
      - Whole-net candidates multiply, to about 20,000 candidates for one
        net of the clock gate.
      - One Boolean for each option of each part, implications for stubs and
        one clause for each conflicting pair.
-     - Built. The solve report gives, for every placement and offset
-       tried, the parts, options, items, variables and the structure, short,
-       spacing and notch clauses ("ViaLatch Layout Generator", section 3).
+     - Replaced. The route-parts model is removed. A candidate is now a
+       whole tree of a net, found by search on the grid, with one z3
+       Boolean, one candidate chosen for each net and one clause for each
+       conflicting pair (finding P1). The template limits the candidates of
+       a net and of a round, and the ctest case RunErrors.RouterCounts
+       checks these counts. The counts of the clock gate come with the next
+       part of build step 3.
    * - R4
      - medium
      - A pin whose net is one gate column has Metal1 only at its pad, and
@@ -360,11 +376,12 @@ R5 were closed by the placement for routing, the second part of step 3.
        output stub leaves.
      - An access stub on a Metal2 track may rise from a pad or a trunk, and
        two rows on one track count as two access points.
-     - Built. The ctest case RoutingAccess.OneColumnPinTwoPointsOnOneTrack
-       gives pin A of vi_inv_1 two access points on one track. The case
-       case_one_column_pin, whose pin D lies between the NMOS and PMOS stubs
-       of the NOR output, routes clean at 5 sites, the width of
-       sg13g2_or2_1, in the CI run of commit 804d61f.
+     - Replaced. Access points are now sinks of the tree of a pin, two for
+       each pin, each held as a Via1 and Metal2 pad that is not drawn (ctest
+       case Candidates.EveryTreeJoinsItsSinksAndTwoAccessPoints).
+       case_one_column_pin routes at 5 sites, the width of sg13g2_or2_1, in
+       the run of the cases, and the sign-off run of the cases finds it
+       clean in DRC, LVS, LEF and abutment.
    * - R5
      - medium
      - With a count of placements per width, a cell whose first placements
@@ -372,18 +389,23 @@ R5 were closed by the placement for routing, the second part of step 3.
        was never decided.
      - A width whose count ran out is undecided, the report names it, and
        the cell stays a miss until none is left.
-     - Built. The solve report names every undecided width, and the ctest
-       case RunReport.UndecidedWidthWithOnePlacement draws one placement
-       per width and finds case_one_column_pin written at 6 sites with 5
-       sites undecided. The routing cases with undecided widths are listed
-       in signoff/pending.
+     - Built for the candidate router. A width is refuted where no placement
+       is left and all drawn placements were refuted. Otherwise it is
+       undecided, and the solve report names it. The ctest case
+       RunReport.UndecidedWidthWithOnePlacement draws one placement a width
+       and finds case_split_stacks written wider, with 3 sites named
+       undecided. In the run of the cases, case_split_stacks routes at
+       5 sites with 3 and 4 sites undecided, and case_mux2_tg at 7 sites
+       with 6 undecided. The routing cases with an undecided width below
+       the routed width are listed in signoff/pending.
 
 5 Findings of the Metal2 Walls Review
 =====================================
 
-Table 4 lists the four findings of the review of the Metal2 walls. Metal2
-walls are the third part of step 3, and they are built now ("ViaLatch Layout
-Generator", section 3.4).
+Table 4 lists the four findings of the review of the Metal2 walls. The
+Metal2 walls of the route-parts model were removed with it. The wall rows
+of the template and their rail checks remain for the next part of build
+step 3, which brings walls to the candidate router.
 
 .. list-table:: Table 4. Findings of the Metal2 walls review
    :header-rows: 1
@@ -400,52 +422,377 @@ Generator", section 3.4).
        points.
      - Access points are modelled as a Via1 with a Metal2 pad of the pin's
        net, and only access points on tracks without a wall count.
-     - Built. An access point carries its Via1 and a Metal2 pad of its pin
-       in the route model, and a wall's Metal2 conflicts with any access pad
-       on its track that it reaches, of its own net too. The ctest cases
-       WallConflicts.WallOnAnAccessTrackRefused (vi_inv_1: with A's points
-       held to one track, a wall of Y on it leaves no route) and
-       WallConflicts.Metal2AtMnBAndOneStepCloser test it. No routed case
-       has a wall beside a pin yet, so the lef check of a latch-class cell
-       has not seen it.
+     - Not built in this part. The walls of the route-parts model and their
+       tests are removed. Access points are held as a Via1 and a Metal2 pad
+       of the pin that is not drawn, and Metal2 in the grid stays closed
+       until walls are allowed (ctest case
+       Grid.Metal2OnTracksClosedUntilWallsAreAllowed). The conflict of a
+       wall with access points comes with the walls in the next part of
+       build step 3.
    * - W2
      - high
      - A Via1 on row 0.42 brings Metal1 0.175 um from the VSS rail.
      - Wall Via1 centres lie on rows 0.76 to 2.12, joined to contacts on
        rows 0.42 and 2.46 by Metal1 stubs.
-     - Built. The template's wall Via1 rows are 0.76 to 2.12, and the
-       generator refuses a row whose landing, shifted by its 0.025 um step,
-       comes within M1.b of a rail (ctest case
-       WallTemplate.ViaRowNextToTheRailRefused). WallRoutes.NarrowNmosLandsItsViaOnRow076
-       routes an inverter of 0.40 um NMOS with its lower Via1 on row 0.76,
-       joined by Metal1 to its contact on row 0.42. case_wall_inverter,
-       which takes a wall by the designer's choice, is clean in the kit's
-       DRC, LVS, LEF and abutment ("ViaLatch Layout Generator", section 5a).
+     - Held in the template. The wall Via1 rows of the template and the
+       refusal of a row next to a rail remain (ctest case
+       WallTemplate.ViaRowNextToTheRailRefused). The routed test of a
+       narrow NMOS was removed with the walls of the route-parts model, and
+       case_wall_inverter has no layout in this part (``cases:`` rows in
+       signoff/pending). Walls with the Via1 positions of findings M3 and G2
+       come with the next part of build step 3.
    * - W3
      - high
      - Wall Metal2 comes within Mn.b of the Metal2 that the power grid's via
        stacks leave on the rails.
      - Wall Via1 centres lie between y 0.50 and 2.44 um.
-     - Built in the cell: the template gives the Metal2 that a via stack
+     - Held in the template. The template gives the Metal2 that a via stack
        can leave on a rail (0.145 um from its centre line), and the
-       generator refuses a wall row whose Metal2 comes within Mn.b of it
-       (ctest case WallTemplate.RailReachJustPastTheLimit, with reaches of
-       0.38 and 0.385 um). The check of the fix in a routed block waits for
-       the block of step 6 (plan:block_regfile).
+       generator refuses a template whose wall rows bring Metal2 within Mn.b
+       of it (ctest case WallTemplate.RailReachJustPastTheLimit, with
+       reaches of 0.38 and 0.385 um). Walls are drawn again from the next
+       part of build step 3, and the check of the fix in a routed block
+       waits for the block (plan:block_regfile).
    * - W4
      - medium
      - Pads on rows 1.10 and 1.44 are only 0.04 um apart in poly, so a
        per-gate pad rule accepts pads 0.057 um apart.
      - The pad rule is pairwise, and an upright landing on a gap row blocks
        Metal1 on the rows beside it.
-     - Built. The ctest cases
-       RoutingPads.GapRowPadsOfDifferentNetsKeepGatB and
-       RoutingPads.UprightLandingBlocksNeighbourRows test the router side.
-       The placement model
-       and the enumerator keep pads of different nets 0.48 um apart at any
-       height, and a split column only where its two pads stack (ctest cases
-       PlacementRules.SplitColumnNeedsTwoStackedPads and
-       EnumeratorPadRule.SplitColumnNeedsNarrowDevices, which widen the
-       four-gate stacks at 0.67 and 0.92 um to 6 sites). case_split_stacks
-       routes clean at 5 sites with a split column in the CI run of commit
-       804d61f.
+     - Built in the router. The pairwise rule is a conflict test of the
+       candidate router. In the ctest case
+       Conflicts.GapRowPadsOfTwoNetsKeepGatB, pads of two nets on 1.10 and
+       1.44 um at one x conflict and 0.48 um apart do not, in both orders.
+       Upright and flat pad landings are edges of the grid (ctest case
+       Grid.UprightAndFlatPadLandings). The placement model and the
+       enumerator hold no pad rule now, and a split column is allowed
+       whatever the pads need (ctest case
+       PlacementSplitColumns.AllowedWhateverThePadsNeed). case_split_stacks
+       routes at 5 sites in the run of the cases, with 3 and 4 sites
+       undecided, and is clean in the sign-off run of the cases.
+
+6 Findings of the Candidate-Router Revision
+===========================================
+
+The plan was revised again after the measured faults of the route-parts
+plan, a review of a grid router, a prototype of it in Python, a review of
+the candidate router and a prototype of that ("Design Review of the
+ViaLatch Architecture", sections 5 to 9). Table 5 lists the findings, with
+the test or run that covers each and its state. M findings come from the
+measured faults, G from the review of the grid router, P from its
+prototype, C from the review of the candidate router and Q from its
+prototype.
+
+.. list-table:: Table 5. Findings of the candidate-router revision
+   :header-rows: 1
+   :widths: 5 7 26 26 36
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run, and state
+   * - M1
+     - high
+     - The wall rule found no placement of case_mux2_tg up to 24 sites,
+       while the reference layout of that netlist is clean at 6 sites in
+       Metal1 and poly. The wall, pad and density rules were sufficient
+       conditions for routing written as necessary ones.
+     - The placement model holds no routing rule. Its optimum is the least
+       width under sharing, pitches and alignment, and the routed width is
+       the result of the router.
+     - Built. The ctest case PlacementPitches.RoutingCasesAtTheirPitchOptimum
+       places case_latch8 at 5, case_mux2_tg at 6 and case_aoi22 at 6 sites,
+       and the enumerator agrees on every cell and case of 8 transistors or
+       fewer through ``make prove`` (EnumeratorKnownWidths.CaseFiles).
+       Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
+       case_mux2_tg at 6 sites on the placement of its reference layout,
+       and the layout of that placement was clean in DRC, LVS, LEF and
+       abutment in a sign-off run outside CI. The run of the cases writes
+       case_mux2_tg at 7 sites with 6 undecided. At 6 sites it has 108
+       placements with no split column, 88 with one and 28 with two. The
+       108 are drawn first, and 88 of them put A0 and A1 in opposite orders
+       in the two rows (misses:routing_case_mux2_tg).
+   * - M2
+     - high
+     - The route-parts model, with one trunk a net, a stub a terminal and
+       pads at listed heights, routed no latch-sized case up to 24 sites.
+       The reference layouts need trunks on band rows, pads beyond the last
+       diffusion, poly runs under walls and pads off the list.
+     - Routing is detailed routing in z3 on a grid graph built from the
+       placement. Finding P1 changed the selection to whole candidate
+       routes.
+     - Built for the small cases. The four patterns of "Reference Layouts
+       of the Routing Cases", section 3, are ctest cases on the multiplexer
+       in its reference arrangement: Patterns.TerminalOnOneRowLeavesTheOtherRow,
+       Patterns.TrunkOnABandRow,
+       Patterns.PadBeyondTheLastDiffusionWithPolyUnderAWall and
+       Patterns.PolyRunBetweenTwoGatesWithoutAPad. case_latch14 is routed
+       in the next part of build step 3.
+   * - M3
+     - medium
+     - Walls on tracks only, with Via1 on rows 0.76 to 2.12 only, routed no
+       case. The reference layouts put walls over contact columns about
+       0.2 um off a track, with Via1 at y 0.545 and 2.40.
+     - A wall may sit over a contact column of its net or on a track, with
+       Via1 centres anywhere from y 0.50 to 2.44 um.
+     - Next part of build step 3, where case_latch14 with walls, routed at
+       11 sites or less and clean in DRC, LVS, LEF and abutment, will cover
+       it.
+   * - M4
+     - medium
+     - A lone Via1 landing of 0.29 by 0.31 um, joined to no other Metal1 of
+       its net, failed M1.d in the reference layouts.
+     - A lone landing is at least 0.29 by 0.32 um, and the least-area rule
+       is part of the conflict computation.
+     - Built. Each candidate is drawn and made clean by itself, island
+       areas included. In the ctest case Candidates.LoneViaLandingLeastArea,
+       a landing of 0.29 by 0.32 um passes and one of 0.29 by 0.31 um fails.
+   * - G1
+     - high
+     - The lazy connectivity loop cut one component a round, allowed
+       dangling edges and had no limit on rounds. One net of four terminals
+       at 10 columns took 5,804 checks, and access points were not
+       terminals.
+     - Each component that holds a terminal is cut, a node of a net takes
+       no edge or at least two, access points are terminals, and the rounds
+       are a count.
+     - Built in a changed form. Finding P2 removed the connectivity loop,
+       since each candidate is a connected tree. Access points are sinks of
+       the tree of a pin, two for each pin (ctest case
+       Candidates.EveryTreeJoinsItsSinksAndTwoAccessPoints). The rounds of
+       negotiation are a count in the template (12), and
+       Negotiation.RoundCountOfOneLeavesThePlacementUndecided tests a count
+       of one.
+   * - G2
+     - high
+     - With Via1 on the rows alone, a wall has its Via1 on rows 0.76 and
+       2.12, whose landings come 0.155 um from wires on rows 1.10 and 1.78.
+       That leaves only row 1.44 to cross the wall.
+     - Via1 may also sit on a row shifted by 0.025 um and at y 0.545 and
+       2.40 beside the contact rows.
+     - Next part of build step 3, where case_latch8 and case_latch14 routed
+       with walls at 6 and 11 sites on their reference placements will
+       cover it.
+   * - G3
+     - high
+     - Conflicts were built between different nets only. A via landing and
+       a trunk of one net could stay unjoined 0.155 um apart, and a Metal2
+       hop of 0.126 um2 lies under Mn.d.
+     - Shapes of one net closer than the spacing need a filling edge, and
+       the least area of each island is checked.
+     - Built in the candidates. Each candidate is made clean by itself,
+       with notches of its net filled and the island areas of M1.d, Gat.e
+       and Mn.d kept. Candidates.NotchOfOneNetIsFilledOrDropped fills a
+       notch of 0.155 um and leaves one of 0.18 um,
+       Candidates.CornerNotchClosedByAnL closes a corner notch, and
+       Grid.Metal2OnTracksClosedUntilWallsAreAllowed refuses one Via1 alone
+       that leaves Metal2 under Mn.d. The sign-off run of the cases finds
+       all five routed cases clean in DRC.
+   * - G4
+     - high
+     - case_latch14 at 10 sites needs about 16 routing attempts of 30 to
+       60 s each, while the generate stage has 840 s for all 12 cells.
+     - Each cell has one total routing count, shared by its widths and
+       placements, and the widths that it leaves undecided are listed.
+     - Next part of build step 3, where a case_latch14 run under the total
+       count that reports whether 10 sites was decided will cover it.
+   * - G5
+     - high
+     - The placement model made neighbours of one net share diffusion and
+       could not draw a break added for routing room, as the reference
+       latches use it.
+     - A break between neighbours of one net is allowed. It does not narrow
+       a row and leaves the optimum of the enumerator unchanged.
+     - Built. A break between neighbours of one contacted net is allowed,
+       though not for a plain net (ctest case
+       PlacementBreaks.BreakBetweenNeighboursOfOneNet), and
+       EnumeratorPitches.SameNetBreakIsNeverNarrower tests that such a
+       break does not narrow a row. The enumerator agrees on every cell and
+       case of 8 transistors or fewer (EnumeratorKnownWidths.CaseFiles).
+       case_latch8 routed without walls at 8 sites comes with the next part
+       of build step 3.
+   * - P1
+     - high
+     - One Boolean per net and edge gave 926,000 clauses for the
+       multiplexer and 6.4 million for case_latch14, whose model z3 did not
+       finish reading in 3 minutes.
+     - z3 selects whole candidate routes of each net, found by graph search
+       on the grid, with one Boolean a candidate and one clause a
+       conflicting pair. Rules within one net are met inside each
+       candidate.
+     - Built. Each candidate is a whole tree with one z3 Boolean, one
+       candidate is chosen for each net, and each conflicting pair gives one
+       clause. Shorts and spacings are found by two separate tests and
+       counted apart, and Conflicts.MetalAtSpacingAndOneStepCloser and
+       Conflicts.TouchingShapesAreAShort test them in both orders.
+       Conflicts.ContactKeepsCntFFromOtherPoly tests Cnt.f. The figures of
+       case_latch14 come with the next part of build step 3.
+   * - P2
+     - high
+     - The single cut a net did not converge in over 2,000 rounds, and
+       nested cuts still took 48 rounds on the multiplexer.
+     - Each candidate is connected by construction, and there is no
+       connectivity loop.
+     - Built. The ctest case
+       Candidates.EveryTreeJoinsItsSinksAndTwoAccessPoints tests that each
+       tree joins its sinks and two access points.
+   * - P3
+     - high
+     - The least wire length could not be proved. A bound 3% under the best
+       length found nothing connected in 20 minutes, because it led z3 to
+       cheap disconnected routes.
+     - The length is the sum of the lengths of the chosen candidates, and
+       its optimum is proved by one unsatisfiable check one unit below.
+     - Built. The optimiser of z3 minimises the wire length over weighted
+       soft constraints, and an unsatisfiable check one grid step below
+       proves it. Both run under one count (finding Q5).
+   * - P4
+     - medium
+     - M1.e, 0.22 um beside Metal1 wider than 0.30 um over a run of more
+       than 1.0 um, depends on many edges and cannot be held by pairwise
+       clauses. A net merged into a wide block failed it.
+     - A candidate is drawn as shapes, and Metal1 wider than 0.30 um
+       carries the M1.e spacing in its conflicts.
+     - Built. In the ctest case
+       Candidates.WideMetalKeepsMoreSpacingOverALongRun, a 0.32 um block
+       over 1.2 um conflicts with a wire 0.20 um away and not with one
+       0.22 um away. Over 0.8 um, shorter than M1.e_cr, 0.20 um passes. The
+       sign-off run of the cases finds all five routed cases clean in DRC.
+   * - P5
+     - medium
+     - The grid lacked lines that the routes needed: offsets from gate
+       centres and contact columns, Metal1 at each pad height and poly
+       heights from each Activ edge. A reach margin of 0.7 um cut off SN of
+       the multiplexer, which needs 0.725 um.
+     - The plan lists these lines, and the reach margin of the template is
+       at least what SN of the multiplexer needs.
+     - Built. Grid.LinesOfThePlan tests the lines on the multiplexer, and
+       the reach margin of the template is 0.8 um.
+       Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
+       case_mux2_tg at 6 sites with each route inside the reach of its net.
+       Negotiation.NetOutOfReachRefutesThePlacement refutes the placement at
+       a reach margin of 0, where a pin has no two access points in reach.
+   * - C1
+     - high
+     - A failed negotiation proves nothing. The reference latches route one
+       site above their placement optimum, so a count spent from the
+       narrowest width up can end before any width is written.
+     - The target width (reference, kit or largest) is routed first and the
+       rest of the count is spent below it. A placement is refuted only
+       soundly, and a width when all its placements are.
+     - Built without the exact model. The target width (the kit cell,
+       ``--target-sites`` or the largest) is routed first, then the
+       narrower widths from the placement optimum up (ctest cases
+       RunReport.TargetWidthFirstThenTheLeastUp and
+       RunReport.KitCellWidthIsTheTarget). A placement is refuted only where
+       a net has no tree on the grid alone. A width is refuted where no
+       placement is left and all drawn were refuted, and otherwise it is
+       undecided. A cell that routes at no width writes its solve report
+       only (RunReport.UnroutedCellWritesItsReportOnly). The refutation of a
+       repeated core under the exact per-edge model and the case_latch14
+       run with one round come with the next part of build step 3.
+   * - C2
+     - high
+     - poly_spacing_dropped removed Gat.b from the solver, but the candidate
+       router checks Gat.b in C++ on each shape it draws. DRC could then
+       find only fixed stripes left close by chance.
+     - The patch removes Gat.b from the one rule entry that the placement
+       pitches and the conflict tests read, keeps the touch tests, and
+       builds the patched cell at the width where the unpatched cell
+       routed.
+     - The fault and its ctest come with vi_dlhq_1 and stay on the pending
+       list (plan:fault_poly_spacing_dropped). The conflict tests find a
+       short and a spacing by two separate tests and count them apart
+       (ctest case Conflicts.TouchingShapesAreAShort, in both orders).
+   * - C3
+     - medium
+     - With the routed width as the first objective, width_objective_low
+       lowered a reported number that the enumerator did not read. A
+       vi_inv_1 reported as routed at 2 sites would pass.
+     - The enumerator also fails a routed width below its least width or
+       other than the LEF size, and the plan names the number that the
+       patch lowers.
+     - Built. EnumeratorRoutedWidth.* and EnumeratorLefWidth.* fail a
+       routed width below the enumerated least width and a LEF width other
+       than the routed width, and ``make prove-cases`` checks the widths and
+       LEFs of the routed cases. The faults check of the sign-off run of the
+       library caught both width_objective_low and
+       width_objective_low_routed, in 108 s for the two.
+   * - C4
+     - medium
+     - The latch references had no access points, and the 11-site
+       case_latch14 with walls moves its data gate 0.20 um from the clock
+       gate, a pitch that no drawing form offered.
+     - The latch references were drawn again with access points, and their
+       widths stay targets with a caveat. A drawing form widens the pitches
+       beside the gates of a repeated core in steps of 0.05 um.
+     - Next part of build step 3, where the spread placements and a unit
+       test that the drawing offers the case_latch14 order with 0.20 um
+       added between the clock and data gates will cover it.
+   * - C5
+     - medium
+     - Two Via1 of a net's wall on one track counted as two access points,
+       although the wall obstruction in the LEF covers both. In case_latch8
+       this left D no usable access.
+     - The Via1 of a wall are no access points of its net, and neither is a
+       Via1 within Mn.b of any wall.
+     - Next part of build step 3, where a unit case of case_latch8 with the
+       wall of D on track 0.24, which must put the access points of D
+       elsewhere or fail, will cover it.
+   * - Q1
+     - high
+     - Candidates searched against all candidates of the other nets stayed
+       unsatisfiable for 9 rounds on the multiplexer. Y had one distinct
+       candidate, and each SN candidate crossed it on row 2.12.
+     - A relaxed selection, the most nets routed together, sets the current
+       route of each net, and the core nets are searched again against the
+       current routes of the others with present and history costs.
+     - Built. Each round searches every net again against the current
+       routes of the others with present, history and keep-clear costs, the
+       nets of the core first. In the ctest case
+       Negotiation.OnlyCandidateMovedByCurrentRouteCosts each net has one
+       candidate, the first selection is unsatisfiable, and a round moves
+       the nets. Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
+       case_mux2_tg at 6 sites on its reference placement.
+   * - Q2
+     - high
+     - On case_latch14 the relaxed selection routed 8 of 9 nets each round
+       and left out G or GN, whose halves swap at two split columns. Clashes
+       fell from 11 to 1 over more than 300 rounds and did not reach 0.
+     - The nets still in conflict and those they clash with are routed
+       together by the exact per-edge model, with the other nets fixed.
+       Placements without a split clock column are drawn first.
+     - Partly built. Placements with fewer split columns are drawn first
+       (ctest case PlacementDrawing.FewerSplitColumnsFirst), and the nets of
+       the core also search off what the other nets cannot avoid. The exact
+       repair and the routing of case_latch14 come with the next part of
+       build step 3.
+   * - Q3
+     - medium
+     - Each raw tree of X was rejected, for example for two pads 0.05 um
+       apart on a split column, which leave a notch.
+     - The candidate search adds notch fillers of the same net.
+     - Built. In the ctest case Candidates.SamePadsFiveHundredthsApartAreFilled,
+       two pads of one net 0.05 um apart are filled, and
+       Candidates.NotchOfOneNetIsFilledOrDropped fills a notch of 0.155 um
+       and leaves one of 0.18 um.
+   * - Q4
+     - medium
+     - With poly as cheap as Metal1, the clock trunks ran in poly across the
+       gap and blocked D, XB and each other.
+     - Poly is weighed above Metal1 in the search.
+     - Built. Poly is weighed 3 times Metal1 in the search (poly_weight in
+       the template), and RunErrors.ReachAndPolyWeight refuses a weight
+       under 1. The candidate statistics of case_latch14 come with the next
+       part of build step 3.
+   * - Q5
+     - medium
+     - The unsatisfiable check that proves the least length took 110 s of
+       the 123 s of the multiplexer.
+     - The length proof has a count of its own. A cell whose count runs out
+       is written with the best length found and listed as not proved least.
+     - Built. The minimisation and its proof run under one count
+       (rlimit_length in the template, 2e7). Where it runs out, the cell
+       keeps the length of the optimiser and is listed. case_inverter_pair
+       and case_mux2_tg are listed so (misses:routing_length_not_proved).

@@ -84,7 +84,7 @@ A diffusion contact's Metal1 reaches M1.c1 (0.05) past the contact in x and is f
 3a Gate Pads
 ------------
 
-A gate is contacted on a poly pad of Cnt.a plus twice Cnt.d (0.30 square) with one contact at its centre. The pad's Metal1 landing is drawn upright. It is M1.a (0.16) wide and flush with the contact at its sides, where M1.c is 0. It is Cnt.a plus twice M1.c1 (0.26) tall, with M1.c1 at its two ends only.
+A gate is contacted on a poly pad of Cnt.a plus twice Cnt.d (0.30 square) with one contact at its centre. The pad's Metal1 landing is upright or flat. Upright, it is M1.a (0.16) wide and flush with the contact at its sides, where M1.c is 0, and Cnt.a plus twice M1.c1 (0.26) tall, with M1.c1 at its two ends only. Flat, it is the same turned by a quarter. The router offers both, because each blocks a different neighbour.
 
 A pad is legal at a height where its contact keeps Cnt.e (0.14) from every Activ and its poly keeps Gat.d (0.07) from every Activ. Both rules put the nearest Activ 0.22 from the pad centre (half of Cnt.a plus Cnt.e, and half the pad plus Gat.d). Table 3 lists the pad heights with the device widths of the pad's own column that allow them. A band limit in the table means that every device of that band allows the height. The router checks pads against the diffusion of other columns.
 
@@ -113,9 +113,9 @@ A pad is legal at a height where its contact keeps Cnt.e (0.14) from every Activ
      - 0.67 (band limit)
      - 0.63
 
-A pad may sit off its gate column at the offsets of the template (-0.17, -0.085, 0, 0.085 and 0.17). A contact column lies 0.255 from its gate centre (section 4). An offset of 0.085 is the least that puts the landing M1.a plus M1.b (0.34) away from the contact column on the other side, so that a Metal1 stub in that column can pass the pad. An offset of 0.17 is two such steps and is the largest listed. The pad poly overlaps its stripe at every listed offset. The largest offset that keeps an overlap of one grid step (0.005) is half the pad plus half the gate length less the grid, which is 0.21. The generator also offers, for each pad, every offset within 0.17 either way that puts the pad centre on a Metal2 track (section 5).
+The heights of Table 3 are the template's list. The router's grid adds, for each Activ edge facing the gap, the height where a pad keeps Gat.d and Cnt.e from that edge (0.22 from it) and the height one poly pitch further in, so a pad may also sit at heights off the list, in a diffusion break or beyond the last diffusion ("ViaLatch Layout Generator", section 3.1). A pad may sit off its gate column at the offsets of the template (-0.17, -0.085, 0, 0.085 and 0.17), or anywhere the grid's poly reaches. A contact column lies 0.255 from its gate centre (section 4). An offset of 0.085 is the least that puts the landing M1.a plus M1.b (0.34) away from the contact column on the other side, so that a Metal1 stub in that column can pass the pad. An offset of 0.17 is two such steps and is the largest listed. The pad poly overlaps its stripe at every listed offset. The largest offset that keeps an overlap of one grid step (0.005) is half the pad plus half the gate length less the grid, which is 0.21. The grid's vertical lines also hold the Metal2 tracks (section 5), so a pad can sit on a track.
 
-Pads on the two gap rows are only 0.04 apart in poly (1.25 to 1.29), and a pad at 1.25 overlaps both of them. Pads of different nets must therefore keep Gat.b (0.18) from each other in all directions, whichever heights they take. This rule is pairwise and is checked by the router between every two pad options, as is Gat.b from a pad to the stripes of other nets. An upright landing on a gap row blocks Metal1 of other nets on the rows beside it, because its end lies 0.34 less 0.08 less 0.13, which is 0.13, from a wire on the next row, under M1.b.
+Pads on the two gap rows are only 0.04 apart in poly (1.25 to 1.29), and a pad at 1.25 overlaps both of them. Pads of different nets must therefore keep Gat.b (0.18) from each other in all directions, whichever heights they take. The router checks Gat.b between every two poly shapes of different nets' candidates, and from a pad to the stripes of other nets. An upright landing on a gap row blocks Metal1 of other nets on the rows beside it, because its end lies 0.34 less 0.08 less 0.13, which is 0.13, from a wire on the next row, under M1.b.
 
 4 Columns and Pitches
 ---------------------
@@ -137,12 +137,12 @@ Where two devices of different width share a terminal, the wider diffusion start
 
 Metal2 tracks run vertically at x = 0.24 + 0.48 k in the cell, at the centre of each site. An access point is a Via1 (V1.a, 0.19 square) centred on a track and on one of the seven routing rows. The Via1 has an upright Metal1 landing with V1.c (0.01) at its sides and V1.c1 (0.05) at its ends, which makes it 0.21 wide and 0.29 tall. Note that an access point on row 0.42 cannot be used, because its landing ends 0.135 above the VSS rail, under M1.b, and the solver drops it.
 
-Every signal pin has at least two access points, and two rows on one track count as two. Upright landings of one pin on neighbouring rows of one track are joined into one bar, so that no notch is left between them (landings 0.34 apart leave 0.05, under M1.b). An access point joins its net's trunk by a stub on its track that passes at most two rows (access_reach, section 7). The access landings are part of the routing model, so their spacing to all other Metal1 is checked by the solver. Rails are the only Metal1 that touches a cell edge.
+Every signal pin has at least two access points, and two rows on one track count as two. Upright landings of one pin on neighbouring rows of one track are joined by a filler, so that no notch is left between them (landings 0.34 apart leave 0.05, under M1.b). Each candidate route of a pin reaches two access points, so their landings are part of its shapes and their spacing to all other Metal1 is checked by the router. Rails are the only Metal1 that touches a cell edge.
 
 5a Metal2 Walls
 ---------------
 
-A wall net (a signal net with diffusion contacts in both rows) may cross the gap on Metal2 in a cell that does not route in Metal1 and poly at its kit cell's width ("ViaLatch Architecture", sections 2.3 and 3.2 to 3.4). The template key ``metal2_wall`` and the kit's rules fix the wall's shapes, given in Table 3a. Rule values are read by name from the kit's rule file, except the Metal2 end enclosure of Via1, M2.c1, which that file leaves out. The template names it in ``kit.deck_rules``, and the generator reads its value from the message of that rule in the kit's full KLayout deck (``kit.deck``). It takes only the rules named there, and it refuses a named rule that the rule file already holds.
+A wall net (a signal net with diffusion contacts in both rows) may cross the gap on Metal2 ("ViaLatch Architecture", section 2.3). The candidate router holds Metal2 points on the tracks and their Via1 edges, but no cell takes a wall until the next part of build step 3 brings the wall objective, so the values below are the template's and no routed cell uses them yet. The template key ``metal2_wall`` and the kit's rules fix the wall's shapes, given in Table 3a. Rule values are read by name from the kit's rule file, except the Metal2 end enclosure of Via1, M2.c1, which that file leaves out. The template names it in ``kit.deck_rules``, and the generator reads its value from the message of that rule in the kit's full KLayout deck (``kit.deck``). It takes only the rules named there, and it refuses a named rule that the rule file already holds.
 
 .. list-table:: Table 3a. Shapes of a Metal2 wall
    :header-rows: 1
@@ -173,7 +173,7 @@ A wall net (a signal net with diffusion contacts in both rows) may cross the gap
      - ``rail_metal2_reach`` 0.145
      - The Metal2 that a power grid's via stack can leave on a rail reaches 0.145 from the rail's centre line (a 0.19 Via1 with M2.c1). A wall's Metal2 keeps Mn.b from it, so its Via1 centres lie between 0.50 and 2.44. The template's Via1 rows, shifted, lie between 0.735 and 2.145.
 
-The kit's standard-cell LEF (``kit.cell_lef``) gives the width of the kit cell that ``--kit-cell`` names, at which Metal1 and poly must fail before a wall is allowed. The generator refuses a template whose Via1 row is not a template row, or whose landing or Metal2 at a shifted row would break the M1.b or Mn.b clearance to the rails above. An access point (section 5) is modelled with its Via1 and a Metal2 pad of its pin's net, 0.20 by 0.29, so a wall and an access point never share a track where they meet (finding W1). A wall also takes its track from its own net's access points, because the LEF covers the wall with an obstruction. The access Via1 and Metal2 are part of the model only and are never drawn. Two Metal2 tracks are 0.48 apart, so two walls on neighbouring tracks keep 0.28 between them, and a wall on a cell's first or last track keeps 0.14 from the cell edge, which leaves 0.28 to a wall of the neighbouring cell.
+The kit's standard-cell LEF (``kit.cell_lef``) gives the width of the kit cell that ``--kit-cell`` names, which the router tries first. The generator refuses a template whose Via1 row is not a template row, or whose landing or Metal2 at a shifted row would break the M1.b or Mn.b clearance to the rails above. An access point (section 5) is modelled with its Via1 and a Metal2 pad of its pin's net, 0.20 by 0.29, so a wall and an access point never share a track where they meet (finding W1). A drawn Via1 also takes its place from its own net's access points, because the LEF covers a wall with an obstruction (finding C5). The access Via1 and Metal2 are part of the model only and are never drawn. Two Metal2 tracks are 0.48 apart, so two walls on neighbouring tracks keep 0.28 between them, and a wall on a cell's first or last track keeps 0.14 from the cell edge, which leaves 0.28 to a wall of the neighbouring cell.
 
 6 Taps
 ------
@@ -201,7 +201,7 @@ LU.a and LU.b allow 20 um from any diffusion to a tie. With taps every P um in a
 7 Solver Limits
 ---------------
 
-The solver section of the template holds the values of Table 5. Every limit is a count, never a time.
+The solver section of the template holds the values of Table 5. Every limit on the work of the solver and the router is a count, never a time.
 
 .. list-table:: Table 5. Solver limits
    :header-rows: 1
@@ -224,7 +224,7 @@ The solver section of the template holds the values of Table 5. Every limit is a
      - rlimit count of each placement check.
    * - rlimit_routing
      - 4e8
-     - rlimit count of each routing check.
+     - rlimit count of each selection check of the router.
    * - placements_per_width
      - 8
      - Placements drawn and routed at each width before the width is called undecided.
@@ -237,9 +237,24 @@ The solver section of the template holds the values of Table 5. Every limit is a
    * - offsets_per_placement
      - 2
      - Most offsets tried for one placement, spread over the cell's slack.
-   * - doglegs
-     - 0
-     - Trunks a net may take on other rows in addition to its first.
-   * - access_reach
-     - 2
-     - Most rows that an access point's stub passes to reach its trunk.
+   * - reach_margin
+     - 0.8 um
+     - How far past its outermost terminals a net's candidates may run.
+   * - poly_weight
+     - 3
+     - Search cost of poly over Metal1 of one length.
+   * - candidates_per_net
+     - 16
+     - Candidate routes searched for each net before the first selection.
+   * - candidates_per_round
+     - 6
+     - Candidate routes searched for a net in each negotiation round.
+   * - rounds
+     - 12
+     - Negotiation rounds of one placement before it is undecided.
+   * - fill_passes
+     - 3
+     - Passes of notch fillers before a candidate with notches left is dropped.
+   * - rlimit_length
+     - 2e7
+     - rlimit count shared by the wire-length optimiser and the check one step below its answer.

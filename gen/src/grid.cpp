@@ -5,6 +5,7 @@
 #include "vialatch/grid.h"
 
 #include <algorithm>
+#include <functional>
 #include <set>
 
 namespace vialatch {
@@ -188,37 +189,30 @@ void Grid::build_points() {
 // ----------------------------------------------------------------------------
 
 void Grid::build_wires() {
+    // Neighbouring points of one line; two points of one stripe are joined
+    // by the stripe itself
+    auto line = [&](Layer layer, const std::vector<nm>& along, const std::function<int(nm)>& at) {
+        int previous = -1;
+        for (nm v : along) {
+            int p = at(v);
+            if (p < 0) {
+                previous = -1;
+                continue;
+            }
+            if (previous >= 0) {
+                const GridNode& a = nodes[previous];
+                const GridNode& b = nodes[p];
+                if (!(a.on_stripe && b.on_stripe && a.net == b.net))
+                    add_edge(EdgeKind::wire, previous, p, layer, (b.x - a.x) + (b.y - a.y));
+            }
+            previous = p;
+        }
+    };
     auto run = [&](Layer layer, const std::vector<nm>& ys, bool across, bool along) {
         if (across)
-            for (nm y : ys) {
-                int previous = -1;
-                for (nm x : xs) {
-                    int p = point(layer, x, y);
-                    if (p < 0) {
-                        previous = -1;
-                        continue;
-                    }
-                    if (previous >= 0 && !(nodes[previous].on_stripe && nodes[p].on_stripe && nodes[previous].net == nodes[p].net))
-                        add_edge(EdgeKind::wire, previous, p, layer, x - nodes[previous].x);
-                    previous = p;
-                }
-            }
+            for (nm y : ys) line(layer, xs, [&](nm x) { return point(layer, x, y); });
         if (along)
-            for (nm x : xs) {
-                int previous = -1;
-                for (nm y : ys) {
-                    int p = point(layer, x, y);
-                    if (p < 0) {
-                        previous = -1;
-                        continue;
-                    }
-                    // Two points of one stripe are joined by the stripe itself
-                    bool stripe = nodes[previous < 0 ? p : previous].on_stripe && nodes[p].on_stripe &&
-                                  nodes[previous < 0 ? p : previous].net == nodes[p].net;
-                    if (previous >= 0 && !stripe) add_edge(EdgeKind::wire, previous, p, layer, y - nodes[previous].y);
-                    previous = p;
-                }
-            }
+            for (nm x : xs) line(layer, ys, [&](nm y) { return point(layer, x, y); });
     };
     run(Layer::poly, poly_ys, true, true);
     run(Layer::metal1, metal_ys, true, true);

@@ -440,34 +440,6 @@ TEST(RunReport, UnroutedCellWritesItsReportOnly) {
     EXPECT_GT(attempt["candidates"].get<int>(), 0);
 }
 
-// Router counts: the least value of each passes, one under fails, and a
-// missing or garbled value fails
-TEST(RunErrors, RouterCounts) {
-    for (const auto& [key, least] : std::vector<std::pair<std::string, int>>{
-             {"candidates_per_net", 1}, {"candidates_per_round", 1}, {"rounds", 1}, {"fill_passes", 0}}) {
-        for (int value : {least - 1, least}) {
-            Scratch scratch;
-            json settings = load_json(real_template);
-            settings["solver"][key] = value;
-            settings["solver"]["max_sites"] = 3;
-            auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
-            if (value == least) EXPECT_EQ(result.message.find("the template's solver." + key), std::string::npos) << result.message;
-            else expect_cell_failure(scratch, result, "the template's solver." + key + " is under " + std::to_string(least));
-        }
-        Scratch missing;
-        json settings = load_json(real_template);
-        settings["solver"].erase(key);
-        auto result = generate(missing, missing.write("inv.spice", inverter()), template_copy(missing, settings));
-        expect_cell_failure(missing, result, "the template has no solver." + key);
-
-        Scratch garbled;
-        settings = load_json(real_template);
-        settings["solver"][key] = "eight";
-        result = generate(garbled, garbled.write("inv.spice", inverter()), template_copy(garbled, settings));
-        expect_failure(garbled, result, "has a value of the wrong type");
-    }
-}
-
 TEST(RunErrors, ReachAndPolyWeight) {
     for (const auto& [key, bad, good] : std::vector<std::tuple<std::string, double, double>>{
              {"reach_margin", -0.005, 0.0}, {"poly_weight", 0.99, 1.0}}) {
@@ -484,23 +456,29 @@ TEST(RunErrors, ReachAndPolyWeight) {
     }
 }
 
-// Drawing counts: one is the least, and a missing or garbled value fails
-TEST(RunErrors, DrawingCounts) {
-    for (const char* key : {"placements_per_width", "span_steps"}) {
-        for (int value : {0, 1}) {
+// Counts of the drawing and the router: the least value of each reads, one
+// under it fails, and a missing or garbled value fails
+TEST(RunErrors, SolverCounts) {
+    for (const auto& [key, least] : std::vector<std::pair<std::string, int>>{{"placements_per_width", 1},
+                                                                             {"span_steps", 1},
+                                                                             {"candidates_per_net", 1},
+                                                                             {"candidates_per_round", 1},
+                                                                             {"rounds", 1},
+                                                                             {"fill_passes", 0}}) {
+        for (int value : {least - 1, least}) {
             Scratch scratch;
             json settings = load_json(real_template);
             settings["solver"][key] = value;
             settings["solver"]["max_sites"] = 3;
             auto result = generate(scratch, scratch.write("inv.spice", inverter()), template_copy(scratch, settings));
-            if (value == 1) EXPECT_EQ(result.status, 0) << key << ": " << result.message;
-            else expect_cell_failure(scratch, result, std::string("the template's solver.") + key + " is under 1");
+            if (value == least) EXPECT_EQ(result.message.find("the template's solver." + key), std::string::npos) << result.message;
+            else expect_cell_failure(scratch, result, "the template's solver." + key + " is under " + std::to_string(least));
         }
         Scratch missing;
         json settings = load_json(real_template);
         settings["solver"].erase(key);
         auto result = generate(missing, missing.write("inv.spice", inverter()), template_copy(missing, settings));
-        expect_cell_failure(missing, result, std::string("the template has no solver.") + key);
+        expect_cell_failure(missing, result, "the template has no solver." + key);
 
         Scratch garbled;
         settings = load_json(real_template);

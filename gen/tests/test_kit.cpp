@@ -6,6 +6,7 @@
 #include "vialatch/template.h"
 
 #include "scratch.h"
+#include "templates.h"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -22,28 +23,11 @@ namespace {
 using testsupport::root;
 using testsupport::Scratch;
 
-const std::string real_template = root + "/tech/template.json";
-
-const vialatch::Template& shared_template() {
-    static const vialatch::Template cell_template = vialatch::read_template(real_template);
-    return cell_template;
-}
-
-json template_json() {
-    std::ifstream in(real_template);
-    return json::parse(in);
-}
-
-// The template with one edit, read back
-vialatch::Template edited(const Scratch& scratch, const std::function<void(json&)>& edit) {
-    json t = template_json();
-    edit(t);
-    return vialatch::read_template(scratch.write("template.json", t.dump(2)));
-}
+using testsupport::shared_template;
 
 std::string read_error(const Scratch& scratch, const std::function<void(json&)>& edit) {
     try {
-        edited(scratch, edit);
+        testsupport::edited_template(scratch, edit);
     } catch (const vialatch::Error& e) {
         return e.what();
     }

@@ -9,6 +9,7 @@
 #include "vialatch/template.h"
 
 #include "scratch.h"
+#include "templates.h"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -34,10 +35,7 @@ using testsupport::Scratch;
 
 using testsupport::root;
 
-const vialatch::Template& shared_template() {
-    static const vialatch::Template cell_template = vialatch::read_template(root + "/tech/template.json");
-    return cell_template;
-}
+using testsupport::shared_template;
 
 vialatch::Netlist parse(const Scratch& scratch, const std::string& cell, const std::string& ports,
                         const std::string& body) {
@@ -345,16 +343,7 @@ TEST(Fold, FingerCountLimit) {
 
 namespace {
 
-// Template copy with edited values
-vialatch::Template edited_template(const Scratch& scratch, const std::function<void(json&)>& edit) {
-    json settings;
-    {
-        std::ifstream in(root + "/tech/template.json");
-        settings = json::parse(in);
-    }
-    edit(settings);
-    return vialatch::read_template(scratch.write("template.json", settings.dump(2)));
-}
+using testsupport::edited_template;
 
 // Sites of 10 nm, so that a width reads in nanometres
 vialatch::Template fine_template(const Scratch& scratch) {

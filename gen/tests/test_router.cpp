@@ -11,6 +11,7 @@
 #include "vialatch/template.h"
 
 #include "scratch.h"
+#include "templates.h"
 
 #include <gtest/gtest.h>
 #include <nlohmann/json.hpp>
@@ -39,28 +40,13 @@ namespace {
 
 using testsupport::root;
 using testsupport::Scratch;
+using testsupport::shared_template;
 
 // ----------------------------------------------------------------------------
 // Helpers
 // ----------------------------------------------------------------------------
 
-const vialatch::Template& shared_template() {
-    static const vialatch::Template cell_template = vialatch::read_template(root + "/tech/template.json");
-    return cell_template;
-}
-
 nm grid_step() { return vialatch::to_nm(shared_template().rules.raw("grid")); }
-
-// The template with one edit, read back
-vialatch::Template edited(const Scratch& scratch, const std::function<void(json&)>& edit) {
-    json t;
-    {
-        std::ifstream in(root + "/tech/template.json");
-        t = json::parse(in);
-    }
-    edit(t);
-    return vialatch::read_template(scratch.write("template.json", t.dump(2)));
-}
 
 // Position, orientation and gate x of each finger; a shared contact on the right
 struct Spot {
@@ -518,6 +504,21 @@ TEST(Conflicts, TouchingShapesAreAShort) {
     EXPECT_TRUE(none.pairs.empty());
 }
 
+TEST(Conflicts, GapRowPadsOfTwoNetsKeepGatB) {
+    // Pads on rows 1.10 and 1.44 overlap in x: 0.04 um of poly between them
+    // is a spacing conflict; 0.48 um apart in x they keep Gat.b
+    const auto& tp = shared_template();
+    vialatch::Spacings rule(tp);
+    nm pad = tp.pad_half();
+    for (bool swapped : {false, true})
+        for (nm dx : {nm(0), nm(480)}) {
+            auto low = single("G", Layer::poly, vialatch::box(2000, 1100, pad, pad));
+            auto high = single("D", Layer::poly, vialatch::box(2000 + dx, 1440, pad, pad));
+            Clash c = swapped ? vialatch::candidate_clash(high, low, rule) : vialatch::candidate_clash(low, high, rule);
+            EXPECT_EQ(c, dx == 0 ? Clash::spacing : Clash::none) << dx << " " << swapped;
+        }
+}
+
 TEST(Conflicts, ContactKeepsCntFFromOtherPoly) {
     const auto& tp = shared_template();
     vialatch::Spacings rule(tp);
@@ -559,7 +560,7 @@ TEST(Negotiation, OnlyCandidateMovedByCurrentRouteCosts) {
     // is unsatisfiable; a round then searches the nets again against each
     // other's current routes and the next selection routes
     Scratch scratch;
-    auto tp = edited(scratch, [](json& t) {
+    auto tp = testsupport::edited_template(scratch, [](json& t) {
         t["solver"]["candidates_per_net"] = 1;
         t["solver"]["candidates_per_round"] = 1;
     });
@@ -576,7 +577,7 @@ TEST(Negotiation, OnlyCandidateMovedByCurrentRouteCosts) {
 
 TEST(Negotiation, RoundCountOfOneLeavesThePlacementUndecided) {
     Scratch scratch;
-    auto tp = edited(scratch, [](json& t) { t["solver"]["rounds"] = 1; });
+    auto tp = testsupport::edited_template(scratch, [](json& t) { t["solver"]["rounds"] = 1; });
     Mux mux;
     auto attempt = vialatch::route_cell(mux.geometry, tp);
     EXPECT_FALSE(attempt.routed);
@@ -588,7 +589,7 @@ TEST(Negotiation, RoundCountOfOneLeavesThePlacementUndecided) {
 TEST(Negotiation, NetOutOfReachRefutesThePlacement) {
     // A reach margin under the multiplexer's needs leaves SN no tree
     Scratch scratch;
-    auto tp = edited(scratch, [](json& t) { t["solver"]["reach_margin"] = 0.0; });
+    auto tp = testsupport::edited_template(scratch, [](json& t) { t["solver"]["reach_margin"] = 0.0; });
     Mux mux;
     auto attempt = vialatch::route_cell(mux.geometry, tp);
     EXPECT_FALSE(attempt.routed);
