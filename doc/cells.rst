@@ -110,4 +110,4 @@ The latches, the clock gate and the clock multiplexer follow in later steps. Two
 4 Run
 -----
 
-The figures of section 1 were made by ``.ci/run`` on a clean clone of commit 4e240a0 on 2026-12-19 (generation by ``make cells``, measurement by ``signoff run signoff/vialatch.toml``).
+The figures of section 1 were made by ``.ci/run`` on a clean clone of commit d0a9ead on 2026-12-21 (generation by ``make cells``, measurement by ``signoff run signoff/vialatch.toml``), and they equal those of the run of commit 4e240a0 on 2026-12-19.

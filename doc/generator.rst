@@ -351,7 +351,7 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
 
 Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.2 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter: vi_inv_1 from 4.665 to 2.915 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.050 um and case_one_column_pin from 9.695 to 9.305 um. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 7 sites, where the previous plan's wall rule gave it no placement at any width, and its reference width of 6 sites is undecided for the reason given in section 2.3.
 
-The five cases are clean in the kit's DRC and LVS and in signoff's LEF and abutment checks (a signoff run of ``signoff/cases.toml`` outside CI on commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows). The reference layout's own placement of case_mux2_tg, built by hand in the ctest case Negotiation.MultiplexerRoutesOnItsReferencePlacement, routes at 6 sites in 10 rounds, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI with the same code. The arrangement [GN, G, VSS, D, DN] of finding R2, built by hand in Negotiation.InputInverterPairOfFindingR2, routes at 8 sites, but only the router's own conflict model has judged it.
+The five cases are clean in the kit's DRC and LVS and in signoff's LEF and abutment checks (a signoff run of ``signoff/cases.toml`` outside CI on commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routes at 6 sites in 10 rounds, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI with the same code. The arrangement [GN, G, VSS, D, DN] of finding R2, which Negotiation.InputInverterPairOfFindingR2 sets the same way, routes at 8 sites, but only the router's own conflict model has judged it.
 
 The time of a case is set by its failed attempts, which run their 12 rounds, and by the wire-length proof of the attempt that routes. In benchmark runs of the same code outside CI, failed attempts of case_mux2_tg and case_inverter_pair took 6 to 7 s each on average, and the check one step below the optimiser's length took 12 to 28 s on three placements of case_inverter_pair at 7 sites, at counts of 7e6 to 3e7. case_inverter_pair and case_mux2_tg spend the count of 2e7 without finishing the proof, so they are written with the optimiser's length and listed in ``signoff/pending`` (misses:routing_length_not_proved).
 
