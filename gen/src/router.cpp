@@ -37,12 +37,16 @@ struct Pool {
 
     explicit Pool(const Grid& g) : grid(g) {}
 
+    std::size_t count(const std::string& net) const {
+        return static_cast<std::size_t>(std::count_if(all.begin(), all.end(), [&](const Candidate& c) { return c.net == net; }));
+    }
+
     // Pads of a gate net at distinct points, and the contact sites of its
     // diffusion terminals that have more than one, in a fixed shuffled order
-    std::map<std::string, std::vector<int>> forcing;
+    std::map<std::string, std::vector<int>> choice_lists;
     const std::vector<int>& choices(const std::string& net) {
-        auto found = forcing.find(net);
-        if (found != forcing.end()) return found->second;
+        auto found = choice_lists.find(net);
+        if (found != choice_lists.end()) return found->second;
         std::vector<int> out;
         std::set<int> points;
         for (std::size_t e = 0; e < grid.edges.size(); ++e) {
@@ -58,7 +62,7 @@ struct Pool {
             }
         }
         for (std::size_t i = out.size(); i > 1; --i) std::swap(out[i - 1], out[(i * 2654435761u) % i]);
-        return forcing[net] = out;
+        return choice_lists[net] = out;
     }
 
     // The net's least-cost tree under the given costs, then trees of cost
@@ -227,6 +231,18 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp) {
     };
     std::vector<double> history(grid.edges.size(), 0);
     double factor = first_factor;
+
+    // What each net cannot avoid, worked out again only when its candidates change
+    std::vector<std::pair<std::size_t, std::vector<char>>> unavoidable_of(count);
+    auto closed_by = [&](std::size_t j) -> const std::vector<char>& {
+        std::size_t mine = pool.count(nets[j]);
+        auto& [seen_count, closed] = unavoidable_of[j];
+        if (closed.empty() || seen_count != mine) {
+            closed = unavoidable(grid, pool.all, nets[j]);
+            seen_count = mine;
+        }
+        return closed;
+    };
     auto finish_stats = [&]() {
         out.stats.dropped = pool.dropped;
         out.stats.short_clauses = conflicts.shorts;
@@ -324,7 +340,7 @@ RouteAttempt route_cell(const CellGeometry& geometry, const Template& tp) {
                 std::vector<double> apart = clear[k];
                 for (std::size_t j = 0; j < count; ++j) {
                     if (j == k) continue;
-                    auto closed = unavoidable(grid, pool.all, nets[j]);
+                    const auto& closed = closed_by(j);
                     for (std::size_t e = 0; e < grid.edges.size(); ++e)
                         if (closed[e]) apart[e] += present_cost * factor;
                 }

@@ -5,6 +5,7 @@
 #include "vialatch/selection.h"
 #include "vialatch/z3util.h"
 
+#include <algorithm>
 #include <map>
 
 namespace vialatch {
@@ -58,6 +59,36 @@ struct Model {
     }
 };
 
+// Candidates of one net that another of the net dominates: no shorter and
+// in conflict with every candidate that the other conflicts with. Swapping
+// one for its dominator keeps a selection legal and no longer, so the least
+// length over the rest is the least over all; candidates are taken by
+// length, then by index, so that of two equal ones the later goes
+std::vector<char> dominated(const std::vector<std::vector<int>>& members, const std::vector<Candidate>& candidates,
+                            const Conflicts& conflicts) {
+    std::vector<std::vector<int>> against(candidates.size());
+    for (const auto& [a, b] : conflicts.pairs) {
+        against[a].push_back(b);
+        against[b].push_back(a);
+    }
+    for (auto& list : against) std::sort(list.begin(), list.end());
+    std::vector<char> out(candidates.size(), 0);
+    for (auto group : members) {
+        std::sort(group.begin(), group.end(), [&](int a, int b) {
+            return std::make_pair(candidates[a].length, a) < std::make_pair(candidates[b].length, b);
+        });
+        std::vector<int> kept;
+        for (int c : group) {
+            bool beaten = std::any_of(kept.begin(), kept.end(), [&](int k) {
+                return std::includes(against[c].begin(), against[c].end(), against[k].begin(), against[k].end());
+            });
+            if (beaten) out[c] = 1;
+            else kept.push_back(c);
+        }
+    }
+    return out;
+}
+
 nm length_of(const std::vector<int>& picks, const std::vector<Candidate>& candidates) {
     nm sum = 0;
     for (int i : picks)
@@ -107,6 +138,9 @@ Selection select_routes(const std::vector<std::string>& nets, const std::vector<
         left -= static_cast<unsigned>(std::min<unsigned long long>(counts.back().rlimit, left));
         if (left == 0) throw OutOfCount("the wire-length count is spent");
     };
+    std::vector<char> out_of_it = dominated(m.members, candidates, conflicts);
+    for (std::size_t i = 0; i < candidates.size(); ++i)
+        if (out_of_it[i]) m.solver.add(!m.chosen[i]);
     try {
         z3::optimize optimiser(m.ctx);
         z3::params settings(m.ctx);
@@ -114,7 +148,8 @@ Selection select_routes(const std::vector<std::string>& nets, const std::vector<
         optimiser.set(settings);
         for (const auto& a : m.solver.assertions()) optimiser.add(a);
         for (std::size_t i = 0; i < candidates.size(); ++i)
-            if (candidates[i].length > 0) optimiser.add_soft(!m.chosen[i], static_cast<unsigned>(candidates[i].length / step));
+            if (candidates[i].length > 0 && !out_of_it[i])
+                optimiser.add_soft(!m.chosen[i], static_cast<unsigned>(candidates[i].length / step));
         if (counted_check(optimiser, cell, "wire length" + stage, left, counts) != z3::sat)
             throw Error(cell + ": the wire-length search found no selection where one exists" + stage);
         spend();
@@ -124,7 +159,7 @@ Selection select_routes(const std::vector<std::string>& nets, const std::vector<
         z3::expr_vector terms(m.ctx);
         std::vector<int> weights;
         for (std::size_t i = 0; i < candidates.size(); ++i) {
-            if (candidates[i].length <= 0) continue;
+            if (candidates[i].length <= 0 || out_of_it[i]) continue;
             terms.push_back(m.chosen[i]);
             weights.push_back(static_cast<int>(candidates[i].length / step));
         }

@@ -531,6 +531,101 @@ TEST(Conflicts, ContactKeepsCntFFromOtherPoly) {
 }
 
 // ----------------------------------------------------------------------------
+// Selection
+// ----------------------------------------------------------------------------
+
+namespace {
+
+// Candidates of nets A and B with lengths, and conflicts between them by index
+struct Pool {
+    std::vector<vialatch::Candidate> candidates;
+    vialatch::Conflicts conflicts;
+    void add(const std::string& net, nm length) {
+        vialatch::Candidate c;
+        c.net = net;
+        c.length = length;
+        candidates.push_back(c);
+    }
+    void clash(int a, int b) { conflicts.pairs.push_back({a, b}); }
+};
+
+// Least length of one candidate a net with no conflicting pair, by trying all
+nm least_by_trying_all(const Pool& pool) {
+    nm best = -1;
+    for (std::size_t a = 0; a < pool.candidates.size(); ++a)
+        for (std::size_t b = 0; b < pool.candidates.size(); ++b) {
+            if (pool.candidates[a].net != "A" || pool.candidates[b].net != "B") continue;
+            bool apart = true;
+            for (const auto& [x, y] : pool.conflicts.pairs)
+                apart = apart && !((x == static_cast<int>(a) && y == static_cast<int>(b)) ||
+                                   (x == static_cast<int>(b) && y == static_cast<int>(a)));
+            nm sum = pool.candidates[a].length + pool.candidates[b].length;
+            if (apart && (best < 0 || sum < best)) best = sum;
+        }
+    return best;
+}
+
+}  // namespace
+
+TEST(Selection, LeastLengthWithDominatedCandidates) {
+    // A's 1200 nm candidate conflicts with all that its 1000 nm one does and
+    // more, so it takes no part; the least sum is found and proved either way
+    // the candidates are listed
+    for (bool swapped : {false, true}) {
+        Pool pool;
+        std::vector<std::pair<std::string, nm>> list{{"A", 1000}, {"A", 1200}, {"A", 1500}, {"B", 500}, {"B", 600}};
+        if (swapped) std::reverse(list.begin(), list.end());
+        for (const auto& [net, length] : list) pool.add(net, length);
+        auto at = [&](const std::string& net, nm length) {
+            for (std::size_t i = 0; i < pool.candidates.size(); ++i)
+                if (pool.candidates[i].net == net && pool.candidates[i].length == length) return static_cast<int>(i);
+            return -1;
+        };
+        pool.clash(at("A", 1000), at("B", 500));
+        pool.clash(at("A", 1200), at("B", 500));
+        pool.clash(at("A", 1200), at("B", 600));
+        std::vector<vialatch::StageCount> counts;
+        auto chosen = vialatch::select_routes({"A", "B"}, pool.candidates, pool.conflicts, shared_template(), "vi_test", "", counts);
+        ASSERT_TRUE(chosen.routed);
+        EXPECT_EQ(chosen.length, least_by_trying_all(pool)) << swapped;
+        EXPECT_EQ(chosen.length, 1600) << swapped;
+        EXPECT_TRUE(chosen.proved);
+        EXPECT_EQ(chosen.proof, "unsat at 1595 nm over the candidates");
+    }
+}
+
+TEST(Selection, LengthCountTooSmallIsNotProved) {
+    Scratch scratch;
+    auto tp = testsupport::edited_template(scratch, [](json& t) { t["solver"]["rlimit_length"] = 1; });
+    Pool pool;
+    pool.add("A", 1000);
+    pool.add("A", 1100);
+    pool.add("B", 500);
+    pool.clash(0, 2);
+    std::vector<vialatch::StageCount> counts;
+    auto chosen = vialatch::select_routes({"A", "B"}, pool.candidates, pool.conflicts, tp, "vi_test", "", counts);
+    ASSERT_TRUE(chosen.routed);
+    EXPECT_FALSE(chosen.proved);
+    EXPECT_NE(chosen.proof.find("not proved least"), std::string::npos) << chosen.proof;
+}
+
+TEST(Selection, RelaxedSelectionRoutesTheMostNets) {
+    // A, B and C clash in a triangle with one candidate each: one routes,
+    // and the core of the exact selection holds two
+    Pool pool;
+    for (const char* net : {"A", "B", "C"}) pool.add(net, 100);
+    pool.clash(0, 1);
+    pool.clash(1, 2);
+    pool.clash(0, 2);
+    std::vector<vialatch::StageCount> counts;
+    auto exact = vialatch::select_routes({"A", "B", "C"}, pool.candidates, pool.conflicts, shared_template(), "vi_test", "", counts);
+    EXPECT_FALSE(exact.routed);
+    EXPECT_EQ(exact.core.size(), 2u);
+    auto relaxed = vialatch::relaxed_selection({"A", "B", "C"}, pool.candidates, pool.conflicts, shared_template(), "vi_test", "", counts);
+    EXPECT_EQ(std::count(relaxed.chosen.begin(), relaxed.chosen.end(), -1), 2);
+}
+
+// ----------------------------------------------------------------------------
 // Routing and negotiation
 // ----------------------------------------------------------------------------
 
