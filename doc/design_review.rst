@@ -794,5 +794,11 @@ prototype.
        is written with the best length found and listed as not proved least.
      - Built. The minimisation and its proof run under one count
        (rlimit_length in the template, 2e7). Where it runs out, the cell
-       keeps the length of the optimiser and is listed. case_inverter_pair
-       and case_mux2_tg are listed so (misses:routing_length_not_proved).
+       keeps the length of the optimiser and is listed; the ctest case
+       Selection.LengthCountTooSmallIsNotProved tests it. In the CI run of
+       commit d0a9ead case_inverter_pair and case_mux2_tg ran out of the
+       count. Candidates dominated by another of their net are now set
+       aside before the search (Selection.LeastLengthWithDominatedCandidates),
+       and every cell and case proved its least length within the count in
+       the one-core runs of commit 19e47ca ("ViaLatch Layout Generator",
+       section 5).

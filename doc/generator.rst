@@ -103,7 +103,7 @@ Two candidates of different nets conflict where any two of their shapes touch (a
 3.5 Selection and wire length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-z3 holds one Boolean for each candidate, at most one for each net and one clause for each conflicting pair, in its finite-domain solver (``QF_FD``). Each net's requirement of one candidate holds under an assumed literal, so an unsatisfiable check names the nets of its core, minimised by z3. Where the check is satisfiable, the wire length (the sum of the chosen candidates' wire lengths, in 5 nm steps) is minimised by z3's optimiser, with one weighted soft constraint for each candidate, and then proved by an unsatisfiable check one step below the optimiser's answer (findings P3 and Q5). Both share one count, ``rlimit_length`` (2e7). Where it runs out, the cell keeps the best length found, the report says that the length is not proved least, and the case is listed in ``signoff/pending``. The proof holds over the candidates of the chosen placement and offset, not over every drawing.
+z3 holds one Boolean for each candidate, at most one for each net and one clause for each conflicting pair, in its finite-domain solver (``QF_FD``). Each net's requirement of one candidate holds under an assumed literal, so an unsatisfiable check names the nets of its core, minimised by z3. Where the check is satisfiable, the wire length (the sum of the chosen candidates' wire lengths, in 5 nm steps) is minimised by z3's optimiser, with one weighted soft constraint for each candidate, and then proved by an unsatisfiable check one step below the optimiser's answer (findings P3 and Q5). Before the search, a candidate that another candidate of its net dominates, one no longer and in conflict with no candidate that it is not, is set aside: swapping it for the other keeps a selection legal and no longer, so the least length over the rest is the least over all. Both steps share one count, ``rlimit_length`` (2e7). Where it runs out, the cell keeps the best length found, the report says that the length is not proved least, and the case is listed in ``signoff/pending``. The proof holds over the candidates of the chosen placement and offset, not over every drawing.
 
 A binary search over pseudo-Boolean bounds, the first form of this search, took 45 to 170 s on three placements of case_inverter_pair at 7 sites with a count of 5e7 for each check, and the optimiser reached the same least length on the first of them in 0.6 s (scratch runs on the working tree before commit d0a9ead, outside CI). The check one step below is still the costly part, with counts of 7e6 to 3e7 on those placements.
 
@@ -189,7 +189,7 @@ Table 3 gives the placement optimum of the cases under the pitch rules alone, fr
 5 Routed Cells and Cases
 ------------------------
 
-The figures of Tables 4 and 5 come from one run of each cell and case with the generator of commit d0a9ead on 2026-12-21, outside CI, each held to one core with ``taskset`` while other runs used the machine's other cores. The cells and cases were run as ``make cells`` and ``make cases`` run them: vi_tie and vi_inv_1 at their kit cells' widths, case_nand2 and case_one_column_pin likewise, case_inverter_pair with the width of two sg13g2_buf_1 (8 sites) as its target, case_mux2_tg with its reference width (6 sites) as its target, and case_split_stacks, which has no kit cell, with 10 sites, its largest width in the run, as its target. The tap and fills are drawn from the template and take under 0.05 s each.
+The figures of Tables 4 and 5 come from one run of each cell and case with the generator of commit 19e47ca on 2026-12-21, outside CI, each held to one core with ``taskset`` while other runs used the machine's other cores. Times on this machine vary between runs: the generator of commit d0a9ead took 169 s for all of case_split_stacks in one run and 220 s for its widths of 3 and 4 sites alone in a later run on one core. The cells and cases were run as ``make cells`` and ``make cases`` run them: vi_tie and vi_inv_1 at their kit cells' widths, case_nand2 and case_one_column_pin likewise, case_inverter_pair with the width of two sg13g2_buf_1 (8 sites) as its target, case_mux2_tg with its reference width (6 sites) as its target, and case_split_stacks, which has no kit cell, with 10 sites, its largest width in the run, as its target. The tap and fills are drawn from the template and take under 0.05 s each.
 
 Table 4 gives the widths. The undecided widths are those where the drawing's count ran out with placements left or where a placement ran out of its rounds; no width was refuted.
 
@@ -214,7 +214,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 1, 1
      - 3.370
-     - 0.16
+     - 0.24
    * - vi_inv_1
      - 2
      - 3
@@ -223,7 +223,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 1, 1
      - 2.915
-     - 0.13
+     - 0.17
    * - case_nand2
      - 4
      - 4
@@ -232,7 +232,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 1, 1
      - 5.050
-     - 0.58
+     - 0.73
    * - case_one_column_pin
      - 6
      - 5
@@ -241,7 +241,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 1, 1
      - 9.305
-     - 0.80
+     - 0.69
    * - case_split_stacks
      - 4
      - 3
@@ -250,7 +250,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - 3, 4
      - 12, 23
      - 7.660
-     - 168.66
+     - 243.49
    * - case_inverter_pair
      - 8
      - 7
@@ -259,7 +259,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - 8 (above the routed width)
      - 9, 13
      - 13.680
-     - 106.09
+     - 139.45
    * - case_mux2_tg
      - 6
      - 6
@@ -267,8 +267,8 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - reference layout, 6
      - 6
      - 12, 24
-     - 21.320
-     - 196.59
+     - 21.005
+     - 256.49
 
 Table 5 gives the routing model of the attempt that was kept: the grid's points and edges, the candidates of all nets with the trees dropped as not clean on their own, the short and spacing clauses, the negotiation rounds before the selection routed, and, for the whole run, the z3 checks, the largest count of any one check and the proof of the wire length.
 
@@ -292,8 +292,8 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - unsat one step below
      - 0
      - 5
-     - 42322
-     - 0.16
+     - 7455
+     - 0.24
    * - vi_inv_1
      - 363, 945
      - 58 (20)
@@ -301,8 +301,8 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - unsat one step below
      - 0
      - 5
-     - 80539
-     - 0.13
+     - 5032
+     - 0.17
    * - case_nand2
      - 764, 1959
      - 109 (38)
@@ -310,8 +310,8 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - unsat one step below
      - 1
      - 7
-     - 287244
-     - 0.58
+     - 52376
+     - 0.73
    * - case_one_column_pin
      - 1208, 3126
      - 140 (47)
@@ -319,8 +319,8 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - unsat one step below
      - 1
      - 15
-     - 589995
-     - 0.80
+     - 71281
+     - 0.69
    * - case_split_stacks
      - 983, 2587
      - 191 (19)
@@ -329,31 +329,31 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - 2
      - 927
      - 4588027
-     - 168.66
+     - 243.49
    * - case_inverter_pair
      - 1475, 3876
      - 185 (40)
      - 1772, 1603
-     - not proved within 2e7
+     - unsat one step below
      - 1
      - 337
-     - 19357379
-     - 106.09
+     - 3344248
+     - 139.45
    * - case_mux2_tg
      - 2465, 6402
      - 645 (338)
      - 79024, 21483
-     - not proved within 2e7
+     - unsat one step below
      - 12
-     - 892
-     - 20000000
-     - 196.59
+     - 893
+     - 3550327
+     - 256.49
 
-Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.2 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter: vi_inv_1 from 4.665 to 2.915 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.050 um and case_one_column_pin from 9.695 to 9.305 um. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 7 sites, where the previous plan's wall rule gave it no placement at any width, and its reference width of 6 sites is undecided for the reason given in section 2.3.
+Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.3 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter: vi_inv_1 from 4.665 to 2.915 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.050 um and case_one_column_pin from 9.695 to 9.305 um. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 7 sites, where the previous plan's wall rule gave it no placement at any width, and its reference width of 6 sites is undecided for the reason given in section 2.3.
 
 The five cases are clean in the kit's DRC and LVS and in signoff's LEF and abutment checks (a signoff run of ``signoff/cases.toml`` outside CI on commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routes at 6 sites in 10 rounds, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI with the same code. The arrangement [GN, G, VSS, D, DN] of finding R2, which Negotiation.InputInverterPairOfFindingR2 sets the same way, routes at 8 sites, but only the router's own conflict model has judged it.
 
-The time of a case is set by its failed attempts, which run their 12 rounds, and by the wire-length proof of the attempt that routes. In benchmark runs of the same code outside CI, failed attempts of case_mux2_tg and case_inverter_pair took 6 to 7 s each on average, and the check one step below the optimiser's length took 12 to 28 s on three placements of case_inverter_pair at 7 sites, at counts of 7e6 to 3e7. case_inverter_pair and case_mux2_tg spend the count of 2e7 without finishing the proof, so they are written with the optimiser's length and listed in ``signoff/pending`` (misses:routing_length_not_proved).
+The time of a case is set by its failed attempts, which run their 12 rounds: 7 to 16 s each in this run for case_split_stacks, case_inverter_pair and case_mux2_tg. The wire-length search of the attempt that routes now takes under a second for the small cases and proves the least length over the candidates in every case of the table. Before candidates dominated by another of their net were set aside (section 3.5), the check one step below took 12 to 28 s on three placements of case_inverter_pair at 7 sites, and case_inverter_pair and case_mux2_tg ran out of the count of 2e7 in the CI run of commit d0a9ead.
 
 6 Earlier Routers
 -----------------
