@@ -74,7 +74,7 @@ A point is kept where the least square of its layer clashes with no fixed shape.
    * - strap
      - a rail to each Metal1 point of the outermost row, drawing Metal1 to the rail
    * - Via1
-     - a Metal1 point to the Metal2 point on a track, with the Via1 and both landings; closed until Metal2 walls are allowed (section 3.8)
+     - a Metal1 point to the Metal2 point on a track, with the Via1, a Metal1 landing upright or flat (two edges) and the Metal2 landing; closed until Metal2 walls are allowed (section 3.8)
    * - access
      - a Metal1 point on a track and a row to an access sink: the upright Via1 landing, drawn, and the Via1 with a Metal2 pad of 0.20 by 0.29 um, held in the model and never drawn (findings W1 and C5)
 

@@ -17,9 +17,9 @@ namespace vialatch {
 
 namespace {
 
-// Repeatable noise in [0, 1) for an edge and a variant
-double noise(int edge, unsigned variant) {
-    std::uint64_t z = (static_cast<std::uint64_t>(edge) << 32) ^ variant;
+// Repeatable noise in [0, 1) for an edge, a variant and the template's seed
+double noise(int edge, unsigned variant, unsigned seed) {
+    std::uint64_t z = (static_cast<std::uint64_t>(edge) << 32) ^ variant ^ (static_cast<std::uint64_t>(seed) << 52);
     z += 0x9e3779b97f4a7c15ULL;
     z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ULL;
     z = (z ^ (z >> 27)) * 0x94d049bb133111ebULL;
@@ -58,7 +58,7 @@ std::vector<int> search_tree(const Grid& grid, const std::string& net, const Sea
     const std::vector<char>& usable = grid.usable_mask(net);
     auto cost = [&](int e) {
         double c = grid.base_cost[e];
-        if (costs.variant > 0) c *= 1.0 + noise(e, costs.variant);
+        if (costs.variant > 0) c *= 1.0 + noise(e, costs.variant, grid.tp.solver.seed);
         if (!costs.taken.empty() && costs.taken[e]) c = c * 1.5 + 50;
         if (!costs.extra.empty()) c += costs.extra[e];
         return c;
@@ -359,16 +359,12 @@ bool draw_candidate(const Grid& grid, const std::string& net, const std::vector<
     out.edges = edges;
     std::sort(out.edges.begin(), out.edges.end());
 
-    nm via = tp.rules("V1_a") / 2, via_side = via + tp.rules("V1_c"), via_end = via + tp.rules("V1_c1");
     auto half_of = [&](Layer layer) {
         return layer == Layer::metal1 ? tp.rules("M1_a") / 2 : layer == Layer::poly ? tp.rules("Gat_a") / 2 : tp.rules("Mn_a") / 2;
     };
 
-    // Wires merged into runs along each line; Metal1 points with a
-    // horizontal wire take flat landings
+    // Wires merged into runs along each line
     std::map<std::tuple<int, bool, nm>, std::vector<std::pair<nm, nm>>> runs;
-    std::set<int> flat_at;
-    std::vector<int> pads, vias;
     for (int e : out.edges) {
         const GridEdge& edge = grid.edges[e];
         const GridNode& a = grid.nodes[edge.a];
@@ -381,7 +377,6 @@ bool draw_candidate(const Grid& grid, const std::string& net, const std::vector<
                 nm lo = across ? std::min(a.x, b.x) : std::min(a.y, b.y);
                 nm hi = across ? std::max(a.x, b.x) : std::max(a.y, b.y);
                 runs[{static_cast<int>(edge.layer), across, line}].push_back({lo, hi});
-                if (across && edge.layer == Layer::metal1) flat_at.insert({edge.a, edge.b});
                 out.length += edge.length;
                 break;
             }
@@ -390,10 +385,10 @@ bool draw_candidate(const Grid& grid, const std::string& net, const std::vector<
                 out.length += edge.length;
                 break;
             case EdgeKind::contact:
+            case EdgeKind::pad:
+            case EdgeKind::via:
                 for (const auto& p : grid.pieces(e)) out.pieces.push_back(p);
                 break;
-            case EdgeKind::pad: pads.push_back(e); break;
-            case EdgeKind::via: vias.push_back(e); break;
             case EdgeKind::access:
                 for (const auto& p : grid.pieces(e)) out.pieces.push_back(p);
                 out.access.push_back({net, point.x, point.y});
@@ -415,16 +410,6 @@ bool draw_candidate(const Grid& grid, const std::string& net, const std::vector<
             Rect r = across ? Rect{lo - half, line - half, hi + half, line + half} : Rect{line - half, lo - half, line + half, hi + half};
             out.pieces.push_back({layer, r});
         }
-    }
-    for (int e : pads)
-        for (const auto& p : grid.pieces(e)) out.pieces.push_back(p);
-    for (int e : vias) {
-        const GridEdge& edge = grid.edges[e];
-        const GridNode& m = grid.nodes[edge.a];
-        bool flat = flat_at.count(edge.a) > 0;
-        out.pieces.push_back({Layer::via1, box(m.x, m.y, via, via)});
-        out.pieces.push_back({Layer::metal1, flat ? box(m.x, m.y, via_end, via_side) : box(m.x, m.y, via_side, via_end)});
-        out.pieces.push_back({Layer::metal2, box(m.x, m.y, tp.rules("Mn_a") / 2, tp.metal2_end())});
     }
 
     if (!settle_pieces(grid, net, out.pieces, out.fills, why)) return false;

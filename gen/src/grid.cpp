@@ -229,7 +229,9 @@ void Grid::build_wires() {
         }
         if (n.layer == Layer::metal2) {
             int m = point(Layer::metal1, n.x, n.y);
-            if (m >= 0) add_edge(EdgeKind::via, m, p, Layer::via1, 0);
+            if (m < 0) continue;
+            add_edge(EdgeKind::via, m, p, Layer::via1, 0, true);
+            add_edge(EdgeKind::via, m, p, Layer::via1, 0, false);
         }
     }
 }
@@ -350,9 +352,9 @@ std::vector<Piece> Grid::draw_edge(int e) const {
             break;
         }
         case EdgeKind::via: {
-            nm v = tp.rules("V1_a") / 2 + tp.rules("V1_c");
-            out.push_back({Layer::via1, box(a.x, a.y, tp.rules("V1_a") / 2, tp.rules("V1_a") / 2)});
-            out.push_back({Layer::metal1, box(a.x, a.y, v, v)});
+            nm half = tp.rules("V1_a") / 2, side = half + tp.rules("V1_c"), end = half + tp.rules("V1_c1");
+            out.push_back({Layer::via1, box(a.x, a.y, half, half)});
+            out.push_back({Layer::metal1, edge.upright ? box(a.x, a.y, side, end) : box(a.x, a.y, end, side)});
             out.push_back({Layer::metal2, box(a.x, a.y, tp.rules("Mn_a") / 2, tp.metal2_end())});
             break;
         }

@@ -38,7 +38,7 @@ struct GridEdge {
     int a = 0, b = 0;     // a point and a point or sink
     Layer layer = Layer::metal1;
     nm length = 0;        // wire length it adds
-    bool upright = false; // a pad's landing stands on its contact; else it lies flat
+    bool upright = false; // a pad's or Via1's Metal1 landing stands on it; else it lies flat
 };
 
 struct NetSinks {
