@@ -66,9 +66,9 @@ CI must end within 60 minutes on a machine of 2 cores ("ViaLatch Architecture", 
 2 Generation
 ------------
 
-The generate stage runs the cells in parallel, one process per core. vi_tie and vi_inv_1 are routed at their kit cells' widths, which are their placement optima, and took 0.16 s and 0.13 s on one core in the measurement runs of "ViaLatch Layout Generator", section 5. The tap and fills take under 0.05 s each. Each cell's solve report (``build/solve/NAME.json``) gives its time, every width tried with its placements and status, every routing attempt with its grid, candidates, clauses, rounds and seconds, and, for each z3 stage, the calls and the largest resource count.
+The generate stage runs the cells in parallel, one process per core. vi_tie and vi_inv_1 are routed at their kit cells' widths, which are their placement optima, and took 0.16 s and 0.13 s on one core in measurement runs of commit d0a9ead, and 0.23 s and 0.17 s in those of commit 4157ead ("ViaLatch Layout Generator", section 5). The tap and fills take under 0.05 s each. Each cell's solve report (``build/solve/NAME.json``) gives its time, every width tried with its placements and status, every routing attempt with its grid, candidates, clauses, rounds and seconds, and, for each z3 stage, the calls and the largest resource count.
 
-The routing cases are not a stage of Table 5, and they run after the library's sign-off, two at a time. Their one-core times in the measurement runs were case_nand2 0.58 s, case_one_column_pin 0.80 s, case_inverter_pair 106 s, case_split_stacks 169 s and case_mux2_tg 197 s. The last three spend their time on widths that do not route (their failed attempts run the template's 12 rounds) and on the wire-length proof. Each fault now rebuilds only the generator and the enumerator and regenerates vi_tie and vi_inv_1, so the two faults together took 98 s, where the one fault of the previous table took 238 s.
+The routing cases are not a stage of Table 5, and they run after the library's sign-off, two at a time. Their one-core times in measurement runs of the same commit outside CI were case_nand2 0.58 s, case_one_column_pin 0.80 s, case_inverter_pair 106 s, case_split_stacks 169 s and case_mux2_tg 197 s. The last three spend their time on widths that do not route (their failed attempts run the template's 12 rounds) and on the wire-length proof. The later commit 4157ead proves the wire length in under a second, and case_mux2_tg there routes at 8 sites in 403 s on one core, after two undecided widths ("ViaLatch Layout Generator", section 5). Each fault now rebuilds only the generator and the enumerator and regenerates vi_tie and vi_inv_1, so the two faults together took 98 s, where the one fault of the previous table took 238 s.
 
 3 Projection of the Generate Stage
 ----------------------------------

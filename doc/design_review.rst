@@ -306,15 +306,7 @@ that revision, with the test or run that covers each and its state. The
 route-parts model has since been replaced by the candidate router
 (section 6), and the states below are those of the candidate router.
 
-The runs named in sections 4 to 6 are of commit d0a9ead (2026-12-21). The
-routing cases were run as CI runs them (``make -j2 cases``), but outside
-CI, and this is called the run of the cases below. A sign-off run of the
-cases outside CI
-(``signoff run signoff/cases.toml --only drc,lvs,lef,abutment``) found all
-five routed cases clean in DRC, LVS, LEF and abutment, with 78 junctions in
-13 rows. The library cells vi_tie (4 sites) and vi_inv_1 (3 sites) keep
-their widths and pass DRC, LVS, LEF, abutment and logic in the sign-off run
-of the library.
+The routing runs named in sections 4 to 6 are the one-core runs of the routing cases with the generator of commit 4157ead on 2026-12-21, outside CI ("ViaLatch Layout Generator", section 5), called the run of the cases below. The sign-off run of the cases in the CI run of commit d0a9ead (``signoff run signoff/cases.toml --only drc,lvs,lef,abutment``) found all five routed cases clean in DRC, LVS, LEF and abutment, with 78 junctions in 13 rows. The library cells vi_tie (4 sites) and vi_inv_1 (3 sites) keep their widths and pass DRC, LVS, LEF, abutment and logic in the sign-off run of the library in that CI run.
 
 .. list-table:: Table 3. Findings of the routing revision
    :header-rows: 1
@@ -395,8 +387,8 @@ of the library.
        RunReport.UndecidedWidthWithOnePlacement draws one placement a width
        and finds case_split_stacks written wider, with 3 sites named
        undecided. In the run of the cases, case_split_stacks routes at
-       5 sites with 3 and 4 sites undecided, and case_mux2_tg at 7 sites
-       with 6 undecided. The routing cases with an undecided width below
+       5 sites with 3 and 4 sites undecided, and case_mux2_tg at 8 sites
+       with 6 and 7 undecided. The routing cases with an undecided width below
        the routed width are listed in signoff/pending.
 
 5 Findings of the Metal2 Walls Review
@@ -505,11 +497,13 @@ prototype.
        places case_latch8 at 5, case_mux2_tg at 6 and case_aoi22 at 6 sites,
        and the enumerator agrees on every cell and case of 8 transistors or
        fewer through ``make prove`` (EnumeratorKnownWidths.CaseFiles).
-       Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
-       case_mux2_tg at 6 sites on the placement of its reference layout,
-       and the layout of that placement was clean in DRC, LVS, LEF and
-       abutment in a sign-off run outside CI. The run of the cases writes
-       case_mux2_tg at 7 sites with 6 undecided. At 6 sites it has 108
+       case_mux2_tg routed at 6 sites on the placement of its reference
+       layout with commit 19e47ca, and that layout was clean in DRC, LVS,
+       LEF and abutment in a sign-off run outside CI, but from commit
+       4157ead on it routes under none of 16 seeds, so the ctest case
+       Negotiation.DISABLED_MultiplexerRoutesOnItsReferencePlacement is a
+       listed miss (misses:routing_mux_reference_placement). The run of the cases writes
+       case_mux2_tg at 8 sites with 6 and 7 undecided. At 6 sites it has 108
        placements with no split column, 88 with one and 28 with two. The
        108 are drawn first, and 88 of them put A0 and A1 in opposite orders
        in the two rows (misses:routing_case_mux2_tg).
@@ -669,8 +663,10 @@ prototype.
        at least what SN of the multiplexer needs.
      - Built. Grid.LinesOfThePlan tests the lines on the multiplexer, and
        the reach margin of the template is 0.8 um.
-       Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
-       case_mux2_tg at 6 sites with each route inside the reach of its net.
+       Patterns.TerminalOnOneRowLeavesTheOtherRow draws SN of the
+       multiplexer round the right end to a pad beyond the last diffusion
+       and finds it inside the reach of SN, which ends at least 0.725 um
+       past the gate.
        Negotiation.NetOutOfReachRefutesThePlacement refutes the placement at
        a reach margin of 0, where a pin has no two access points in reach.
    * - C1
@@ -753,8 +749,10 @@ prototype.
        nets of the core first. In the ctest case
        Negotiation.OnlyCandidateMovedByCurrentRouteCosts each net has one
        candidate, the first selection is unsatisfiable, and a round moves
-       the nets. Negotiation.MultiplexerRoutesOnItsReferencePlacement routes
-       case_mux2_tg at 6 sites on its reference placement.
+       the nets. On the reference placement of case_mux2_tg, negotiation
+       leaves S and SN in conflict under every one of 16 seeds
+       (misses:routing_mux_reference_placement), which is the case of
+       finding Q2.
    * - Q2
      - high
      - On case_latch14 the relaxed selection routed 8 of 9 nets each round
@@ -800,5 +798,5 @@ prototype.
        count. Candidates dominated by another of their net are now set
        aside before the search (Selection.LeastLengthWithDominatedCandidates),
        and every cell and case proved its least length within the count in
-       the one-core runs of commit 19e47ca ("ViaLatch Layout Generator",
+       the one-core runs of commit 4157ead ("ViaLatch Layout Generator",
        section 5).

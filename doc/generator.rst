@@ -189,7 +189,7 @@ Table 3 gives the placement optimum of the cases under the pitch rules alone, fr
 5 Routed Cells and Cases
 ------------------------
 
-The figures of Tables 4 and 5 come from one run of each cell and case with the generator of commit 19e47ca on 2026-12-21, outside CI, each held to one core with ``taskset`` while other runs used the machine's other cores. Times on this machine vary between runs: the generator of commit d0a9ead took 169 s for all of case_split_stacks in one run and 220 s for its widths of 3 and 4 sites alone in a later run on one core. The cells and cases were run as ``make cells`` and ``make cases`` run them: vi_tie and vi_inv_1 at their kit cells' widths, case_nand2 and case_one_column_pin likewise, case_inverter_pair with the width of two sg13g2_buf_1 (8 sites) as its target, case_mux2_tg with its reference width (6 sites) as its target, and case_split_stacks, which has no kit cell, with 10 sites, its largest width in the run, as its target. The tap and fills are drawn from the template and take under 0.05 s each.
+The figures of Tables 4 and 5 come from one run of each cell and case with the generator of commit 4157ead on 2026-12-21, outside CI, each held to one core with ``taskset`` while other runs used the machine's other cores. Times on this machine vary between runs: the generator of commit d0a9ead took 169 s for all of case_split_stacks in one run and 220 s for its widths of 3 and 4 sites alone in a later run on one core. The cells and cases were run as ``make cells`` and ``make cases`` run them: vi_tie and vi_inv_1 at their kit cells' widths, case_nand2 and case_one_column_pin likewise, case_inverter_pair with the width of two sg13g2_buf_1 (8 sites) as its target, case_mux2_tg with its reference width (6 sites) as its target, and case_split_stacks, which has no kit cell, with 10 sites, its largest width in the run, as its target. The tap and fills are drawn from the template and take under 0.05 s each.
 
 Table 4 gives the widths. The undecided widths are those where the drawing's count ran out with placements left or where a placement ran out of its rounds; no width was refuted.
 
@@ -214,7 +214,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 1, 1
      - 3.370
-     - 0.24
+     - 0.23
    * - vi_inv_1
      - 2
      - 3
@@ -222,7 +222,7 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - sg13g2_inv_1, 3
      - none
      - 1, 1
-     - 2.915
+     - 2.895
      - 0.17
    * - case_nand2
      - 4
@@ -231,8 +231,8 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - sg13g2_nand2_1, 4
      - none
      - 1, 1
-     - 5.050
-     - 0.73
+     - 5.565
+     - 0.74
    * - case_one_column_pin
      - 6
      - 5
@@ -240,8 +240,8 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - sg13g2_or2_1, 5
      - none
      - 1, 1
-     - 9.305
-     - 0.69
+     - 9.105
+     - 0.73
    * - case_split_stacks
      - 4
      - 3
@@ -249,8 +249,8 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - none
      - 3, 4
      - 12, 23
-     - 7.660
-     - 243.49
+     - 8.135
+     - 223.51
    * - case_inverter_pair
      - 8
      - 7
@@ -258,17 +258,17 @@ Table 4 gives the widths. The undecided widths are those where the drawing's cou
      - two sg13g2_buf_1, 8
      - 8 (above the routed width)
      - 9, 13
-     - 13.680
-     - 139.45
+     - 13.730
+     - 114.39
    * - case_mux2_tg
      - 6
      - 6
-     - 7
+     - 8
      - reference layout, 6
-     - 6
-     - 12, 24
-     - 21.005
-     - 256.49
+     - 6, 7
+     - 19, 38
+     - 20.040
+     - 403.40
 
 Table 5 gives the routing model of the attempt that was kept: the grid's points and edges, the candidates of all nets with the trees dropped as not clean on their own, the short and spacing clauses, the negotiation rounds before the selection routed, and, for the whole run, the z3 checks, the largest count of any one check and the proof of the wire length.
 
@@ -286,74 +286,76 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
      - Largest count
      - Seconds
    * - vi_tie
-     - 670, 1723
-     - 64 (26)
-     - 161, 158
+     - 670, 1743
+     - 68 (30)
+     - 193, 146
      - unsat one step below
      - 0
      - 5
-     - 7455
-     - 0.24
+     - 9239
+     - 0.23
    * - vi_inv_1
-     - 363, 945
-     - 58 (20)
-     - 162, 94
+     - 363, 960
+     - 59 (24)
+     - 159, 110
      - unsat one step below
      - 0
      - 5
-     - 5032
+     - 5095
      - 0.17
    * - case_nand2
-     - 764, 1959
-     - 109 (38)
-     - 1043, 446
+     - 764, 1979
+     - 152 (55)
+     - 1909, 1169
      - unsat one step below
-     - 1
-     - 7
-     - 52376
-     - 0.73
+     - 2
+     - 9
+     - 102281
+     - 0.74
    * - case_one_column_pin
-     - 1208, 3126
-     - 140 (47)
-     - 1344, 689
+     - 1208, 3151
+     - 145 (37)
+     - 1432, 941
      - unsat one step below
      - 1
      - 15
-     - 71281
-     - 0.69
+     - 81160
+     - 0.73
    * - case_split_stacks
-     - 983, 2587
-     - 191 (19)
-     - 4564, 2324
+     - 983, 2612
+     - 189 (38)
+     - 4347, 2725
      - unsat one step below
      - 2
-     - 927
-     - 4588027
-     - 243.49
+     - 931
+     - 4684857
+     - 223.51
    * - case_inverter_pair
-     - 1475, 3876
-     - 185 (40)
-     - 1772, 1603
+     - 1475, 3911
+     - 191 (37)
+     - 2074, 1842
      - unsat one step below
      - 1
-     - 337
-     - 3344248
-     - 139.45
+     - 330
+     - 3470578
+     - 114.39
    * - case_mux2_tg
-     - 2465, 6402
-     - 645 (338)
-     - 79024, 21483
+     - 2430, 6343
+     - 453 (216)
+     - 36513, 10398
      - unsat one step below
-     - 12
-     - 893
-     - 3550327
-     - 256.49
+     - 8
+     - 1260
+     - 3442149
+     - 403.40
 
-Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.3 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter: vi_inv_1 from 4.665 to 2.915 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.050 um and case_one_column_pin from 9.695 to 9.305 um. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 7 sites, where the previous plan's wall rule gave it no placement at any width, and its reference width of 6 sites is undecided for the reason given in section 2.3.
+Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.3 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter in the library cells and two of the cases: vi_inv_1 from 4.665 to 2.895 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.565 um and case_one_column_pin from 9.695 to 9.105 um; case_split_stacks takes 8.135 um against 7.275 um at the same 5 sites. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 8 sites, where the previous plan's wall rule gave it no placement at any width; its reference width of 6 sites is undecided for the reason given in section 2.3, and 7 sites is undecided too. With the code of commit d0a9ead, which differs from commit 4157ead in the cost noise of its variants and the numbering of the grid's edges, case_mux2_tg routed at 7 sites in CI, so the routed width of this case turns on that noise.
 
-The five cases are clean in the kit's DRC and LVS and in signoff's LEF and abutment checks (a signoff run of ``signoff/cases.toml`` outside CI on commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routes at 6 sites in 10 rounds, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI with the same code. The arrangement [GN, G, VSS, D, DN] of finding R2, which Negotiation.InputInverterPairOfFindingR2 sets the same way, routes at 8 sites, but only the router's own conflict model has judged it.
+The five cases were clean in the kit's DRC and LVS and in signoff's LEF and abutment checks in the CI run of commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows; the CI run of the last commit of this part gives the same verdicts ("ViaLatch CI Budget"). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.DISABLED_MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routed at 6 sites in 10 rounds with the code of commit 19e47ca, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI. Commit 4157ead gives each Via1 two edges, which renumbers the grid's edges, and seeds the cost noise from the template; with it the same placement routes under none of the seeds 1 to 16 in 12 rounds, and the last core holds S and SN every time, with A0 or Y in 9 of the 16. The route of commit 19e47ca was therefore found by the noise of the cost variants, not by the negotiation, and the test is disabled and listed (misses:routing_mux_reference_placement). A core of two or three nets that negotiation does not resolve is what the exact repair of the next part of build step 3 is for (finding Q2).
 
-The time of a case is set by its failed attempts, which run their 12 rounds: 7 to 16 s each in this run for case_split_stacks, case_inverter_pair and case_mux2_tg. The wire-length search of the attempt that routes now takes under a second for the small cases and proves the least length over the candidates in every case of the table. Before candidates dominated by another of their net were set aside (section 3.5), the check one step below took 12 to 28 s on three placements of case_inverter_pair at 7 sites, and case_inverter_pair and case_mux2_tg ran out of the count of 2e7 in the CI run of commit d0a9ead.
+The arrangement [GN, G, VSS, D, DN] of finding R2, which Negotiation.InputInverterPairOfFindingR2 sets the same way, routes at 8 sites, but only the router's own conflict model has judged it.
+
+The time of a case is set by its failed attempts, which run their 12 rounds: 7 to 16 s each in this run for case_split_stacks, case_inverter_pair and case_mux2_tg. The wire-length search of the attempt that routes takes under a second for the small cases and proves the least length over the candidates in every case of the table. Before candidates dominated by another of their net were set aside (section 3.5), the check one step below took 12 to 28 s on three placements of case_inverter_pair at 7 sites, and case_inverter_pair and case_mux2_tg ran out of the count of 2e7 in the CI run of commit d0a9ead.
 
 6 Earlier Routers
 -----------------
