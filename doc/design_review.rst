@@ -498,8 +498,9 @@ prototype.
        and the enumerator agrees on every cell and case of 8 transistors or
        fewer through ``make prove`` (EnumeratorKnownWidths.CaseFiles).
        case_mux2_tg routed at 6 sites on the placement of its reference
-       layout with commit 19e47ca, and that layout was clean in DRC, LVS,
-       LEF and abutment in a sign-off run outside CI, but from commit
+       layout with commits d0a9ead and 19e47ca, and the layout of commit
+       d0a9ead was clean in DRC, LVS, LEF and abutment in a sign-off run
+       outside CI, but from commit
        4157ead on it routes under none of 16 seeds, so the ctest case
        Negotiation.DISABLED_MultiplexerRoutesOnItsReferencePlacement is a
        listed miss (misses:routing_mux_reference_placement). The run of the cases writes

@@ -351,7 +351,7 @@ Table 5 gives the routing model of the attempt that was kept: the grid's points 
 
 Every cell keeps its width, and vi_tie and vi_inv_1 take under 0.3 s on one core, where the route-parts router of commit 46ca88c took 12.0 s for vi_inv_1 on one core. The wire is shorter in the library cells and two of the cases: vi_inv_1 from 4.665 to 2.895 um, vi_tie from 5.095 to 3.370 um, case_nand2 from 6.905 to 5.565 um and case_one_column_pin from 9.695 to 9.105 um; case_split_stacks takes 8.135 um against 7.275 um at the same 5 sites. case_inverter_pair routes at 7 sites, its placement optimum, where the previous router needed 9. Its target of 8 sites is undecided, because none of its 8 drawn placements routed there. A placement drawn above the optimum keeps its spare room where z3 leaves it, and in the first one drawn at 8 sites the NMOS and PMOS gates of D stand on separate columns 0.51 um apart. case_split_stacks routes at 5 sites, as before, and its placement optimum of 3 sites and 4 sites are undecided. case_mux2_tg routes at 8 sites, where the previous plan's wall rule gave it no placement at any width; its reference width of 6 sites is undecided for the reason given in section 2.3, and 7 sites is undecided too. With the code of commit d0a9ead, which differs from commit 4157ead in the cost noise of its variants and the numbering of the grid's edges, case_mux2_tg routed at 7 sites in CI, so the routed width of this case turns on that noise.
 
-The five cases were clean in the kit's DRC and LVS and in signoff's LEF and abutment checks in the CI run of commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows; the CI run of the last commit of this part gives the same verdicts ("ViaLatch CI Budget"). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.DISABLED_MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routed at 6 sites in 10 rounds with the code of commit 19e47ca, and the generator's layout of it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI. Commit 4157ead gives each Via1 two edges, which renumbers the grid's edges, and seeds the cost noise from the template; with it the same placement routes under none of the seeds 1 to 16 in 12 rounds, and the last core holds S and SN every time, with A0 or Y in 9 of the 16. The route of commit 19e47ca was therefore found by the noise of the cost variants, not by the negotiation, and the test is disabled and listed (misses:routing_mux_reference_placement). A core of two or three nets that negotiation does not resolve is what the exact repair of the next part of build step 3 is for (finding Q2).
+The five cases were clean in the kit's DRC and LVS and in signoff's LEF and abutment checks in the CI run of commit d0a9ead, whose abutment check found no violation on 78 junctions in 13 rows; the CI run of the last commit of this part gives the same verdicts ("ViaLatch CI Budget"). The reference layout's own placement of case_mux2_tg, which the ctest case Negotiation.DISABLED_MultiplexerRoutesOnItsReferencePlacement sets finger by finger, routed at 6 sites in 10 rounds with the code of commits d0a9ead and 19e47ca, and the layout that the code of commit d0a9ead wrote for it was clean in DRC, LVS, LEF and abutment in a signoff run outside CI. Commit 4157ead gives each Via1 two edges, which renumbers the grid's edges, and seeds the cost noise from the template; with it the same placement routes under none of the seeds 1 to 16 in 12 rounds, and the last core holds S and SN every time, with A0 or Y in 9 of the 16. The earlier route was therefore found by the noise of the cost variants, not by the negotiation, and the test is disabled and listed (misses:routing_mux_reference_placement). A core of two or three nets that negotiation does not resolve is what the exact repair of the next part of build step 3 is for (finding Q2).
 
 The arrangement [GN, G, VSS, D, DN] of finding R2, which Negotiation.InputInverterPairOfFindingR2 sets the same way, routes at 8 sites, but only the router's own conflict model has judged it.
 
