@@ -63,7 +63,7 @@ const std::vector<char>& Grid::usable_mask(const std::string& net) const {
     auto found = masks_.find(net);
     if (found != masks_.end()) return found->second;
     std::vector<char> mask(edges.size());
-    for (std::size_t e = 0; e < edges.size(); ++e) mask[e] = usable(static_cast<int>(e), net) ? 1 : 0;
+    for (std::size_t e = 0; e < edges.size(); ++e) mask[e] = serves(static_cast<int>(e), net) ? 1 : 0;
     return masks_[net] = std::move(mask);
 }
 
@@ -390,42 +390,35 @@ Clash Grid::against_fixed(const Piece& p, const std::string& net, bool notches) 
     return worst;
 }
 
-bool Grid::usable(int e, const std::string& net) const {
-    auto& cache = usable_[net];
-    if (cache.empty()) cache.assign(edges.size(), -1);
-    if (cache[e] >= 0) return cache[e] != 0;
+bool Grid::usable(int e, const std::string& net) const { return usable_mask(net)[e] != 0; }
 
-    auto decide = [&]() {
-        const GridEdge& edge = edges[e];
-        auto found = nets.find(net);
-        if (found == nets.end()) return false;
-        const NetSinks& info = found->second;
-        for (int id : {edge.a, edge.b}) {
-            const GridNode& n = nodes[id];
-            if (n.kind != NodeKind::point) {
-                if (n.kind == NodeKind::access) {
-                    if (!info.pin) return false;
-                } else if (n.net != net) {
-                    return false;
-                }
-                continue;
+bool Grid::serves(int e, const std::string& net) const {
+    const GridEdge& edge = edges[e];
+    auto found = nets.find(net);
+    if (found == nets.end()) return false;
+    const NetSinks& info = found->second;
+    for (int id : {edge.a, edge.b}) {
+        const GridNode& n = nodes[id];
+        if (n.kind != NodeKind::point) {
+            if (n.kind == NodeKind::access) {
+                if (!info.pin) return false;
+            } else if (n.net != net) {
+                return false;
             }
-            if (!n.net.empty() && n.net != net) return false;
-            if (n.x < info.left || n.x > info.right) return false;
+            continue;
         }
-        bool poly = edge.layer == Layer::poly || edge.kind == EdgeKind::pad;
-        if (poly && !info.gate) return false;
-        if (!metal2 && (edge.kind == EdgeKind::via || edge.layer == Layer::metal2)) return false;
-        for (const auto& p : pieces(e)) {
-            if (!inside_cell(p, geometry.width, rule)) return false;
-            Clash c = against_fixed(p, net, false);
-            if (c == Clash::short_circuit || c == Clash::spacing) return false;
-        }
-        return true;
-    };
-    bool ok = decide();
-    cache[e] = ok ? 1 : 0;
-    return ok;
+        if (!n.net.empty() && n.net != net) return false;
+        if (n.x < info.left || n.x > info.right) return false;
+    }
+    bool poly = edge.layer == Layer::poly || edge.kind == EdgeKind::pad;
+    if (poly && !info.gate) return false;
+    if (!metal2 && (edge.kind == EdgeKind::via || edge.layer == Layer::metal2)) return false;
+    for (const auto& p : pieces(e)) {
+        if (!inside_cell(p, geometry.width, rule)) return false;
+        Clash c = against_fixed(p, net, false);
+        if (c == Clash::short_circuit || c == Clash::spacing) return false;
+    }
+    return true;
 }
 
 }  // namespace vialatch

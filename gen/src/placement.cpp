@@ -138,7 +138,7 @@ const std::string& side_net(const Finger& f, bool right, bool flipped) {
 // Rule values of the model in grid steps
 struct Steps {
     nm grid = 1;
-    int edge = 0, contact = 0, plain = 0;
+    int edge = 0, contact = 0, plain = 0, broken = 0;
 
     explicit Steps(const Template& tp) {
         grid = to_nm(tp.rules.raw("grid"));
@@ -146,6 +146,7 @@ struct Steps {
         edge = steps(p.edge, "row end");
         contact = steps(tp.contact_offset(), "contact offset");
         plain = steps(p.plain, "plain pitch");
+        broken = steps(p.broken, "break pitch");
     }
     int steps(nm value, const std::string& what) const {
         if (value % grid != 0)
@@ -244,19 +245,18 @@ void build(Model& m, z3::solver& s, const std::vector<Finger>& fingers, const Te
                             s.add(z3::implies(when, m.right[i] == m.x[i] + u.contact && m.left[j] == m.x[j] - u.contact));
                             continue;
                         }
-                        // A break between neighbours of one contacted net
-                        // gives room for routing and never narrows the row
-                        int broken = u.steps(p.broken, "break pitch");
-                        if (plain.count(a)) s.add(z3::implies(when, !m.cut[i]));
-                        else s.add(z3::implies(when && m.cut[i], m.x[j] - m.x[i] >= broken && m.right[i] == m.x[i] + u.contact &&
-                                                                     m.left[j] == m.x[j] - u.contact));
                         if (plain.count(a)) {
+                            s.add(z3::implies(when, !m.cut[i]));
                             absent_right[i].push_back(when);
                             absent_left[j].push_back(when);
-                        } else {
-                            s.add(z3::implies(when && !m.cut[i], m.left[j] == m.right[i] && m.right[i] >= m.x[i] + u.contact &&
-                                                                     m.right[i] <= m.x[j] - u.contact));
+                            continue;
                         }
+                        // A break between neighbours of one contacted net
+                        // gives room for routing and never narrows the row
+                        s.add(z3::implies(when && m.cut[i], m.x[j] - m.x[i] >= u.broken && m.right[i] == m.x[i] + u.contact &&
+                                                                m.left[j] == m.x[j] - u.contact));
+                        s.add(z3::implies(when && !m.cut[i], m.left[j] == m.right[i] && m.right[i] >= m.x[i] + u.contact &&
+                                                                 m.right[i] <= m.x[j] - u.contact));
                     }
             }
     }

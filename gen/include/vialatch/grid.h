@@ -101,10 +101,10 @@ class Grid {
     void build_wires();
     void build_sinks();
     std::vector<Piece> draw_edge(int edge) const;
+    bool serves(int edge, const std::string& net) const;
 
     std::map<std::tuple<int, nm, nm>, int> at_;
     int point_count_ = 0;
-    mutable std::map<std::string, std::vector<signed char>> usable_;
     mutable std::map<std::string, std::vector<char>> masks_;
     std::vector<std::vector<Piece>> pieces_;
 };
